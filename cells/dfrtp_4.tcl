@@ -1,0 +1,63 @@
+# ==============================================================================
+# dfrtp_4.tcl : flip-flop with active-low reset
+# ==============================================================================
+
+name     sky130_fd_sc_hd__dfrtp_4
+role     flipflop
+
+pins {
+    CLK     {direction input clock true}
+    D       {direction input}
+    RESET_B {direction input}
+    Q       {direction output function IQ}
+}
+
+groups {
+    {ff ("IQ","IQ_N") {
+        clear : "!RESET_B";
+        clocked_on : "CLK";
+        next_state : "D";
+    }}
+}
+
+# side pins while a pin capacitance is measured
+rest {CLK 0 D 0 RESET_B 1}
+
+arcs {
+    CLK_Q {
+        related      CLK
+        output       Q
+        timing_type  rising_edge
+        timing_sense non_unate
+        least        20
+        variants {
+            base {
+                initial {CLK 0 D 0 RESET_B 1}
+                steps   {{CLK 1 -} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
+            }
+        }
+    }
+    RESET_B_Q {
+        related      RESET_B
+        output       Q
+        timing_type  clear
+        timing_sense positive_unate
+        least        20
+        variants {
+            clock_low {
+                initial {CLK 0 D 1 RESET_B 1}
+                steps   {{CLK 1 -} {CLK 0 -} {RESET_B 0 fall}}
+            }
+            clock_high {
+                initial {CLK 0 D 1 RESET_B 1}
+                steps   {{CLK 1 -} {RESET_B 0 fall}}
+            }
+        }
+    }
+}
+
+stage {
+    input   CLK
+    output  a_27_47#
+    kind    inverter
+}

@@ -1,0 +1,45 @@
+# ==============================================================================
+# dfxtp_1.tcl : positive-edge flip-flop
+# ==============================================================================
+
+name     sky130_fd_sc_hd__dfxtp_1
+role     flipflop
+
+pins {
+    CLK {direction input clock true}
+    D   {direction input}
+    Q   {direction output function IQ}
+}
+
+groups {
+    {ff ("IQ","IQ_N") {
+        clocked_on : "CLK";
+        next_state : "D";
+    }}
+}
+
+# side pins while a pin capacitance is measured
+rest {CLK 0 D 0}
+
+# The first clock edge clears Q, so each measured edge starts from a known state.
+arcs {
+    CLK_Q {
+        related      CLK
+        output       Q
+        timing_type  rising_edge
+        timing_sense non_unate
+        least        20
+        variants {
+            base {
+                initial {CLK 0 D 0}
+                steps   {{CLK 1 -} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
+            }
+        }
+    }
+}
+
+stage {
+    input   CLK
+    output  a_27_47#
+    kind    inverter
+}

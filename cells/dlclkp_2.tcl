@@ -1,0 +1,52 @@
+# ==============================================================================
+# dlclkp_2.tcl : integrated clock gate
+# ==============================================================================
+
+name     sky130_fd_sc_hd__dlclkp_2
+role     clockgate
+
+attributes {
+    clock_gating_integrated_cell "latch_posedge"
+}
+
+pins {
+    CLK  {direction input clock true clock_gate_clock_pin true}
+    GATE {direction input clock_gate_enable_pin true}
+    GCLK {direction output clock_gate_out_pin true state_function "(CLK*M0)"}
+    M0   {direction internal internal_node M0}
+}
+
+groups {
+    {statetable ("CLK GATE","M0") {
+        table : "L L : - : L,L H : - : H,H - : - : N";
+    }}
+}
+
+# side pins while a pin capacitance is measured
+rest {CLK 0 GATE 0}
+
+# GATE is latched while CLK is low, so it is set a settle time before the
+# first measured clock edge.
+arcs {
+    CLK_GCLK {
+        related      CLK
+        output       GCLK
+        timing_type  combinational
+        timing_sense positive_unate
+        least        20
+        variants {
+            base {
+                initial {CLK 0 GATE 1}
+                steps   {{CLK 1 rise} {CLK 0 fall}}
+            }
+        }
+    }
+}
+
+# The stage on the GCLK path is the NAND2 that CLK drives, with its other
+# input held high by the enabled latch.
+stage {
+    input   CLK
+    output  a_957_369#
+    kind    nand2
+}

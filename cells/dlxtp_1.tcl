@@ -1,0 +1,57 @@
+# ==============================================================================
+# dlxtp_1.tcl : positive-enable latch
+# ==============================================================================
+
+name     sky130_fd_sc_hd__dlxtp_1
+role     latch
+
+pins {
+    D    {direction input}
+    GATE {direction input clock true}
+    Q    {direction output function IQ}
+}
+
+groups {
+    {latch ("IQ","IQ_N") {
+        data_in : "D";
+        enable : "GATE";
+    }}
+}
+
+# side pins while a pin capacitance is measured
+rest {D 0 GATE 0}
+
+arcs {
+    GATE_Q {
+        related      GATE
+        output       Q
+        timing_type  rising_edge
+        timing_sense non_unate
+        least        20
+        variants {
+            base {
+                initial {GATE 0 D 0}
+                steps   {{GATE 1 -} {GATE 0 -} {D 1 -} {GATE 1 rise} {GATE 0 -} {D 0 -} {GATE 1 fall}}
+            }
+        }
+    }
+    D_Q {
+        related      D
+        output       Q
+        timing_type  combinational
+        timing_sense positive_unate
+        least        20
+        variants {
+            base {
+                initial {GATE 1 D 0}
+                steps   {{D 1 rise} {D 0 fall}}
+            }
+        }
+    }
+}
+
+stage {
+    input   GATE
+    output  a_27_47#
+    kind    inverter
+}

@@ -1,0 +1,60 @@
+# ==============================================================================
+# sdfxtp_1.tcl : scan flip-flop
+# ==============================================================================
+
+name     sky130_fd_sc_hd__sdfxtp_1
+role     flipflop
+
+pins {
+    CLK {direction input clock true}
+    D   {direction input nextstate_type data}
+    SCD {direction input nextstate_type scan_in}
+    SCE {direction input nextstate_type scan_enable}
+    Q   {direction output function IQ}
+}
+
+groups {
+    {ff ("IQ","IQ_N") {
+        clocked_on : "CLK";
+        next_state : "(D&!SCE) | (SCD&SCE)";
+    }}
+}
+
+# side pins while a pin capacitance is measured
+rest {CLK 0 D 0 SCD 0 SCE 0}
+
+# Every legal side state is run and the slowest is written, because the arc
+# carries no when condition.
+arcs {
+    CLK_Q {
+        related      CLK
+        output       Q
+        timing_type  rising_edge
+        timing_sense non_unate
+        least        20
+        variants {
+            data_scd_low {
+                initial {CLK 0 D 0 SCD 0 SCE 0}
+                steps   {{CLK 1 -} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
+            }
+            data_scd_high {
+                initial {CLK 0 D 0 SCD 1 SCE 0}
+                steps   {{CLK 1 -} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
+            }
+            scan_d_low {
+                initial {CLK 0 D 0 SCD 0 SCE 1}
+                steps   {{CLK 1 -} {CLK 0 -} {SCD 1 -} {CLK 1 rise} {CLK 0 -} {SCD 0 -} {CLK 1 fall}}
+            }
+            scan_d_high {
+                initial {CLK 0 D 1 SCD 0 SCE 1}
+                steps   {{CLK 1 -} {CLK 0 -} {SCD 1 -} {CLK 1 rise} {CLK 0 -} {SCD 0 -} {CLK 1 fall}}
+            }
+        }
+    }
+}
+
+stage {
+    input   CLK
+    output  a_27_47#
+    kind    inverter
+}
