@@ -11,13 +11,21 @@ package require exalt::cells
 # Stages
 # ------------------------------------------------------------------------------
 
+# mode: each runs the stage once per cell, all once for the cell list
 set stages {
-    header    {exalt::kit      {kit::write_header}}
-    arcs      {exalt::arcs     {arcs::run $cell}}
-    pins      {exalt::pins     {pins::run $cell}}
-    write     {exalt::write    {write::run $cell}}
-    validate  {exalt::validate {validate::run $cell}}
-    merge     {exalt::merge    {merge::run $cells}}
+    header      {none exalt::kit        {kit::write_header}}
+    arcs        {each exalt::arcs       {arcs::run $cell}}
+    pins        {each exalt::pins       {pins::run $cell}}
+    write       {each exalt::write      {write::run $cell}}
+    validate    {each exalt::validate   {validate::run $cell}}
+    merge       {all  exalt::merge      {merge::run $cells}}
+    constraints {each exalt::constraint {constraint::run $cell}}
+    fit         {each exalt::fit        {fit::run $cell}}
+    model       {each exalt::model      {model::run $cell}}
+    jitter      {each exalt::jitter     {jitter::run $cell}}
+    playback    {each exalt::playback   {playback::run $cell}}
+    paths       {all  exalt::paths      {paths::run $cells}}
+    report      {all  exalt::report     {report::run $cells}}
 }
 
 proc usage {} {
@@ -33,19 +41,28 @@ set cells [lassign $argv stage]
 if {![dict exists $stages $stage]} {
     usage
 }
-lassign [dict get $stages $stage] package script
+lassign [dict get $stages $stage] mode package script
 package require $package
 
+if {$mode ne "none" && [llength $cells] == 0} {
+    set cells [cells::all]
+}
+foreach cell $cells {
+    if {$cell ni [cells::all]} {
+        puts stderr "exalt $stage: unknown cell $cell"
+        exit 2
+    }
+}
 if {[catch {
-    if {[string match {*$cell*} $script]} {
-        if {[llength $cells] == 0} {
-            set cells [cells::all]
+    switch -- $mode {
+        each {
+            foreach cell $cells {
+                eval $script
+            }
         }
-        foreach cell $cells {
+        default {
             eval $script
         }
-    } else {
-        eval $script
     }
 } message]} {
     puts stderr "exalt $stage: $message"

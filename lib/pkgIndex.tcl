@@ -15,6 +15,13 @@ foreach {name file} {
     exalt::validate   validate.tcl
     exalt::merge      merge.tcl
     exalt::pins       pins.tcl
+    exalt::constraint constraint.tcl
+    exalt::fit        fit.tcl
+    exalt::model      model.tcl
+    exalt::jitter     jitter.tcl
+    exalt::playback   playback.tcl
+    exalt::paths      paths.tcl
+    exalt::report     report.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }
