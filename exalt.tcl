@@ -26,6 +26,7 @@ set stages {
     playback    {each exalt::playback   {playback::run $cell}}
     paths       {all  exalt::paths      {paths::run $cells}}
     report      {all  exalt::report     {report::run $cells}}
+    check       {all  exalt::check      {check::run $cells}}
 }
 
 proc usage {} {

@@ -33,7 +33,7 @@ arcs {
         variants {
             base {
                 initial {CLK 0 D 0 RESET_B 1}
-                steps   {{CLK 1 -} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
+                steps   {{CLK 1 settle} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
             }
         }
     }
@@ -46,11 +46,11 @@ arcs {
         variants {
             clock_low {
                 initial {CLK 0 D 1 RESET_B 1}
-                steps   {{CLK 1 -} {CLK 0 -} {RESET_B 0 fall}}
+                steps   {{CLK 1 settle} {CLK 0 -} {RESET_B 0 fall}}
             }
             clock_high {
                 initial {CLK 0 D 1 RESET_B 1}
-                steps   {{CLK 1 -} {RESET_B 0 fall}}
+                steps   {{CLK 1 settle} {RESET_B 0 fall}}
             }
         }
     }

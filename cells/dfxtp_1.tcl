@@ -32,7 +32,7 @@ arcs {
         variants {
             base {
                 initial {CLK 0 D 0}
-                steps   {{CLK 1 -} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
+                steps   {{CLK 1 settle} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
             }
         }
     }
@@ -42,4 +42,27 @@ stage {
     input   CLK
     output  a_27_47#
     kind    inverter
+}
+
+# A clock pulse first stores the constrained pin's old level, so Q starts on
+# the rail given by start.
+constraints {
+    D_setup {
+        pin         D
+        related     CLK
+        timing_type setup_rising
+        output      Q
+        prepare     {{CLK 1} {CLK 0}}
+        rise        {{initial {CLK 0 D 0} start 0 rule edge}}
+        fall        {{initial {CLK 0 D 1} start 1 rule edge}}
+    }
+    D_hold {
+        pin         D
+        related     CLK
+        timing_type hold_rising
+        output      Q
+        prepare     {{CLK 1} {CLK 0}}
+        rise        {{initial {CLK 0 D 0} start 0 rule still}}
+        fall        {{initial {CLK 0 D 1} start 1 rule still}}
+    }
 }

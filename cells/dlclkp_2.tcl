@@ -25,8 +25,8 @@ groups {
 # side pins while a pin capacitance is measured
 rest {CLK 0 GATE 0}
 
-# GATE is latched while CLK is low, so it is set a settle time before the
-# first measured clock edge.
+# GATE is high from the start, so the latch is transparent while CLK is low
+# and GCLK follows CLK from the first measured edge.
 arcs {
     CLK_GCLK {
         related      CLK

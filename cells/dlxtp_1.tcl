@@ -31,7 +31,7 @@ arcs {
         variants {
             base {
                 initial {GATE 0 D 0}
-                steps   {{GATE 1 -} {GATE 0 -} {D 1 -} {GATE 1 rise} {GATE 0 -} {D 0 -} {GATE 1 fall}}
+                steps   {{GATE 1 settle} {GATE 0 -} {D 1 -} {GATE 1 rise} {GATE 0 -} {D 0 -} {GATE 1 fall}}
             }
         }
     }

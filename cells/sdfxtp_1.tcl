@@ -35,19 +35,19 @@ arcs {
         variants {
             data_scd_low {
                 initial {CLK 0 D 0 SCD 0 SCE 0}
-                steps   {{CLK 1 -} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
+                steps   {{CLK 1 settle} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
             }
             data_scd_high {
                 initial {CLK 0 D 0 SCD 1 SCE 0}
-                steps   {{CLK 1 -} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
+                steps   {{CLK 1 settle} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
             }
             scan_d_low {
                 initial {CLK 0 D 0 SCD 0 SCE 1}
-                steps   {{CLK 1 -} {CLK 0 -} {SCD 1 -} {CLK 1 rise} {CLK 0 -} {SCD 0 -} {CLK 1 fall}}
+                steps   {{CLK 1 settle} {CLK 0 -} {SCD 1 -} {CLK 1 rise} {CLK 0 -} {SCD 0 -} {CLK 1 fall}}
             }
             scan_d_high {
                 initial {CLK 0 D 1 SCD 0 SCE 1}
-                steps   {{CLK 1 -} {CLK 0 -} {SCD 1 -} {CLK 1 rise} {CLK 0 -} {SCD 0 -} {CLK 1 fall}}
+                steps   {{CLK 1 settle} {CLK 0 -} {SCD 1 -} {CLK 1 rise} {CLK 0 -} {SCD 0 -} {CLK 1 fall}}
             }
         }
     }

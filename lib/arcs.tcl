@@ -45,8 +45,10 @@ proc arcs::job {cell id arc label points} {
         lassign $point slew load window
         set timeline [deck::timeline $steps $slew $window]
         set events [dict get $timeline events]
-        set stop [dict get $timeline stop]
         set step [deck::max_step $slew]
+        # Some stop times (8.228333 ns with a 1 ps step) end in a timestep-too-small
+        # abort at the very last step, so the stop is padded and rounded up to 10 ps.
+        set stop [expr {ceil(([dict get $timeline stop] + 20 * $step) / 1e-11) * 1e-11}]
         set total [expr {$total + $stop / $step}]
         set suffix_point _p$n
 
@@ -61,7 +63,7 @@ proc arcs::job {cell id arc label points} {
         foreach event $events {
             incr k
             set edge [dict get $event edge]
-            if {$edge eq "-"} {
+            if {$edge in {- settle}} {
                 continue
             }
             set suffix _k$k$suffix_point
@@ -110,7 +112,7 @@ proc arcs::point_result {arc label point n values} {
     foreach event [dict get $timeline events] {
         incr k
         set edge [dict get $event edge]
-        if {$edge eq "-"} {
+        if {$edge in {- settle}} {
             continue
         }
         set suffix _k${k}_p$n

@@ -97,7 +97,7 @@ proc cells::check_variant {short id label variant related} {
         if {$value ni {0 1}} {
             error "arc $id/$label of $short drives $pin to '$value'"
         }
-        if {$edge eq "-"} {
+        if {$edge in {- settle}} {
             continue
         }
         if {$edge ni {rise fall}} {
@@ -121,7 +121,7 @@ proc cells::edges {arc} {
     set variant [lindex [dict values [dict get $arc variants]] 0]
     set edges {}
     foreach step [dict get $variant steps] {
-        if {[lindex $step 2] ne "-"} {
+        if {[lindex $step 2] ni {- settle}} {
             lappend edges [lindex $step 2]
         }
     }

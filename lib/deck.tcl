@@ -172,9 +172,11 @@ proc deck::max_step {slew} {
     return $step
 }
 
-# Steps are {pin value edge}. Edge "-" is a fast side change, while rise or
-# fall marks a measured edge of the slew under test and names the output edge
-# it must produce. Returns the edge start times, swings and the stop time.
+# Steps are {pin value edge}. Edge "-" is a fast side change and "settle" a
+# fast change that moves the output, so it waits one window for the load to
+# charge. Rise or fall marks a measured edge of the slew under test and names
+# the output edge it must produce. Returns the edge start times, swings and
+# the stop time.
 proc deck::timeline {steps slew window} {
     variable fast_slew
     variable fast_settle
@@ -183,9 +185,13 @@ proc deck::timeline {steps slew window} {
     set events {}
     foreach step $steps {
         lassign $step pin value edge
-        if {$edge eq "-"} {
+        if {$edge in {- settle}} {
             set swing [full_swing $fast_slew]
-            set stop [expr {$time + $swing + $fast_settle}]
+            set wait $fast_settle
+            if {$edge eq "settle"} {
+                set wait [expr {max($fast_settle, $window)}]
+            }
+            set stop [expr {$time + $swing + $wait}]
             lappend events [dict create pin $pin value $value edge - start $time swing $swing \
                 end [expr {$time + $swing}] stop $stop]
             set time $stop

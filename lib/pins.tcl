@@ -16,7 +16,8 @@ namespace eval pins {
 }
 
 # Each input pin in turn rises and falls from the rest state while the others
-# hold, in one transient. The charge is integrated over the ramp itself.
+# hold, in one transient. The charge is integrated over the ramp and a settle
+# time, so the Miller charge of the stage the pin drives is included.
 proc pins::job {cell} {
     variable slew
     variable settle
@@ -54,7 +55,7 @@ proc pins::job {cell} {
             set edge [expr {$level ? "rise" : "fall"}]
             set stop [expr {$end + $settle}]
             set tag [string tolower $pin]_$edge
-            lappend control "meas tran q_$tag integ i(v$net) from=[util::spice_number $start] to=[util::spice_number $end]"
+            lappend control "meas tran q_$tag integ i(v$net) from=[util::spice_number $start] to=[util::spice_number $stop]"
             lassign [deck::input_lines $net $edge $start _$tag] lines names
             lappend control {*}$lines
             lappend expect q_$tag {*}$names

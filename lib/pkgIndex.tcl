@@ -22,6 +22,7 @@ foreach {name file} {
     exalt::playback   playback.tcl
     exalt::paths      paths.tcl
     exalt::report     report.tcl
+    exalt::check      check.tcl
 } {
     package ifneeded $name 1.0 [list source [file join $dir $file]]
 }

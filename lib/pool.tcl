@@ -18,6 +18,7 @@ namespace eval pool {
     variable failures {}
     variable wake     0
     variable counts   {ran 0 cached 0}
+    variable spent    0
 }
 
 # ------------------------------------------------------------------------------
@@ -154,10 +155,13 @@ proc pool::run {jobs} {
         incr index
     }
 
+    # the limit holds for the whole stage, so it counts earlier batches too
+    variable spent
     set cap [limit]
-    if {$cap ne "" && $planned > $cap} {
-        error "pool: [llength $queue] decks plan $planned transient steps, over the limit of $cap"
+    if {$cap ne "" && $spent + $planned > $cap} {
+        error "pool: [llength $queue] decks plan $planned transient steps, which with $spent already run passes the limit of $cap"
     }
+    set spent [expr {$spent + $planned}]
     if {[llength $queue]} {
         util::say "pool: [llength $queue] decks to run, [expr {[llength $jobs] - [llength $queue]}] cached, $planned steps planned"
     }

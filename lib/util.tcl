@@ -106,8 +106,9 @@ proc util::git_revision {} {
 # Numbers
 # ------------------------------------------------------------------------------
 
+# Tcl accepts nan and inf as doubles, and a measurement never may be either.
 proc util::is_number {value} {
-    return [string is double -strict $value]
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
 }
 
 proc util::median {values} {

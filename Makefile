@@ -1,0 +1,92 @@
+# ==============================================================================
+# Makefile : exalt stages, CI sample and tests
+# ==============================================================================
+
+TCLSH        ?= tclsh
+EXALT        := $(TCLSH) exalt.tcl
+KIT          := sky130_fd_sc_hd__
+CELLS        := clkinv_2 dfxtp_1 dfrtp_4 sdfxtp_1 dlxtp_1 dlclkp_2
+SAMPLE       := clkinv_2 dfxtp_1
+SEQUENTIAL   := dfxtp_1 dfrtp_4 sdfxtp_1 dlxtp_1 dlclkp_2
+
+# cells rebuilt from ngspice, and cells taken from their committed files
+FROM_NGSPICE ?= $(SAMPLE)
+COMMITTED    := $(filter-out $(FROM_NGSPICE),$(patsubst liberty/$(KIT)%.lib,%,$(wildcard liberty/$(KIT)*.lib)))
+PRESENT      := $(FROM_NGSPICE) $(COMMITTED)
+
+# transient steps one stage may plan, a count and never a time
+EXALT_STEP_LIMIT ?= 40000000
+export EXALT_STEP_LIMIT
+
+LIBRARY      := build/lib/tt/exalt_tt.lib
+NGSPICE_LIBS := $(patsubst %,build/lib/cells/$(KIT)%.lib,$(FROM_NGSPICE))
+KEPT_LIBS    := $(patsubst %,build/lib/cells/$(KIT)%.lib,$(COMMITTED))
+STATUS       := $(patsubst %,build/check/%.status,$(PRESENT))
+SOURCES      := $(wildcard lib/*.tcl) exalt.tcl
+
+.PHONY: all sample library check test unit signoff pending clean
+.SECONDARY:
+
+all:
+	$(MAKE) FROM_NGSPICE="$(CELLS)" library check report
+
+sample: library check
+
+# ------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------
+
+build/kit/header.tcl: lib/kit.tcl lib/liberty.tcl
+	$(EXALT) header
+
+build/pins/%.tcl: cells/%.tcl decks/capacitance.sp build/kit/header.tcl
+	$(EXALT) pins $*
+
+build/arcs/%.tcl: cells/%.tcl decks/arc_grid.sp build/kit/header.tcl lib/arcs.tcl lib/deck.tcl lib/pool.tcl
+	$(EXALT) arcs $*
+
+$(NGSPICE_LIBS): build/lib/cells/$(KIT)%.lib: build/arcs/%.tcl build/pins/%.tcl lib/write.tcl
+	$(EXALT) write $*
+
+$(patsubst %,build/check/%.status,$(FROM_NGSPICE)): build/check/%.status: build/lib/cells/$(KIT)%.lib lib/validate.tcl
+	$(EXALT) validate $*
+
+# committed cells keep the files and read-back status of their last full build
+$(KEPT_LIBS): build/lib/cells/$(KIT)%.lib: liberty/$(KIT)%.lib
+	mkdir -p $(dir $@) build/ecsm
+	cp $< $@
+	cp liberty/ecsm/$(KIT)$*.ecsm.lib build/ecsm/
+
+$(patsubst %,build/check/%.status,$(COMMITTED)): build/check/%.status: liberty/%.status
+	mkdir -p $(dir $@)
+	cp $< $@
+
+$(LIBRARY): $(STATUS) $(NGSPICE_LIBS) $(KEPT_LIBS) lib/merge.tcl
+	$(EXALT) merge $(PRESENT)
+
+library: $(LIBRARY)
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+check: $(LIBRARY)
+	$(EXALT) check $(PRESENT)
+
+signoff: $(LIBRARY)
+	signoff run signoff/exalt.toml
+
+pending:
+	@echo "signoff/pending, the open items:"
+	@cat signoff/pending
+
+test: unit
+	$(MAKE) sample
+	$(MAKE) signoff
+	$(MAKE) pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+# ==============================================================================
+# check.tcl : own accuracy gates over the built cells
+# ==============================================================================
+
+package require Tcl 8.6
+package require exalt::util
+package require exalt::cells
+package provide exalt::check 1.0
+
+namespace eval check {}
+
+# ------------------------------------------------------------------------------
+# Pending list
+# ------------------------------------------------------------------------------
+
+proc check::pending_rows {{path {}}} {
+    if {$path eq ""} {
+        set path [util::root signoff pending]
+    }
+    if {![file readable $path]} {
+        error "missing pending list $path"
+    }
+    set rows {}
+    foreach line [split [util::slurp $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set key [lindex [split $line] 0]
+        dict set rows $key [string trim [string range $line [string length $key] end]]
+    }
+    return $rows
+}
+
+# A left-out item must stand on the list under its own name, so the bare
+# wildcard row does not count.
+proc check::listed {rows prefix} {
+    foreach row [dict keys $rows] {
+        if {$row eq "study:miss:*"} {
+            continue
+        }
+        if {[string match $row $prefix] || [string equal -length [string length $prefix] $prefix $row]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# ------------------------------------------------------------------------------
+# Held-out tables and crossings
+# ------------------------------------------------------------------------------
+
+proc check::status {short} {
+    set path [util::build check $short.status]
+    if {![file exists $path]} {
+        error "$short has no read-back status; run the validate stage"
+    }
+    return [util::read_dict $path]
+}
+
+proc check::merged {} {
+    set path [util::build lib tt cells.tcl]
+    if {![file exists $path]} {
+        error "the merged library has not been written"
+    }
+    return [util::read_dict $path]
+}
+
+# Returns a list of failure lines, empty when every gate holds.
+proc check::cells {shorts rows merged} {
+    set failures {}
+    foreach short $shorts {
+        set status [status $short]
+        set in_library [expr {$short in [dict get $merged included]}]
+        if {[dict get $status pass]} {
+            if {!$in_library} {
+                lappend failures "$short passed its read-back check but is not in the library"
+            }
+            continue
+        }
+        set missed [concat [dict get $status nldm failed] [dict get $status ecsm failed]]
+        if {$in_library} {
+            lappend failures "$short misses [llength $missed] read-back items but is in the library: [lrange $missed 0 4]"
+            continue
+        }
+        if {![listed $rows study:miss:$short]} {
+            lappend failures "$short is left out for [llength $missed] missed items and has no study:miss:$short row: [lrange $missed 0 4]"
+        }
+    }
+    return $failures
+}
+
+# ------------------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------------------
+
+proc check::run {shorts} {
+    set rows [pending_rows]
+    set merged [merged]
+    set failures [cells $shorts $rows $merged]
+    foreach short $shorts {
+        set status [status $short]
+        foreach part {nldm ecsm} {
+            set summary [dict get $status $part]
+            util::say [format "%-9s %-4s %5d items, worst %.2f of the bound (%s)" $short $part \
+                [dict get $summary items] [dict get $summary worst_ratio] [dict get $summary worst]]
+        }
+    }
+    if {[llength $failures]} {
+        error "accuracy gates missed:\n  [join $failures "\n  "]"
+    }
+    util::say "accuracy gates hold for [join $shorts {, }]"
+}

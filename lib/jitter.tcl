@@ -1,0 +1,1012 @@
+# ==============================================================================
+# jitter.tcl : supply-noise jitter prediction and sampled check
+# ==============================================================================
+
+package require Tcl 8.6
+package require exalt::util
+package require exalt::pool
+package require exalt::deck
+package require exalt::cells
+package require exalt::kit
+package provide exalt::jitter 1.0
+
+namespace eval jitter {
+    variable samples     200
+    variable shift       0.01
+    variable noise_limit 0.1
+    variable spread      3.0
+    variable seed        1
+    variable confidence  0.95
+    variable residual    0.20
+    variable target_slew 0.1e-9
+    variable ramp        20e-12
+    variable reruns      2
+    variable iterations  500
+    variable bisections  200
+    variable lowpass_steps {10e-12 30e-12 100e-12 300e-12 1e-9 3e-9 10e-9}
+}
+
+# ------------------------------------------------------------------------------
+# Gamma and chi-square
+# ------------------------------------------------------------------------------
+
+# Lanczos approximation, g = 7, nine terms. Only a >= 0.5 is needed here.
+proc jitter::ln_gamma {x} {
+    if {![util::is_number $x] || $x < 0.5} {
+        error "ln_gamma needs a number of at least 0.5, got '$x'"
+    }
+    set coefficients {
+        0.99999999999980993   676.5203681218851    -1259.1392167224028
+        771.32342877765313   -176.61502916214059    12.507343278686905
+        -0.13857109526572012  9.9843695780195716e-6 1.5056327351493116e-7
+    }
+    set x [expr {$x - 1.0}]
+    set sum [lindex $coefficients 0]
+    for {set i 1} {$i < 9} {incr i} {
+        set sum [expr {$sum + [lindex $coefficients $i] / ($x + $i)}]
+    }
+    set t [expr {$x + 7.5}]
+    return [expr {0.5 * log(2.0 * acos(-1.0)) + ($x + 0.5) * log($t) - $t + log($sum)}]
+}
+
+# Regularised lower incomplete gamma P(a, x): series below a + 1, Lentz's
+# continued fraction for the upper tail above it.
+proc jitter::gamma_p {a x} {
+    variable iterations
+    if {![util::is_number $a] || ![util::is_number $x] || $a <= 0} {
+        error "gamma_p needs a > 0 and a number x, got a '$a' x '$x'"
+    }
+    if {$x <= 0} {
+        return 0.0
+    }
+    set front [expr {exp(-$x + $a * log($x) - [ln_gamma $a])}]
+
+    if {$x < $a + 1.0} {
+        set term [expr {1.0 / $a}]
+        set sum $term
+        set denominator $a
+        for {set i 0} {$i < $iterations} {incr i} {
+            set denominator [expr {$denominator + 1.0}]
+            set term [expr {$term * $x / $denominator}]
+            set sum [expr {$sum + $term}]
+            if {abs($term) < abs($sum) * 1e-15} {
+                return [expr {$sum * $front}]
+            }
+        }
+        error "gamma_p series did not converge for a $a x $x"
+    }
+
+    set tiny 1e-300
+    set b [expr {$x + 1.0 - $a}]
+    set c [expr {1.0 / $tiny}]
+    set d [expr {1.0 / $b}]
+    set fraction $d
+    for {set i 1} {$i <= $iterations} {incr i} {
+        set an [expr {-$i * ($i - $a)}]
+        set b [expr {$b + 2.0}]
+        set d [expr {$an * $d + $b}]
+        if {abs($d) < $tiny} { set d $tiny }
+        set c [expr {$b + $an / $c}]
+        if {abs($c) < $tiny} { set c $tiny }
+        set d [expr {1.0 / $d}]
+        set delta [expr {$d * $c}]
+        set fraction [expr {$fraction * $delta}]
+        if {abs($delta - 1.0) < 1e-15} {
+            return [expr {1.0 - $front * $fraction}]
+        }
+    }
+    error "gamma_p continued fraction did not converge for a $a x $x"
+}
+
+proc jitter::chi2_cdf {x dof} {
+    return [gamma_p [expr {$dof / 2.0}] [expr {$x / 2.0}]]
+}
+
+# Bisection on the cdf. The upper end is doubled until it brackets p.
+proc jitter::chi2_quantile {p dof} {
+    variable bisections
+    if {![util::is_number $p] || $p <= 0 || $p >= 1} {
+        error "chi-square quantile needs 0 < p < 1, got '$p'"
+    }
+    if {![string is integer -strict $dof] || $dof < 1} {
+        error "chi-square quantile needs a positive integer dof, got '$dof'"
+    }
+    set low 0.0
+    set high [expr {$dof + 10.0 * sqrt(2.0 * $dof) + 10.0}]
+    for {set i 0} {[chi2_cdf $high $dof] < $p} {incr i} {
+        if {$i >= 60} {
+            error "chi-square quantile $p of $dof dof not bracketed"
+        }
+        set low $high
+        set high [expr {2.0 * $high}]
+    }
+    for {set i 0} {$i < $bisections && $high - $low > 1e-13 * $high} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[chi2_cdf $middle $dof] < $p} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Confidence interval of a population sigma from a sample sigma s of n values.
+proc jitter::interval {s n {confidence 0.95}} {
+    if {![util::is_number $s] || $s < 0} {
+        error "interval needs a sample sigma, got '$s'"
+    }
+    if {![string is integer -strict $n] || $n < 2} {
+        error "interval needs at least two samples, got '$n'"
+    }
+    set tail [expr {(1.0 - $confidence) / 2.0}]
+    set dof [expr {$n - 1}]
+    set low [expr {$s * sqrt($dof / [chi2_quantile [expr {1.0 - $tail}] $dof])}]
+    set high [expr {$s * sqrt($dof / [chi2_quantile $tail $dof])}]
+    return [list $low $high]
+}
+
+# ------------------------------------------------------------------------------
+# Truncated Gaussian noise
+# ------------------------------------------------------------------------------
+
+proc jitter::normal_cdf {z} {
+    set half [expr {0.5 * [gamma_p 0.5 [expr {$z * $z / 2.0}]]}]
+    return [expr {$z >= 0 ? 0.5 + $half : 0.5 - $half}]
+}
+
+# Sigma of a Gaussian truncated at c sigma, as a share of the untruncated sigma.
+proc jitter::truncation_factor {c} {
+    set density [expr {exp(-$c * $c / 2.0) / sqrt(2.0 * acos(-1.0))}]
+    set mass [expr {2.0 * [normal_cdf $c] - 1.0}]
+    return [expr {sqrt(1.0 - 2.0 * $c * $density / $mass)}]
+}
+
+# Box-Muller from Tcl's seeded rand(), with draws beyond the limit rejected.
+# Values are rounded to 1 uV, the resolution the decks are written with.
+proc jitter::gaussian_sequence {count sigma limit seed} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "noise sequence needs a positive count, got '$count'"
+    }
+    if {$sigma <= 0 || $limit <= 0} {
+        error "noise sequence needs a positive sigma and limit"
+    }
+    expr {srand($seed)}
+    set two_pi [expr {2.0 * acos(-1.0)}]
+    set values {}
+    set draws 0
+    while {[llength $values] < $count} {
+        if {[incr draws] > 2 * $count + 100} {
+            error "noise sequence rejected too many draws"
+        }
+        set radius [expr {sqrt(-2.0 * log(rand()))}]
+        set value [expr {$sigma * $radius * cos($two_pi * rand())}]
+        if {abs($value) > $limit} {
+            continue
+        }
+        lappend values [expr {round($value * 1e6) / 1e6}]
+    }
+    return $values
+}
+
+# Supply and ground shift pairs, drawn alternately from one seeded stream.
+proc jitter::noise_pairs {count vdd} {
+    variable noise_limit
+    variable spread
+    variable seed
+    set limit [expr {$noise_limit * $vdd}]
+    set values [gaussian_sequence [expr {2 * $count}] [expr {$limit / $spread}] $limit $seed]
+    set pairs {}
+    foreach {dv dg} $values {
+        lappend pairs [list $dv $dg]
+    }
+    return $pairs
+}
+
+# Population variance of each rail's noise.
+proc jitter::noise_variance {vdd} {
+    variable noise_limit
+    variable spread
+    set sigma [expr {$noise_limit * $vdd / $spread * [truncation_factor $spread]}]
+    return [expr {$sigma * $sigma}]
+}
+
+# ------------------------------------------------------------------------------
+# Sensitivity, prediction and checks
+# ------------------------------------------------------------------------------
+
+proc jitter::central {minus plus step} {
+    foreach value [list $minus $plus $step] {
+        if {![util::is_number $value]} {
+            error "central difference of a non-number '$value'"
+        }
+    }
+    if {$step <= 0} {
+        error "central difference needs a positive step"
+    }
+    return [expr {($plus - $minus) / (2.0 * $step)}]
+}
+
+proc jitter::predicted_sigma {dv dg var_v var_g} {
+    return [expr {sqrt($dv * $dv * $var_v + $dg * $dg * $var_g)}]
+}
+
+proc jitter::numbers {values what} {
+    foreach value $values {
+        if {![util::is_number $value]} {
+            error "$what holds a non-number '$value'"
+        }
+    }
+    return $values
+}
+
+proc jitter::count_check {values least what} {
+    numbers $values $what
+    if {[llength $values] < $least} {
+        error "$what has [llength $values] samples, fewer than $least"
+    }
+    return [llength $values]
+}
+
+proc jitter::centred {values} {
+    set average [util::mean $values]
+    set result {}
+    foreach value $values {
+        lappend result [expr {$value - $average}]
+    }
+    return $result
+}
+
+# The prediction is centred too, because the simulated deviations are taken
+# from the sample mean rather than from the nominal delay.
+proc jitter::residual_share {delays supply ground dv dg} {
+    if {[llength $supply] != [llength $delays] || [llength $ground] != [llength $delays]} {
+        error "residual needs one noise pair per delay"
+    }
+    set predicted {}
+    foreach v $supply g $ground {
+        lappend predicted [expr {$dv * $v + $dg * $g}]
+    }
+    set sum_residual 0.0
+    set sum_sampled 0.0
+    foreach deviation [centred $delays] expected [centred $predicted] {
+        set sum_residual [expr {$sum_residual + ($deviation - $expected) ** 2}]
+        set sum_sampled [expr {$sum_sampled + $deviation ** 2}]
+    }
+    if {$sum_sampled <= 0} {
+        error "residual share of delays that do not vary"
+    }
+    return [expr {sqrt($sum_residual / $sum_sampled)}]
+}
+
+# Least-squares slopes of the sampled delays on the two rails, a second
+# estimate of the sensitivities from the noise run itself.
+proc jitter::regression {delays supply ground} {
+    set t [centred $delays]
+    set v [centred $supply]
+    set g [centred $ground]
+    set vv 0.0; set gg 0.0; set vg 0.0; set tv 0.0; set tg 0.0
+    foreach ti $t vi $v gi $g {
+        set vv [expr {$vv + $vi * $vi}]
+        set gg [expr {$gg + $gi * $gi}]
+        set vg [expr {$vg + $vi * $gi}]
+        set tv [expr {$tv + $ti * $vi}]
+        set tg [expr {$tg + $ti * $gi}]
+    }
+    set determinant [expr {$vv * $gg - $vg * $vg}]
+    if {$determinant <= 0} {
+        error "regression on rail noise that does not vary"
+    }
+    return [list [expr {($tv * $gg - $tg * $vg) / $determinant}] \
+                 [expr {($tg * $vv - $tv * $vg) / $determinant}]]
+}
+
+# One output edge: sample sigma and its interval, the prediction and the
+# per-sample residual.
+proc jitter::evaluate {delays supply ground dv dg var_v var_g} {
+    variable samples
+    variable confidence
+    variable residual
+    set n [count_check $delays $samples "delay list"]
+    count_check $supply $samples "supply noise list"
+    count_check $ground $samples "ground noise list"
+    set s [util::sigma $delays]
+    lassign [interval $s $n $confidence] low high
+    set predicted [predicted_sigma $dv $dg $var_v $var_g]
+    set share [residual_share $delays $supply $ground $dv $dg]
+    lassign [regression $delays $supply $ground] fit_dv fit_dg
+    set inside [expr {$predicted >= $low && $predicted <= $high}]
+    set close [expr {$share <= $residual}]
+    return [dict create samples $n sampled $s low $low high $high predicted $predicted \
+        inside $inside share $share close $close pass [expr {$inside && $close}] \
+        fit_dv $fit_dv fit_dg $fit_dg mean [util::mean $delays]]
+}
+
+# ------------------------------------------------------------------------------
+# Point and stimulus
+# ------------------------------------------------------------------------------
+
+proc jitter::nearest {values target {scale linear}} {
+    if {[llength $values] == 0} {
+        error "nearest of an empty list"
+    }
+    set best {}
+    foreach value $values {
+        if {$scale eq "log"} {
+            set distance [expr {abs(log($value / $target))}]
+        } else {
+            set distance [expr {abs($value - $target)}]
+        }
+        if {$best eq "" || $distance < $best_distance} {
+            set best $value
+            set best_distance $distance
+        }
+    }
+    return $best
+}
+
+proc jitter::midpoints {axis} {
+    set points {}
+    for {set i 1} {$i < [llength $axis]} {incr i} {
+        lappend points [expr {([lindex $axis $i-1] + [lindex $axis $i]) / 2.0}]
+    }
+    return $points
+}
+
+# Slew: the kit's index midpoint nearest 0.1 ns. Load: the index midpoint
+# nearest the geometric centre of the arc's load range.
+proc jitter::point {name related output} {
+    variable target_slew
+    lassign [kit::arc_index $name $related $output] slews loads
+    set slew [nearest [midpoints $slews] $target_slew]
+    set centre [expr {sqrt([lindex $loads 0] * [lindex $loads end])}]
+    set load [nearest [midpoints $loads] $centre log]
+    return [list $slew $load]
+}
+
+# Arcs driven from the pin of the cell's clock input stage.
+proc jitter::clock_arcs {cell} {
+    set input [dict get $cell stage input]
+    set ids {}
+    dict for {id arc} [dict get $cell arcs] {
+        if {[dict get $arc related] eq $input} {
+            lappend ids $id
+        }
+    }
+    if {[llength $ids] == 0} {
+        error "[cells::short [dict get $cell name]] has no arc from its stage input $input"
+    }
+    return $ids
+}
+
+# The variant's steps, repeated. Fast changes that leave a pin where it is
+# are dropped. Each measured edge is preceded by a noise step, a quiet
+# time and then the input ramp.
+proc jitter::timeline {initial steps slew window repeats} {
+    variable ramp
+    set levels $initial
+    set time $deck::lead
+    set events {}
+    for {set repeat 0} {$repeat < $repeats} {incr repeat} {
+        foreach step $steps {
+            lassign $step pin value edge
+            if {![dict exists $levels $pin]} {
+                error "pin $pin changes but has no initial value"
+            }
+            set same [expr {[dict get $levels $pin] == $value}]
+            if {$edge in {- settle}} {
+                if {$same} {
+                    continue
+                }
+                set swing [deck::full_swing $deck::fast_slew]
+                set wait $deck::fast_settle
+                if {$edge eq "settle"} {
+                    set wait [expr {max($wait, $window)}]
+                }
+                set event [dict create pin $pin value $value edge - repeat $repeat \
+                    start $time swing $swing end [expr {$time + $swing}] \
+                    stop [expr {$time + $swing + $wait}]]
+            } else {
+                if {$same} {
+                    error "measured step $step does not move $pin"
+                }
+                set swing [deck::full_swing $slew]
+                set start [expr {$time + $ramp + $window}]
+                set event [dict create pin $pin value $value edge $edge repeat $repeat \
+                    noise $time start $start swing $swing end [expr {$start + $swing}] \
+                    stop [expr {$start + $swing + $window}]]
+            }
+            dict set levels $pin $value
+            lappend events $event
+            set time [dict get $event stop]
+        }
+    }
+    return [dict create events $events stop $time]
+}
+
+proc jitter::measured {events} {
+    set result {}
+    foreach event $events {
+        if {[dict get $event edge] ne "-"} {
+            lappend result $event
+        }
+    }
+    return $result
+}
+
+proc jitter::pwl_line {name nodes points} {
+    set pairs {}
+    foreach {time value} $points {
+        lappend pairs "[util::spice_number $time] [util::spice_number $value]"
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $pairs]} {incr i 4} {
+        lappend lines [join [lrange $pairs $i [expr {$i + 3}]] "  "]
+    }
+    return "$name $nodes pwl([join $lines "\n+ "])"
+}
+
+# Inputs are driven from node 0, not from the cell's ground, so that a ground
+# shift reaches the cell only through its rails.
+proc jitter::sources {initial events} {
+    set vdd $deck::vdd
+    set lines {}
+    foreach pin [dict keys $initial] {
+        set level [expr {[dict get $initial $pin] * $vdd}]
+        set points [list 0 $level]
+        foreach event $events {
+            if {[dict get $event pin] ne $pin} {
+                continue
+            }
+            set next [expr {[dict get $event value] * $vdd}]
+            lappend points [dict get $event start] $level [dict get $event end] $next
+            set level $next
+        }
+        set net [string tolower $pin]
+        lappend lines [pwl_line v$net "$net 0" $points]
+    }
+    return [join $lines \n]
+}
+
+# One noise pair per measured edge, stepped in at that edge's noise time.
+proc jitter::rails {events pairs} {
+    variable ramp
+    set vdd $deck::vdd
+    set edges [measured $events]
+    if {[llength $edges] != [llength $pairs]} {
+        error "[llength $pairs] noise pairs for [llength $edges] measured edges"
+    }
+    set supply [list 0 $vdd]
+    set ground [list 0 0.0]
+    set previous {0.0 0.0}
+    foreach event $edges pair $pairs {
+        set time [dict get $event noise]
+        lassign $previous old_v old_g
+        lassign $pair dv dg
+        lappend supply $time [expr {$vdd + $old_v}] [expr {$time + $ramp}] [expr {$vdd + $dv}]
+        lappend ground $time $old_g [expr {$time + $ramp}] $dg
+        set previous $pair
+    }
+    return [join [list [pwl_line vsupply "vpwr 0" $supply] [pwl_line vground "vgnd 0" $ground]] \n]
+}
+
+proc jitter::delay_line {name input output event} {
+    set vdd $deck::vdd
+    set input_level [format %.6g [expr {[deck::threshold input] * $vdd}]]
+    set output_level [format %.6g [expr {[deck::threshold output] * $vdd}]]
+    set direction [expr {[dict get $event value] ? "rise" : "fall"}]
+    set td [util::spice_number [dict get $event start]]
+    return "meas tran $name trig v($input) val=$input_level $direction=1 td=$td\
+        targ v($output) val=$output_level [dict get $event edge]=1 td=$td"
+}
+
+# ------------------------------------------------------------------------------
+# Static shifts
+# ------------------------------------------------------------------------------
+
+proc jitter::shift_points {vdd} {
+    variable shift
+    set h [expr {$shift * $vdd}]
+    return [list nominal 0.0 0.0 supply_up $h 0.0 supply_down -$h 0.0 \
+                 ground_up 0.0 $h ground_down 0.0 -$h]
+}
+
+proc jitter::static_job {cell id slew load window} {
+    set name [dict get $cell name]
+    set arc [dict get $cell arcs $id]
+    set variant [lindex [dict values [dict get $arc variants]] 0]
+    set input [string tolower [dict get $arc related]]
+    set output [string tolower [dict get $arc output]]
+    set vdd $deck::vdd
+
+    set timeline [timeline [dict get $variant initial] [dict get $variant steps] $slew $window 1]
+    set events [dict get $timeline events]
+    set step [deck::max_step $slew]
+    set stop [expr {[dict get $timeline stop] + 20 * $step}]
+    set first [lindex [measured $events] 0]
+
+    set control {}
+    set expect {}
+    set optional {}
+    set echo {}
+    set n 0
+    foreach {label dv dg} [shift_points $vdd] {
+        lappend control "* point $n $label"
+        lappend control {*}[deck::alter_lines [list dv $dv dg $dg]]
+        lappend control "tran [util::spice_number $step] [util::spice_number $stop] 0 [util::spice_number $step]"
+        set at [util::spice_number [dict get $first start]]
+        lappend control "meas tran supply_p$n find v(vpwr) at=$at" "meas tran ground_p$n find v(vgnd) at=$at"
+        lappend expect supply_p$n ground_p$n
+        dict set echo supply_p$n [expr {$vdd + $dv}]
+        dict set echo ground_p$n $dg
+        foreach event [measured $events] {
+            set edge [dict get $event edge]
+            set td [util::spice_number [dict get $event start]]
+            set settle [expr {$edge eq "rise" ? 0.95 : 0.05}]
+            lappend control [delay_line delay_${edge}_p$n $input $output $event]
+            lappend control "meas tran level_${edge}_p$n find v($output) at=$td"
+            lappend control "meas tran settle_${edge}_p$n when v($output)=[format %.6g [expr {$settle * $vdd}]] $edge=1 td=$td"
+            lappend expect delay_${edge}_p$n level_${edge}_p$n settle_${edge}_p$n
+            lappend optional settle_${edge}_p$n
+        }
+        incr n
+    }
+
+    set fields [dict merge [deck::common] [dict create cell $name arc $id \
+        subckts [deck::subckt $name] \
+        sources [sources [dict get $variant initial] $events] \
+        instance [deck::instance xdut $name {}] output $output \
+        load [util::spice_number $load] points [join $control \n]]]
+    set text [deck::fill static_shift.sp $fields]
+    set job [pool::job "[cells::short $name] $id static shifts" $text $expect \
+        optional $optional echo $echo steps [expr {round($n * $stop / $step)}]]
+    return [list $job $events]
+}
+
+# Returns label -> edge -> {delay level settle}, settle relative to the
+# input ramp start or empty when the output never got there.
+proc jitter::static_results {values events} {
+    set vdd $deck::vdd
+    set results {}
+    set n 0
+    foreach {label dv dg} [shift_points $vdd] {
+        foreach event [measured $events] {
+            set edge [dict get $event edge]
+            foreach key {delay level} {
+                set name ${key}_${edge}_p$n
+                if {![dict exists $values $name]} {
+                    error "static shift $label: $name is missing"
+                }
+                numbers [list [dict get $values $name]] $name
+            }
+            set level [dict get $values level_${edge}_p$n]
+            if {$edge eq "rise" && $level > 0.1 * $vdd || $edge eq "fall" && $level < 0.9 * $vdd} {
+                error "static shift $label: output starts at $level V before its $edge edge"
+            }
+            set settle {}
+            if {[dict exists $values settle_${edge}_p$n]} {
+                set settle [expr {[dict get $values settle_${edge}_p$n] - [dict get $event start]}]
+            }
+            dict set results $label $edge [dict create delay [dict get $values delay_${edge}_p$n] \
+                level $level settle $settle]
+        }
+        incr n
+    }
+    return $results
+}
+
+proc jitter::first_window {load} {
+    return [expr {0.5e-9 + $load * 25e3}]
+}
+
+# Window of the noise deck from the slowest settling of any shift point.
+proc jitter::window {settles} {
+    numbers $settles "settle times"
+    return [expr {max(0.15e-9, 1.5 * [util::maximum $settles])}]
+}
+
+proc jitter::rerun_window {window attempt} {
+    variable reruns
+    if {$attempt >= $reruns} {
+        error "output does not settle after $reruns window doublings"
+    }
+    return [expr {2.0 * $window}]
+}
+
+# Central differences on both rails. Returns the static results, the
+# sensitivities per edge and the noise window.
+proc jitter::static_shift {cell id slew load} {
+    variable shift
+    set vdd $deck::vdd
+    set window [first_window $load]
+    for {set attempt 0} {1} {incr attempt} {
+        lassign [static_job $cell $id $slew $load $window] job events
+        set values [dict get [lindex [pool::run [list $job]] 0] values]
+        set results [static_results $values $events]
+        set settles {}
+        set missing 0
+        dict for {label edges} $results {
+            dict for {edge data} $edges {
+                if {[dict get $data settle] eq ""} {
+                    set missing 1
+                } else {
+                    lappend settles [dict get $data settle]
+                }
+            }
+        }
+        if {!$missing} {
+            break
+        }
+        set window [rerun_window $window $attempt]
+    }
+
+    set h [expr {$shift * $vdd}]
+    set sensitivity {}
+    foreach edge [dict keys [dict get $results nominal]] {
+        set delay {}
+        foreach label {nominal supply_up supply_down ground_up ground_down} {
+            dict set delay $label [dict get $results $label $edge delay]
+        }
+        dict set sensitivity $edge [dict create nominal [dict get $delay nominal] \
+            dv [central [dict get $delay supply_down] [dict get $delay supply_up] $h] \
+            dg [central [dict get $delay ground_down] [dict get $delay ground_up] $h]]
+    }
+    return [dict create results $results sensitivity $sensitivity window [window $settles]]
+}
+
+# ------------------------------------------------------------------------------
+# Noise deck
+# ------------------------------------------------------------------------------
+
+# expected: one {time supply ground} per measured edge, the rail values the
+# deck must show at that time.
+proc jitter::noise_job {cell id slew load events rails expected note} {
+    set name [dict get $cell name]
+    set arc [dict get $cell arcs $id]
+    set variant [lindex [dict values [dict get $arc variants]] 0]
+    set input [string tolower [dict get $arc related]]
+    set output [string tolower [dict get $arc output]]
+
+    set step [deck::max_step $slew]
+    set stop [expr {[dict get [lindex $events end] stop] + 20 * $step}]
+    set measures {}
+    set expect {}
+    set echo {}
+    foreach event [measured $events] expectation $expected {
+        set edge [dict get $event edge]
+        set suffix ${edge}_s[dict get $event repeat]
+        lassign $expectation at supply ground
+        set at [util::spice_number $at]
+        lappend measures [delay_line delay_$suffix $input $output $event]
+        lappend measures "meas tran supply_$suffix find v(vpwr) at=$at" \
+                         "meas tran ground_$suffix find v(vgnd) at=$at"
+        lappend expect delay_$suffix supply_$suffix ground_$suffix
+        dict set echo supply_$suffix $supply
+        dict set echo ground_$suffix $ground
+    }
+
+    set fields [dict merge [dict remove [deck::common] vdd] [dict create cell $name arc $id \
+        subckts [deck::subckt $name] noise_note $note rails $rails \
+        sources [sources [dict get $variant initial] $events] \
+        instance [deck::instance xdut $name {}] output $output \
+        load [util::spice_number $load] saves "v($input) v($output) v(vpwr) v(vgnd)" \
+        step [util::spice_number $step] stop [util::spice_number $stop] \
+        measures [join $measures \n]]]
+    set text [deck::fill noise.sp $fields]
+    return [pool::job "[cells::short $name] $id noise ([llength $expected] samples)" $text $expect \
+        echo $echo steps [expr {round($stop / $step)}]]
+}
+
+# Per edge: the delays and the rail values of each sample, in sample order.
+proc jitter::sample_lists {values events noise} {
+    set lists {}
+    foreach event [measured $events] pair $noise {
+        set edge [dict get $event edge]
+        set name delay_${edge}_s[dict get $event repeat]
+        if {![dict exists $values $name]} {
+            error "noise run: $name is missing"
+        }
+        lassign $pair supply ground
+        dict lappend lists $edge [list [dict get $values $name] $supply $ground]
+    }
+    set result {}
+    dict for {edge rows} $lists {
+        set delays {}
+        set supply {}
+        set ground {}
+        foreach row $rows {
+            lassign $row delay v g
+            lappend delays $delay
+            lappend supply $v
+            lappend ground $g
+        }
+        dict set result $edge [dict create delays $delays supply $supply ground $ground]
+    }
+    return $result
+}
+
+proc jitter::noise_run {cell id slew load window} {
+    variable samples
+    variable noise_limit
+    variable spread
+    variable seed
+    set vdd $deck::vdd
+    set variant [lindex [dict values [dict get $cell arcs $id variants]] 0]
+    set timeline [timeline [dict get $variant initial] [dict get $variant steps] $slew $window $samples]
+    set events [dict get $timeline events]
+    set edges [measured $events]
+    set pairs [noise_pairs [llength $edges] $vdd]
+    set expected {}
+    foreach event $edges pair $pairs {
+        lassign $pair dv dg
+        lappend expected [list [dict get $event start] [expr {$vdd + $dv}] $dg]
+    }
+    set note [format "seed %d, sigma %.4g V, truncated at %.4g V, one pair per measured edge" \
+        $seed [expr {$noise_limit * $vdd / $spread}] [expr {$noise_limit * $vdd}]]
+    set job [noise_job $cell $id $slew $load $events [rails $events $pairs] $expected $note]
+    set values [dict get [lindex [pool::run [list $job]] 0] values]
+    return [sample_lists $values $events $pairs]
+}
+
+# ------------------------------------------------------------------------------
+# Closed-form prediction
+# ------------------------------------------------------------------------------
+
+# Reads the model only when the fit stage has written its parameters. The
+# model's sensitivities are those of the clock stage, so they are compared
+# only where the stage output is the arc output.
+proc jitter::closed_form {cell id rows} {
+    set short [cells::short [dict get $cell name]]
+    set path [util::build fit $short.tcl]
+    set result {}
+    if {![file exists $path]} {
+        foreach edge [dict keys $rows] {
+            dict set result $edge "not run: build/fit/$short.tcl is missing"
+        }
+        return $result
+    }
+    set arc [dict get $cell arcs $id]
+    if {[dict get $cell stage output] ne [dict get $arc output]} {
+        foreach edge [dict keys $rows] {
+            dict set result $edge "not run: stage node [dict get $cell stage output] is not sampled"
+        }
+        return $result
+    }
+    package require exalt::model
+    set variance [noise_variance $deck::vdd]
+    dict for {edge row} $rows {
+        set model [model::sensitivity $short $edge]
+        dict set result $edge [predicted_sigma [dict get $model dv] [dict get $model dg] $variance $variance]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Output files
+# ------------------------------------------------------------------------------
+
+proc jitter::ps {value} {
+    return [format %.4f [expr {$value * 1e12}]]
+}
+
+proc jitter::generated {command} {
+    return "# generated by \"$command\", git [util::git_revision]"
+}
+
+proc jitter::table_csv {short rows command} {
+    set lines [list [generated $command] [join {
+        arc edge slew_ns load_pf delay_ps dt_dv_ps_per_v dt_dg_ps_per_v
+        fit_dt_dv_ps_per_v fit_dt_dg_ps_per_v samples predicted_ps sampled_ps
+        low_ps high_ps residual_pct closed_form_ps pass} ,]]
+    foreach row $rows {
+        set closed [dict get $row closed_form]
+        if {[string is double -strict $closed]} {
+            set closed [ps $closed]
+        }
+        lappend lines [join [list [dict get $row arc] [dict get $row edge] \
+            [format %.5g [expr {[dict get $row slew] * 1e9}]] \
+            [format %.5g [expr {[dict get $row load] * 1e12}]] \
+            [ps [dict get $row nominal]] [ps [dict get $row dv]] [ps [dict get $row dg]] \
+            [ps [dict get $row fit_dv]] [ps [dict get $row fit_dg]] [dict get $row samples] \
+            [ps [dict get $row predicted]] [ps [dict get $row sampled]] \
+            [ps [dict get $row low]] [ps [dict get $row high]] \
+            [format %.2f [expr {100.0 * [dict get $row share]}]] $closed [dict get $row pass]] ,]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc jitter::check_items {short rows} {
+    variable samples
+    variable residual
+    set items {}
+    foreach row $rows {
+        set stem $short/[dict get $row arc]/[dict get $row edge]
+        lappend items [dict create name $stem/samples value [dict get $row samples] \
+            lower $samples upper {} pass [expr {[dict get $row samples] >= $samples}]]
+        lappend items [dict create name $stem/sigma_ps value [ps [dict get $row predicted]] \
+            lower [ps [dict get $row low]] upper [ps [dict get $row high]] pass [dict get $row inside]]
+        lappend items [dict create name $stem/residual_pct \
+            value [format %.2f [expr {100.0 * [dict get $row share]}]] \
+            lower {} upper [format %.2f [expr {100.0 * $residual}]] pass [dict get $row close]]
+    }
+    return $items
+}
+
+proc jitter::check_csv {items command} {
+    set lines [list [generated $command] "item,value,lower,upper,pass"]
+    foreach item $items {
+        lappend lines [join [list [dict get $item name] [dict get $item value] \
+            [dict get $item lower] [dict get $item upper] [dict get $item pass]] ,]
+    }
+    return "[join $lines \n]\n"
+}
+
+# ------------------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------------------
+
+proc jitter::run {short} {
+    set cell [cells::load $short]
+    deck::configure [kit::header]
+    set name [dict get $cell name]
+    set variance [noise_variance $deck::vdd]
+    set command "tclsh exalt.tcl jitter $short"
+
+    set rows {}
+    foreach id [clock_arcs $cell] {
+        set arc [dict get $cell arcs $id]
+        lassign [point $name [dict get $arc related] [dict get $arc output]] slew load
+        util::say "$short $id: static shifts at slew [format %.4g [expr {$slew * 1e9}]] ns, load [format %.4g [expr {$load * 1e12}]] pF"
+        set static [static_shift $cell $id $slew $load]
+        set window [dict get $static window]
+        util::say "$short $id: noise run, window [format %.3g [expr {$window * 1e9}]] ns per edge"
+        set lists [noise_run $cell $id $slew $load $window]
+
+        set edge_rows {}
+        dict for {edge sensitivity} [dict get $static sensitivity] {
+            if {![dict exists $lists $edge]} {
+                error "$short $id: the noise run has no $edge samples"
+            }
+            set data [dict get $lists $edge]
+            set result [evaluate [dict get $data delays] [dict get $data supply] [dict get $data ground] \
+                [dict get $sensitivity dv] [dict get $sensitivity dg] $variance $variance]
+            dict set edge_rows $edge [dict merge $result $sensitivity \
+                [dict create arc $id edge $edge slew $slew load $load]]
+        }
+        set closed [closed_form $cell $id $edge_rows]
+        dict for {edge row} $edge_rows {
+            lappend rows [dict merge $row [dict create closed_form [dict get $closed $edge]]]
+        }
+    }
+
+    util::spit [util::build jitter $short.csv] [table_csv $short $rows $command]
+    set items [check_items $short $rows]
+    util::spit [util::build check $short.jitter.csv] [check_csv $items $command]
+
+    set misses {}
+    foreach item $items {
+        if {![dict get $item pass]} {
+            lappend misses "[dict get $item name] [dict get $item value] (bounds [dict get $item lower] to [dict get $item upper])"
+        }
+    }
+    foreach row $rows {
+        util::say [format "%s %s %s: predicted %.3f ps, sampled %.3f ps in \[%.3f, %.3f\], residual %.1f %%" \
+            $short [dict get $row arc] [dict get $row edge] [expr {[dict get $row predicted] * 1e12}] \
+            [expr {[dict get $row sampled] * 1e12}] [expr {[dict get $row low] * 1e12}] \
+            [expr {[dict get $row high] * 1e12}] [expr {100.0 * [dict get $row share]}]]
+    }
+    if {[llength $misses]} {
+        error "[llength $misses] jitter check(s) miss:\n    [join $misses "\n    "]"
+    }
+    return $rows
+}
+
+# ------------------------------------------------------------------------------
+# Noise step sweep
+# ------------------------------------------------------------------------------
+
+# Noise value of a breakpoint sequence at a time, as the PWL source gives it.
+proc jitter::pwl_value {values interval time} {
+    set position [expr {$time / $interval}]
+    set k [expr {int(floor($position))}]
+    if {$k < 0 || $k + 1 >= [llength $values]} {
+        error "time $time lies outside the noise sequence"
+    }
+    set f [expr {$position - $k}]
+    return [expr {(1.0 - $f) * [lindex $values $k] + $f * [lindex $values $k+1]}]
+}
+
+# Rail noise with a fresh value every interval and straight lines between,
+# independent of the edges. Each sample is judged against the quasi-static
+# prediction from the rail values at its input's 50 % crossing.
+proc jitter::lowpass {short {intervals {}}} {
+    variable lowpass_steps
+    variable noise_limit
+    variable spread
+    variable seed
+    variable samples
+    if {$intervals eq ""} {
+        set intervals $lowpass_steps
+    }
+    set cell [cells::load $short]
+    deck::configure [kit::header]
+    set name [dict get $cell name]
+    set vdd $deck::vdd
+    set variance [noise_variance $vdd]
+    set limit [expr {$noise_limit * $vdd}]
+
+    set rows {}
+    foreach id [clock_arcs $cell] {
+        set arc [dict get $cell arcs $id]
+        set variant [lindex [dict values [dict get $arc variants]] 0]
+        lassign [point $name [dict get $arc related] [dict get $arc output]] slew load
+        set static [static_shift $cell $id $slew $load]
+        set timeline [timeline [dict get $variant initial] [dict get $variant steps] \
+            $slew [dict get $static window] $samples]
+        set events [dict get $timeline events]
+        set stop [expr {[dict get $timeline stop] + 20 * [deck::max_step $slew]}]
+
+        foreach interval $intervals {
+            set count [expr {int(ceil($stop / $interval)) + 2}]
+            set values [gaussian_sequence [expr {2 * $count}] [expr {$limit / $spread}] $limit $seed]
+            set supply_values {}
+            set ground_values {}
+            set supply_points {}
+            set ground_points {}
+            set k 0
+            foreach {dv dg} $values {
+                lappend supply_values $dv
+                lappend ground_values $dg
+                lappend supply_points [expr {$k * $interval}] [expr {$vdd + $dv}]
+                lappend ground_points [expr {$k * $interval}] $dg
+                incr k
+            }
+            set rails [join [list [pwl_line vsupply "vpwr 0" $supply_points] \
+                                  [pwl_line vground "vgnd 0" $ground_points]] \n]
+            set expected {}
+            set pairs {}
+            foreach event [measured $events] {
+                set at [expr {[dict get $event start] + [dict get $event swing] / 2.0}]
+                set dv [pwl_value $supply_values $interval $at]
+                set dg [pwl_value $ground_values $interval $at]
+                lappend expected [list $at [expr {$vdd + $dv}] $dg]
+                lappend pairs [list $dv $dg]
+            }
+            set note [format "seed %d, sigma %.4g V, truncated at %.4g V, a new value every %.4g ns" \
+                $seed [expr {$limit / $spread}] $limit [expr {$interval * 1e9}]]
+            set job [noise_job $cell $id $slew $load $events $rails $expected $note]
+            util::say "$short $id: noise step time [format %.4g [expr {$interval * 1e9}]] ns"
+            set run [dict get [lindex [pool::run [list $job]] 0] values]
+
+            dict for {edge data} [sample_lists $run $events $pairs] {
+                set sensitivity [dict get $static sensitivity $edge]
+                set dv [dict get $sensitivity dv]
+                set dg [dict get $sensitivity dg]
+                set delays [dict get $data delays]
+                count_check $delays $samples "$edge delays at step time $interval"
+                set quasi {}
+                foreach v [dict get $data supply] g [dict get $data ground] {
+                    lappend quasi [expr {$dv * $v + $dg * $g}]
+                }
+                set sampled [util::sigma $delays]
+                set quasi_sigma [util::sigma $quasi]
+                lappend rows [dict create arc $id edge $edge interval $interval samples [llength $delays] \
+                    sampled $sampled quasi $quasi_sigma \
+                    static [predicted_sigma $dv $dg $variance $variance] \
+                    share [residual_share $delays [dict get $data supply] [dict get $data ground] $dv $dg]]
+            }
+        }
+    }
+
+    set lines [list [generated "jitter::lowpass $short"] \
+        "arc,edge,step_ns,samples,sampled_ps,quasi_static_ps,static_ps,sampled_over_quasi,residual_pct"]
+    foreach row $rows {
+        lappend lines [join [list [dict get $row arc] [dict get $row edge] \
+            [format %.4g [expr {[dict get $row interval] * 1e9}]] [dict get $row samples] \
+            [ps [dict get $row sampled]] [ps [dict get $row quasi]] [ps [dict get $row static]] \
+            [format %.3f [expr {[dict get $row sampled] / [dict get $row quasi]}]] \
+            [format %.2f [expr {100.0 * [dict get $row share]}]]] ,]
+    }
+    util::spit [util::build jitter $short.lowpass.csv] "[join $lines \n]\n"
+    return $rows
+}

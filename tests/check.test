@@ -1,0 +1,72 @@
+# ==============================================================================
+# check.test : own gates over read-back status and the pending list
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require exalt::check
+
+set scratch [makeDirectory check_build]
+set ::env(EXALT_BUILD) $scratch
+
+proc put_status {short pass failed} {
+    util::write_dict [util::build check $short.status] [dict create cell $short pass $pass \
+        nldm [dict create items 10 failed $failed worst_ratio 1.2 worst x] \
+        ecsm [dict create items 10 failed {} worst_ratio 0.5 worst y]]
+}
+
+set rows [dict create study:miss:* wildcard "study:miss:dfxtp_1/CLK_Q/fall/delay" "6.1 % at 1.5 ns"]
+
+test check-1.1 {a narrowed row lists its cell} -body {
+    check::listed $rows study:miss:dfxtp_1
+} -result 1
+
+test check-1.2 {the bare wildcard row lists nothing} -body {
+    check::listed $rows study:miss:clkinv_2
+} -result 0
+
+test check-1.3 {a passing cell in the library holds} -body {
+    put_status clkinv_2 1 {}
+    check::cells clkinv_2 $rows {included clkinv_2 left_out {}}
+} -result {}
+
+test check-1.4 {a passing cell missing from the library fails} -body {
+    put_status clkinv_2 1 {}
+    llength [check::cells clkinv_2 $rows {included {} left_out clkinv_2}]
+} -result 1
+
+test check-1.5 {a missing cell in the library fails} -body {
+    put_status clkinv_2 0 {clkinv_2/A_Y/fall/delay/1ns/0.1pF}
+    string match "*is in the library*" [check::cells clkinv_2 $rows {included clkinv_2 left_out {}}]
+} -result 1
+
+test check-1.6 {a missing cell left out and listed by name holds} -body {
+    put_status dfxtp_1 0 {dfxtp_1/CLK_Q/fall/delay/1ns/0.1pF}
+    check::cells dfxtp_1 $rows {included {} left_out dfxtp_1}
+} -result {}
+
+test check-1.7 {a missing cell left out without its own row fails} -body {
+    put_status clkinv_2 0 {clkinv_2/A_Y/fall/delay/1ns/0.1pF}
+    string match "*has no study:miss:clkinv_2 row*" [check::cells clkinv_2 $rows {included {} left_out clkinv_2}]
+} -result 1
+
+test check-1.8 {a cell with no status fails} -body {
+    check::cells dlxtp_1 $rows {included {} left_out {}}
+} -returnCodes error -match glob -result {dlxtp_1 has no read-back status*}
+
+test check-1.9 {a garbled status fails} -body {
+    util::spit [util::build check sdfxtp_1.status] "cell \{unbalanced"
+    check::cells sdfxtp_1 $rows {included {} left_out {}}
+} -returnCodes error -match glob -result {garbled dictionary*}
+
+test check-1.10 {the pending list is read by key, comments and blanks skipped} -body {
+    set path [makeFile "# key reason\n\nstudy:pool   not built yet\nexalt:faults:*  a fault\n" pending]
+    dict keys [check::pending_rows $path]
+} -result {study:pool exalt:faults:*}
+
+test check-1.11 {a missing pending list fails} -body {
+    check::pending_rows [file join $scratch no_pending]
+} -returnCodes error -match glob -result {missing pending list*}
+
+unset ::env(EXALT_BUILD)
+cleanupTests

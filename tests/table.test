@@ -1,0 +1,100 @@
+# ==============================================================================
+# table.test : bilinear lookup and midpoint axes
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require exalt::table
+
+# ------------------------------------------------------------------------------
+# Lookup on a table whose corners all differ
+# ------------------------------------------------------------------------------
+
+# z = 1 + 2x + 3y + 5xy on a 3 by 3 grid with uneven spacing, so bilinear
+# interpolation is exact and every corner differs.
+proc plane {x y} {
+    return [expr {1.0 + 2.0 * $x + 3.0 * $y + 5.0 * $x * $y}]
+}
+set first  {0.0 1.0 4.0}
+set second {0.0 2.0 3.0}
+set rows {}
+foreach x $first {
+    set row {}
+    foreach y $second {
+        lappend row [plane $x $y]
+    }
+    lappend rows $row
+}
+
+test table-1.1 {on a grid point} -body {
+    table::lookup $first $second $rows 1.0 2.0
+} -result [plane 1.0 2.0]
+
+test table-1.2 {off the grid in both axes, first interval} -body {
+    format %.9f [table::lookup $first $second $rows 0.25 0.5]
+} -result [format %.9f [plane 0.25 0.5]]
+
+test table-1.3 {off the grid in both axes, last interval of each axis} -body {
+    format %.9f [table::lookup $first $second $rows 3.1 2.7]
+} -result [format %.9f [plane 3.1 2.7]]
+
+test table-1.4 {last interval of the first axis only} -body {
+    format %.9f [table::lookup $first $second $rows 2.5 1.0]
+} -result [format %.9f [plane 2.5 1.0]]
+
+test table-1.5 {last interval of the second axis only} -body {
+    format %.9f [table::lookup $first $second $rows 0.5 2.5]
+} -result [format %.9f [plane 0.5 2.5]]
+
+# a surface with curvature: the bilinear value is the hand-computed blend
+test table-1.6 {curved surface against a hand blend} -body {
+    set curved {{0.0 1.0} {4.0 9.0}}
+    # at u = 0.25, v = 0.5: 0.75*0.5*0 + 0.75*0.5*1 + 0.25*0.5*4 + 0.25*0.5*9
+    format %.6f [table::lookup {0.0 2.0} {0.0 1.0} $curved 0.5 0.5]
+} -result 2.000000
+
+test table-1.7 {beyond the axis extrapolates from the end interval} -body {
+    format %.9f [table::lookup $first $second $rows 5.0 4.0]
+} -result [format %.9f [plane 5.0 4.0]]
+
+test table-1.8 {rows do not match the first axis} -body {
+    table::lookup $first $second [lrange $rows 0 1] 1.0 1.0
+} -returnCodes error -match glob -result {table has 2 rows*}
+
+test table-1.9 {row length does not match the second axis} -body {
+    table::lookup $first $second [list {1 2 3} {1 2} {1 2 3}] 1.0 1.0
+} -returnCodes error -match glob -result {table row has 2 values*}
+
+test table-1.10 {axis not increasing} -body {
+    table::lookup {0.0 2.0 1.0} $second $rows 1.0 1.0
+} -returnCodes error -match glob -result {*not increasing*}
+
+test table-1.11 {single-point axis} -body {
+    table::lookup {1.0} {1.0} {{3.0}} 1.0 1.0
+} -returnCodes error -match glob -result {*needs two values*}
+
+test table-1.12 {garbled value in a row} -body {
+    table::lookup {0.0 1.0} {0.0 1.0} {{1.0 x} {2.0 3.0}} 0.5 0.5
+} -returnCodes error -match glob -result {*}
+
+# ------------------------------------------------------------------------------
+# Midpoints and refinement
+# ------------------------------------------------------------------------------
+
+test table-2.1 {arithmetic midpoints} -body {
+    table::midpoints {0.0 1.0 4.0}
+} -result {0.5 2.5}
+
+test table-2.2 {interval of a midpoint, last interval} -body {
+    table::midpoint_interval {0.0 1.0 4.0} 2.5
+} -result 1
+
+test table-2.3 {a grid value is no midpoint} -body {
+    table::midpoint_interval {0.0 1.0 4.0} 1.0
+} -result -1
+
+test table-2.4 {insert keeps the axis sorted and unique} -body {
+    table::insert {0.0 1.0 4.0} 2.5
+} -result {0.0 1.0 2.5 4.0}
+
+cleanupTests

@@ -1,0 +1,124 @@
+# ==============================================================================
+# validate.test : read-back comparison of written tables
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require exalt::validate
+
+set here [file dirname [file normalize [info script]]]
+set case [file join $here cases validate_inv.lib]
+
+# ------------------------------------------------------------------------------
+# Bound
+# ------------------------------------------------------------------------------
+
+test validate-1.1 {5 % governs above 40 ps, just inside} -body {
+    dict get [validate::item x 104.99e-12 100e-12] pass
+} -result 1
+
+test validate-1.2 {5 % governs above 40 ps, just past} -body {
+    dict get [validate::item x 105.01e-12 100e-12] pass
+} -result 0
+
+test validate-1.3 {2 ps governs below 40 ps, just inside and just past} -body {
+    list [dict get [validate::item x 11.99e-12 10e-12] pass] [dict get [validate::item x 12.01e-12 10e-12] pass]
+} -result {1 0}
+
+test validate-1.4 {the bound is taken on the direct value, not the table} -body {
+    list [dict get [validate::item x 95.1e-12 100e-12] pass] [dict get [validate::item x 100e-12 95.1e-12] pass]
+} -result {1 0}
+
+# ------------------------------------------------------------------------------
+# Crossing order
+# ------------------------------------------------------------------------------
+
+test validate-2.1 {rising set in order} -body {
+    validate::set_order rise {0.2 1.0 0.5 2.0 0.8 3.0}
+} -result 1
+
+test validate-2.2 {rising set that runs the wrong way} -body {
+    validate::set_order rise {0.2 3.0 0.5 2.0 0.8 1.0}
+} -result 0
+
+test validate-2.3 {falling set in order and run the wrong way} -body {
+    list [validate::set_order fall {0.2 3.0 0.5 2.0 0.8 1.0}] [validate::set_order fall {0.2 1.0 0.5 2.0 0.8 3.0}]
+} -result {1 0}
+
+test validate-2.4 {two equal times are no order} -body {
+    validate::set_order rise {0.2 1.0 0.5 1.0 0.8 3.0}
+} -result 0
+
+# ------------------------------------------------------------------------------
+# Worst pick
+# ------------------------------------------------------------------------------
+
+test validate-3.1 {worst item in either order} -body {
+    set small [validate::item small 101e-12 100e-12]
+    set large [validate::item large 104e-12 100e-12]
+    list [dict get [validate::summary [list $small $large]] worst] \
+         [dict get [validate::summary [list $large $small]] worst]
+} -result {large large}
+
+# ------------------------------------------------------------------------------
+# Read-back of a written case
+# ------------------------------------------------------------------------------
+
+# Held-out values at the off-grid point (0.2 ns, 0.035 pF) are the hand
+# bilinear blend of the case tables, for example cell_rise:
+# 0.25 (0.12 + 0.17 + 0.18 + 0.25) = 0.18 ns.
+proc case_arc {} {
+    set rise [dict create delay 0.18e-9 slew 0.2875e-9 crossings {0.2 0.0875e-9 0.5 0.18e-9 0.8 0.2725e-9}]
+    set fall [dict create delay 0.16e-9 slew 0.2625e-9 crossings {0.2 0.24e-9 0.5 0.16e-9 0.8 0.0775e-9}]
+    return [dict create related A output Y edges {rise fall} \
+        heldout [dict create {0.2e-9 0.035e-12} [dict create rise $rise fall $fall]]]
+}
+
+test validate-4.1 {a faithful file passes every item, in every quantity} -body {
+    set body [validate::library $case]
+    lassign [validate::units $body $case] time load
+    lassign [validate::arc_items {name sky130_fd_sc_hd__clkinv_2} A_Y [case_arc] $body $body $time $load] nldm ecsm
+    list [llength $nldm] [llength $ecsm] [llength [dict get [validate::summary [concat $nldm $ecsm]] failed]]
+} -result {4 18 0}
+
+test validate-4.2 {a file with rise and fall swapped fails order and crossing items} -body {
+    set text [util::slurp $case]
+    set swapped [string map {rise_transition FALLTMP fall_transition rise_transition} $text]
+    set swapped [string map {FALLTMP fall_transition} $swapped]
+    set path [makeFile $swapped swapped.lib]
+    set body [validate::library $path]
+    lassign [validate::arc_items {name sky130_fd_sc_hd__clkinv_2} A_Y [case_arc] $body $body 1e-9 1e-12] nldm ecsm
+    set failed [dict get [validate::summary $ecsm] failed]
+    list [expr {[llength $failed] > 0}] [expr {[lsearch -glob $failed */rise/order/*] >= 0}]
+} -result {1 1}
+
+test validate-4.3 {times written in ps where ns belong fail every delay item} -body {
+    set text [util::slurp $case]
+    set scaled [string map {{"0.10, 0.12, 0.18", "0.14, 0.17, 0.25"} {"100, 120, 180", "140, 170, 250"}} $text]
+    set path [makeFile $scaled scaled.lib]
+    set body [validate::library $path]
+    lassign [validate::arc_items {name sky130_fd_sc_hd__clkinv_2} A_Y [case_arc] $body $body 1e-9 1e-12] nldm ecsm
+    set failed [dict get [validate::summary $nldm] failed]
+    lsearch -all -inline -glob $failed */rise/delay/*
+} -result {clkinv_2/A_Y/rise/delay/0.2ns/0.035pF}
+
+test validate-4.4 {a missing file fails} -body {
+    validate::library [file join $here cases no_such_file.lib]
+} -returnCodes error -match glob -result {missing written file*}
+
+test validate-4.5 {a garbled file fails} -body {
+    validate::library [makeFile "library (x) \{ cell (y) \{ area : ; " garbled.lib]
+} -returnCodes error -match glob -result {liberty:*}
+
+test validate-4.6 {a set with fewer times than voltages fails} -body {
+    set text [string map {{values ("0.05, 0.10, 0.15")} {values ("0.05, 0.10")}} [util::slurp $case]]
+    set body [validate::library [makeFile $text short.lib]]
+    validate::arc_items {name sky130_fd_sc_hd__clkinv_2} A_Y [case_arc] $body $body 1e-9 1e-12
+} -returnCodes error -match glob -result {*has 2 times for 3 voltages*}
+
+test validate-4.7 {a time unit other than 1ns is refused} -body {
+    set body [validate::library [makeFile [string map {1ns 1ps} [util::slurp $case]] ps.lib]]
+    validate::units $body ps.lib
+} -returnCodes error -result {ps.lib: time_unit is 1ps}
+
+cleanupTests
