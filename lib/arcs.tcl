@@ -333,6 +333,9 @@ proc arcs::compare {tables slews loads heldout} {
 # Second difference along an axis near an interval, as a bilinear error estimate.
 proc arcs::curvature {axis values i} {
     set count [llength $axis]
+    if {$count < 3} {
+        return 0.0
+    }
     set centre [expr {min(max($i, 1), $count - 2)}]
     set x0 [lindex $axis $centre-1]
     set x1 [lindex $axis $centre]

@@ -66,6 +66,19 @@ proc check::merged {} {
     return [util::read_dict $path]
 }
 
+# Missed items grouped by cell, arc, edge and quantity, with their count.
+proc check::grouped {missed} {
+    set counts {}
+    foreach name $missed {
+        dict incr counts [join [lrange [split $name /] 0 3] /]
+    }
+    set lines {}
+    dict for {group count} $counts {
+        lappend lines "$group ($count points)"
+    }
+    return [join $lines ", "]
+}
+
 # Returns a list of failure lines, empty when every gate holds.
 proc check::cells {shorts rows merged} {
     set failures {}
@@ -80,11 +93,11 @@ proc check::cells {shorts rows merged} {
         }
         set missed [concat [dict get $status nldm failed] [dict get $status ecsm failed]]
         if {$in_library} {
-            lappend failures "$short misses [llength $missed] read-back items but is in the library: [lrange $missed 0 4]"
+            lappend failures "$short misses [llength $missed] read-back items but is in the library: [grouped $missed]"
             continue
         }
         if {![listed $rows study:miss:$short]} {
-            lappend failures "$short is left out for [llength $missed] missed items and has no study:miss:$short row: [lrange $missed 0 4]"
+            lappend failures "$short is left out for [llength $missed] missed items and has no study:miss:$short row: [grouped $missed]"
         }
     }
     return $failures

@@ -20,7 +20,8 @@ proc merge::status {short} {
     return [util::read_dict $path]
 }
 
-# A cell joins the library only when its own held-out check passed.
+# A cell joins the library only when its own held-out check passed. With no
+# cells named, every cell that has a read-back status is taken.
 proc merge::run {shorts} {
     set header [kit::header]
     set groups {}
@@ -37,8 +38,13 @@ proc merge::run {shorts} {
         set name [dict get $cell name]
         set text [util::slurp [util::build lib cells $name.lib]]
         lappend groups [liberty::cell_text $text $name]
-        foreach {match template rows columns} [regexp -all -inline {lu_table_template \("(exalt_delay_(\d+)x(\d+))"\)} $text] {
-            dict set templates $template [list $rows $columns]
+        foreach block [regexp -all -inline {\n    lu_table_template \("[^"]+"\) \{.*?\n    \}} $text] {
+            regexp {lu_table_template \("([^"]+)"\)} $block -> template
+            set block [string trimleft $block \n]
+            if {[dict exists $templates $template] && [dict get $templates $template] ne $block} {
+                error "template $template differs between cells"
+            }
+            dict set templates $template $block
         }
         lappend included $short
     }
@@ -48,7 +54,8 @@ proc merge::run {shorts} {
     set path [util::build lib tt exalt_tt.lib]
     set lines [list [write::banner $path "tclsh exalt.tcl merge [join $shorts]" \
         [string range [sha2::sha256 -hex [join $groups]] 0 15]]]
-    lappend lines [write::library_open exalt_tt $header $templates]
+    lappend lines [write::library_open exalt_tt $header {}]
+    lappend lines {*}[dict values $templates]
     foreach group $groups {
         lappend lines "    $group"
     }

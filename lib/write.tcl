@@ -90,20 +90,26 @@ proc write::library_open {name header templates} {
         lassign $entry supply level
         lappend lines "    voltage_map (\"$supply\", [util::liberty_number $level]);"
     }
-    dict for {name size} $templates {
-        lassign $size rows columns
-        lappend lines "    lu_table_template (\"$name\") \{"
-        lappend lines "        variable_1 : input_net_transition;"
-        lappend lines "        variable_2 : total_output_net_capacitance;"
-        lappend lines "        index_1 ([liberty::quoted_list [lrange {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $rows-1]]);"
-        lappend lines "        index_2 ([liberty::quoted_list [lrange {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 $columns-1]]);"
-        lappend lines "    \}"
+    dict for {name template} $templates {
+        lappend lines [template_text $name $template]
     }
     return [join $lines \n]
 }
 
 proc write::template_name {slews loads} {
     return "exalt_delay_[llength $slews]x[llength $loads]"
+}
+
+# Tables carry their own index values, so a template's index only sets its size.
+proc write::template_text {name template} {
+    set counting {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
+    set lines [list "    lu_table_template (\"$name\") \{"]
+    lappend lines "        variable_1 : [dict get $template variable_1];"
+    lappend lines "        variable_2 : [dict get $template variable_2];"
+    lappend lines "        index_1 ([liberty::quoted_list [lrange $counting 0 [dict get $template rows]-1]]);"
+    lappend lines "        index_2 ([liberty::quoted_list [lrange $counting 0 [dict get $template columns]-1]]);"
+    lappend lines "    \}"
+    return [join $lines \n]
 }
 
 # ------------------------------------------------------------------------------
@@ -171,7 +177,7 @@ proc write::ecsm_lines {arc edge time load} {
     return $lines
 }
 
-proc write::cell_text {cell arcs pins header ecsm} {
+proc write::cell_text {short cell arcs pins header ecsm} {
     variable pg_pins
     set load [load_scale $header]
     set name [dict get $cell name]
@@ -215,6 +221,12 @@ proc write::cell_text {cell arcs pins header ecsm} {
                 lappend lines "            $key : [util::liberty_number [expr {[dict get $pins $pin $field] * $load}]];"
             }
             lappend lines "            max_transition : [util::liberty_number [dict get $header default_max_transition]];"
+            if {[constrained $cell]} {
+                set text [constraint::timing_text $short $pin]
+                if {$text ne ""} {
+                    lappend lines $text
+                }
+            }
         } else {
             set maximum 0
             dict for {id arc} $arcs {
@@ -237,14 +249,28 @@ proc write::cell_text {cell arcs pins header ecsm} {
     return [join $lines \n]
 }
 
-proc write::templates {arcs} {
+proc write::templates {short cell arcs} {
     set templates {}
     dict for {id arc} $arcs {
         set slews [dict get $arc slews]
         set loads [dict get $arc loads]
-        dict set templates [template_name $slews $loads] [list [llength $slews] [llength $loads]]
+        dict set templates [template_name $slews $loads] [dict create \
+            variable_1 input_net_transition variable_2 total_output_net_capacitance \
+            rows [llength $slews] columns [llength $loads]]
+    }
+    if {[constrained $cell]} {
+        set templates [dict merge $templates [constraint::templates $short]]
     }
     return $templates
+}
+
+# A cell whose description lists constraints must have them measured.
+proc write::constrained {cell} {
+    if {[llength [dict get $cell constraints]] == 0} {
+        return 0
+    }
+    package require exalt::constraint
+    return 1
 }
 
 # ------------------------------------------------------------------------------
@@ -258,8 +284,8 @@ proc write::digest {arcs} {
 proc write::library_text {short cell arcs pins header ecsm path} {
     set kind [expr {$ecsm ? "ecsm" : "tt"}]
     set lines [list [banner $path "tclsh exalt.tcl write $short" [digest $arcs]]]
-    lappend lines [library_open "exalt_${kind}_$short" $header [templates $arcs]]
-    lappend lines [cell_text $cell $arcs $pins $header $ecsm]
+    lappend lines [library_open "exalt_${kind}_$short" $header [templates $short $cell $arcs]]
+    lappend lines [cell_text $short $cell $arcs $pins $header $ecsm]
     lappend lines "\}"
     return "[join $lines \n]\n"
 }

@@ -50,6 +50,10 @@ test check-1.7 {a missing cell left out without its own row fails} -body {
     string match "*has no study:miss:clkinv_2 row*" [check::cells clkinv_2 $rows {included {} left_out clkinv_2}]
 } -result 1
 
+test check-1.7b {misses are grouped by arc, edge and quantity} -body {
+    check::grouped {c/A_Y/rise/order/1ns/0.1pF c/A_Y/rise/order/2ns/0.1pF c/A_Y/fall/delay/1ns/0.1pF}
+} -result {c/A_Y/rise/order (2 points), c/A_Y/fall/delay (1 points)}
+
 test check-1.8 {a cell with no status fails} -body {
     check::cells dlxtp_1 $rows {included {} left_out {}}
 } -returnCodes error -match glob -result {dlxtp_1 has no read-back status*}

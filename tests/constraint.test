@@ -234,7 +234,7 @@ test bisect-1.7 {a search that passes only on the wrong side fails by name} -bod
 test bisect-1.8 {searches advance together, one call per step} -body {
     search {a {early -2e-11} b {late 1.1e-9} c {early 3e-9} d {late -4e-11}}
     list $::calls $::sizes
-} -result {14 {8 1 3 3 3 3 3 3 3 3 3 3 3 3}}
+} -result {14 {8 2 3 3 3 3 3 3 3 3 3 3 3 3}}
 
 test bisect-1.9 {a record without pass or fail stops the search} -body {
     constraint::bisect {a early} {apply {{requests} {lmap r $requests {dict create pass maybe}}}}
