@@ -24,7 +24,7 @@ KEPT_LIBS    := $(patsubst %,build/lib/cells/$(KIT)%.lib,$(COMMITTED))
 STATUS       := $(patsubst %,build/check/%.status,$(PRESENT))
 SOURCES      := $(wildcard lib/*.tcl) exalt.tcl
 
-.PHONY: all sample library check test unit signoff pending clean
+.PHONY: all sample library check test unit signoff pending liberty clean
 .SECONDARY:
 
 all:
@@ -87,6 +87,15 @@ test: unit
 	$(MAKE) sample
 	$(MAKE) signoff
 	$(MAKE) pending
+
+# refresh the committed per-cell files from the cells just built
+liberty:
+	mkdir -p liberty/ecsm
+	for cell in $(FROM_NGSPICE); do \
+	    cp build/lib/cells/$(KIT)$$cell.lib liberty/ && \
+	    cp build/ecsm/$(KIT)$$cell.ecsm.lib liberty/ecsm/ && \
+	    cp build/check/$$cell.status liberty/ || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -46,6 +46,16 @@ proc check::listed {rows prefix} {
     return 0
 }
 
+# An item is listed when a row other than the bare wildcard matches it.
+proc check::listed_item {rows name} {
+    foreach row [dict keys $rows] {
+        if {$row ne "study:miss:*" && [string match $row study:miss:$name]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # ------------------------------------------------------------------------------
 # Held-out tables and crossings
 # ------------------------------------------------------------------------------

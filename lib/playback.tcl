@@ -10,6 +10,7 @@ package require exalt::table
 package require exalt::cells
 package require exalt::kit
 package require exalt::validate
+package require exalt::pins
 package provide exalt::playback 1.0
 
 namespace eval playback {
@@ -21,10 +22,11 @@ namespace eval playback {
     variable grid_margin  0.01
     variable start_band   0.10
     variable end_band     0.05
-    # next-stage settling allowance: fixed part and seconds per farad added
+    # next-stage settling: fixed part, then seconds per farad added
     variable settle_fixed 0.1e-9
     variable settle_slope 8e3
-    variable costs        {}
+    # lookups of the receiver load, a count and never a tolerance
+    variable receiver_rounds 3
 }
 
 # ------------------------------------------------------------------------------
@@ -65,7 +67,7 @@ proc playback::summary {items} {
         worst $worst worst_ratio $worst_ratio]
 }
 
-# Order items carry no times, so their number fields stay empty.
+# order items leave the time fields empty
 proc playback::csv {items} {
     set lines [list "item,playback_ps,direct_ps,error_ps,bound_ps,pass"]
     foreach item $items {
@@ -138,12 +140,58 @@ proc playback::interpolate {slews loads tables slew load} {
 }
 
 # ------------------------------------------------------------------------------
+# Receiver load
+# ------------------------------------------------------------------------------
+
+# C1 is linear in the receiver's input slew between index values, and the end
+# intervals extrapolate, as OpenSTA does with a one-axis table.
+proc playback::receiver_c1 {table slew} {
+    set slews [dict get $table slews]
+    set values [dict get $table c1]
+    if {[llength $values] != [llength $slews]} {
+        error "receiver table has [llength $values] values of C1 for [llength $slews] slews"
+    }
+    set i [table::interval $slews $slew]
+    set low [lindex $slews $i]
+    set high [lindex $slews $i+1]
+    set u [expr {($slew - $low) / double($high - $low)}]
+    return [expr {(1 - $u) * [lindex $values $i] + $u * [lindex $values $i+1]}]
+}
+
+proc playback::output_slew {edge crossings} {
+    set low [crossing_at $crossings [deck::threshold low]]
+    set high [crossing_at $crossings [deck::threshold high]]
+    switch -- $edge {
+        rise    { set span [expr {$high - $low}] }
+        fall    { set span [expr {$low - $high}] }
+        default { error "unknown edge '$edge'" }
+    }
+    if {$span <= 0} {
+        error "$edge set gives an output slew of $span s"
+    }
+    return [expr {$span / [deck::threshold derate]}]
+}
+
+# The set is looked up at the added capacitance plus C1 of the receiver,
+# taken at the driver's output slew, and that slew depends on the load. The
+# lookup therefore runs a fixed count of rounds from the given start load.
+proc playback::receiver_load {grid table edge slew cadd start rounds} {
+    lassign $grid slews loads tables
+    set load $start
+    for {set round 0} {$round < $rounds} {incr round} {
+        set crossings [interpolate $slews $loads $tables $slew $load]
+        set load [expr {$cadd + [receiver_c1 $table [output_slew $edge $crossings]]}]
+    }
+    return $load
+}
+
+# ------------------------------------------------------------------------------
 # Waveform
 # ------------------------------------------------------------------------------
 
-# Corners of one edge as {time fraction} pairs in time order, times from the
-# driver input's 50 % crossing. Both end segments are extended along their
-# own slope to the rail.
+# Returns {time fraction} corners in time order. The end segments are
+# extended along their own slope to the rails, because the set stops at 5 %
+# and 95 % of the supply.
 proc playback::pwl {edge crossings} {
     switch -- $edge {
         rise    { set from 0.0; set to 1.0 }
@@ -182,8 +230,7 @@ proc playback::pwl {edge crossings} {
     return $points
 }
 
-# One source plays every edge in turn. Corner times are parameters, so that
-# alterparam moves them between points while the levels stay fixed.
+# one source for every played edge
 proc playback::source_line {shapes} {
     set vdd $deck::vdd
     set first [lindex [dict values $shapes] 0 0 1]
@@ -200,9 +247,8 @@ proc playback::source_line {shapes} {
     return "vdrv drv vgnd pwl([join $words])"
 }
 
-# Edges are played one after another, each held for the same span after its
-# reference time as the direct run allows after the input's 50 % crossing.
-# Corner times are rounded as the deck states them.
+# Corner times are kept as the deck prints them, so that the echoed slew
+# matches the source to the last digit.
 proc playback::segments {point} {
     set slew [dict get $point slew]
     set span [expr {[deck::full_swing $slew] / 2.0 + [dict get $point window]}]
@@ -233,7 +279,7 @@ proc playback::segments {point} {
     return $segments
 }
 
-# Time from the low to the high slew threshold of the played corners.
+# slew span of the played corners
 proc playback::played_slew {corners} {
     set low [deck::threshold low]
     set high [deck::threshold high]
@@ -256,10 +302,9 @@ proc playback::played_slew {corners} {
 # Held-out points
 # ------------------------------------------------------------------------------
 
-# Intervals whose lower end is at least floor take the points. With enough
-# intervals, count of them are spread from the first to the last and each
-# gets its midpoint. Otherwise every interval gets evenly spaced points,
-# the last intervals one more.
+# Only intervals starting at or above floor take points. With fewer
+# intervals than points, each interval takes evenly spaced points and the
+# last ones take one extra.
 proc playback::axis_points {axis count {floor {}}} {
     set intervals {}
     for {set i 0} {$i < [llength $axis] - 1} {incr i} {
@@ -294,7 +339,7 @@ proc playback::axis_points {axis count {floor {}}} {
     return $points
 }
 
-# A held-out value must sit inside an interval, clear of both ends.
+# held-out value clear of the grid
 proc playback::check_inside {axis value what} {
     variable grid_margin
     set i [table::interval $axis $value]
@@ -319,7 +364,7 @@ proc playback::same_axis {first second} {
     return 1
 }
 
-# Variants written at the four grid corners around a point.
+# variants at the four corners
 proc playback::corner_variants {written edge slews loads slew load} {
     set written_slews [dict get $written slews]
     set written_loads [dict get $written loads]
@@ -383,8 +428,7 @@ proc playback::next_instance {} {
     return [deck::instance xnext $next_cell [dict create $next_input drv Y nxt]]
 }
 
-# The cell itself, on its own stimulus variant, loaded by the next stage and
-# the added capacitor.
+# direct two-stage run
 proc playback::direct_job {cell id arc label points} {
     set name [dict get $cell name]
     set variant [dict get $arc variants $label]
@@ -396,6 +440,7 @@ proc playback::direct_job {cell id arc label points} {
     set params [concat [list cadd [dict get $first cadd]] [deck::event_params [dict get $timeline events]]]
     set sources [deck::sources [dict get $variant initial] [dict get $timeline events]]
 
+    # points
     set control {}
     set expect {}
     set optional {}
@@ -418,6 +463,7 @@ proc playback::direct_job {cell id arc label points} {
         lappend expect cn_p$n
         dict set echo cn_p$n $cadd
 
+        # measured edges
         set k 0
         foreach event $events {
             incr k
@@ -447,6 +493,7 @@ proc playback::direct_job {cell id arc label points} {
         incr n
     }
 
+    # deck
     set output [dict get $arc output]
     set driver "[deck::instance xdut $name [dict create $output drv]]\ncdrive drv vgnd 'cadd'"
     set fields [dict merge [deck::common] [dict create \
@@ -458,7 +505,7 @@ proc playback::direct_job {cell id arc label points} {
         optional $optional echo $echo steps [expr {round($total)}]]
 }
 
-# The interpolated sets as one PWL source into the next stage alone.
+# played sets into the next stage
 proc playback::playback_job {cell id points} {
     set name [dict get $cell name]
     set mid [mid_level]
@@ -537,8 +584,8 @@ proc playback::rails {edge} {
     return [expr {$edge eq "rise" ? {0 1} : {1 0}}]
 }
 
-# Per edge either {delay D arrival A} or {short 1} when the window did not
-# hold the edge. Once an edge is short, the later edges of the run are too.
+# An edge the window did not hold is short, and so is every later edge of
+# the same run, because its start levels are then unknown.
 proc playback::direct_result {arc label point n values} {
     variable start_band
     variable end_band
@@ -625,9 +672,8 @@ proc playback::doubled {point} {
     return $point
 }
 
-# Returns {direct played cost}: direct is index -> label -> edges, played is
-# index -> edges. A point whose window misses an edge is rerun with a doubled
-# window, at most reruns times, and then fails.
+# Returns {direct played cost}, with direct keyed by index and label and
+# played by index.
 proc playback::simulate {cell id arc points} {
     variable reruns
     variable least
@@ -645,6 +691,7 @@ proc playback::simulate {cell id arc points} {
 
     for {set attempt 0} {$attempt <= $reruns
                          && ([llength $pending_direct] || [llength $pending_played])} {incr attempt} {
+        # decks of this round
         set jobs {}
         set plan {}
         foreach label [lsort -unique [lmap entry $pending_direct {lindex $entry 0}]] {
@@ -665,6 +712,7 @@ proc playback::simulate {cell id arc points} {
         }
         set outcomes [pool::run $jobs]
 
+        # results and reruns
         set pending_direct {}
         set pending_played {}
         foreach entry $plan outcome $outcomes {
@@ -705,13 +753,30 @@ proc playback::simulate {cell id arc points} {
 # One arc
 # ------------------------------------------------------------------------------
 
+# The written delay of an arc is its slowest variant's, so the direct run
+# with the largest driver delay is the one compared.
+proc playback::slowest {runs} {
+    set chosen {}
+    dict for {label data} $runs {
+        if {$chosen eq "" || [dict get $data delay] > [dict get $chosen delay]} {
+            set chosen $data
+        }
+    }
+    if {$chosen eq ""} {
+        error "no direct run to choose from"
+    }
+    return $chosen
+}
+
 proc playback::plan {short id arc sets pins written} {
     variable per_axis
+    variable receiver_rounds
     set edges [cells::edges $arc]
     set grids {}
     foreach edge $edges {
         dict set grids $edge [validate::ecsm_tables [dict get $sets $edge]]
     }
+    # one grid for every edge and the arcs file
     lassign [dict get $grids [lindex $edges 0]] slews loads
     foreach edge $edges {
         lassign [dict get $grids $edge] edge_slews edge_loads
@@ -723,6 +788,7 @@ proc playback::plan {short id arc sets pins written} {
         error "$short $id: the arcs file and the ECSM file hold different grids, rerun the write stage"
     }
 
+    # held-out points
     set pin_mean [expr {([dict get $pins rise] + [dict get $pins fall]) / 2.0}]
     set pin_most [expr {max([dict get $pins rise], [dict get $pins fall])}]
     set slew_points [axis_points $slews $per_axis]
@@ -736,10 +802,11 @@ proc playback::plan {short id arc sets pins written} {
             set point [dict create index $index slew $slew cadd $cadd]
             foreach edge $edges {
                 lassign [dict get $grids $edge] edge_slews edge_loads tables
-                set load [expr {[dict get $pins $edge] + $cadd}]
+                set load [receiver_load [dict get $grids $edge] [dict get $pins receiver $edge] $edge \
+                    $slew $cadd [expr {[dict get $pins $edge] + $cadd}] $receiver_rounds]
                 check_inside $loads $load "held-out $edge load"
                 set crossings [interpolate $edge_slews $edge_loads $tables $slew $load]
-                dict set point loads $edge $load
+                dict set point lookup $edge $load
                 dict set point crossings $edge $crossings
                 dict set point shapes $edge [pwl $edge $crossings]
                 dict set point variants $edge [corner_variants $written $edge $slews $loads $slew $load]
@@ -753,7 +820,6 @@ proc playback::plan {short id arc sets pins written} {
 }
 
 proc playback::arc_items {cell id arc sets pins written} {
-    variable costs
     set short [cells::short [dict get $cell name]]
     set points [plan $short $id $arc $sets $pins $written]
     foreach point $points {
@@ -766,20 +832,17 @@ proc playback::arc_items {cell id arc sets pins written} {
         }
     }
     lassign [simulate $cell $id $arc $points] direct played cost
-    dict set costs $short/$id $cost
 
     set items {}
     foreach point $points {
         set index [dict get $point index]
         set where [validate::point_name [dict get $point slew] [dict get $point cadd]]
         foreach edge [cells::edges $arc] {
-            set chosen {}
+            set runs {}
             foreach label [dict get $point variants $edge] {
-                set data [dict get $direct $index $label $edge]
-                if {$chosen eq "" || [dict get $data delay] > [dict get $chosen delay]} {
-                    set chosen $data
-                }
+                dict set runs $label [dict get $direct $index $label $edge]
             }
+            set chosen [slowest $runs]
             lappend items [item $short/$id/$edge/$where [dict get $played $index $edge arrival] \
                 [dict get $chosen arrival]]
         }
@@ -792,6 +855,8 @@ proc playback::arc_items {cell id arc sets pins written} {
 # Stage
 # ------------------------------------------------------------------------------
 
+# Full-swing capacitance per edge, used to place the points, and the
+# receiver tables per edge, used for the lookup.
 proc playback::next_pins {} {
     variable next_cell
     variable next_input
@@ -807,6 +872,12 @@ proc playback::next_pins {} {
             error "$path: $edge capacitance of $next_input is '$value'"
         }
         dict set result $edge $value
+        if {![dict exists $pins $next_input receiver $edge]} {
+            error "$path has no $edge receiver capacitance of $next_input, rerun the pins stage"
+        }
+        lassign [pins::receiver_table [dict get $pins $next_input receiver $edge] "$path $next_input $edge"] \
+            slews c1 c2
+        dict set result receiver $edge [dict create slews $slews c1 $c1 c2 $c2]
     }
     return $result
 }
@@ -850,12 +921,16 @@ proc playback::run {short} {
     util::spit $csv_path [csv $items]
     set summary [summary $items]
     set failed [dict get $summary failed]
-    if {[dict get $summary compared] == 0 && [llength $failed] == 0} {
-        error "$short playback: no arrival was compared"
+    if {[dict get $summary compared] == 0} {
+        util::say "$short: no arrival compared, [llength $failed] of [dict get $summary items] items miss"
+        if {[llength $failed] == 0} {
+            error "$short playback: no arrival was compared"
+        }
+    } else {
+        util::say [format "%s: %d arrivals compared, %d of %d items miss, worst %s at %.3f of its bound" \
+            $short [dict get $summary compared] [llength $failed] [dict get $summary items] \
+            [dict get $summary worst] [dict get $summary worst_ratio]]
     }
-    util::say [format "%s: %d arrivals compared, %d of %d items miss, worst %s at %.3f of its bound" \
-        $short [dict get $summary compared] [llength $failed] [dict get $summary items] \
-        [dict get $summary worst] [dict get $summary worst_ratio]]
     if {[llength $failed]} {
         error "$short playback: [llength $failed] item(s) miss: [join [lrange $failed 0 9] {, }]"
     }

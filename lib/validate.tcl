@@ -249,6 +249,11 @@ proc validate::csv {items} {
     foreach item $items {
         set values {}
         foreach key {table direct error bound} {
+            # order items hold a verdict, not a time
+            if {[string match */order/* [dict get $item name]]} {
+                lappend values ""
+                continue
+            }
             lappend values [format %.4f [expr {[dict get $item $key] * 1e12}]]
         }
         lappend lines "[dict get $item name],[join $values ,],[dict get $item pass]"
@@ -304,8 +309,8 @@ proc validate::run {short} {
     set nldm_summary [summary $nldm_items]
     set ecsm_summary [summary $ecsm_items]
     set failed [concat [dict get $nldm_summary failed] [dict get $ecsm_summary failed]]
-    set status [dict create cell $name pass [expr {[llength $failed] == 0}] \
-        nldm $nldm_summary ecsm $ecsm_summary]
+    set status [dict create generated "tclsh exalt.tcl validate $short" cell $name \
+        pass [expr {[llength $failed] == 0}] nldm $nldm_summary ecsm $ecsm_summary]
     util::write_dict [util::build check $short.status] $status
     util::say "$short: [dict get $nldm_summary items] table and [dict get $ecsm_summary items] crossing comparisons, [llength $failed] miss"
     return $status

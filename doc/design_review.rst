@@ -1,0 +1,118 @@
+=============
+Design Review
+=============
+
+1. Scope
+========
+
+The plan was reviewed before any design work, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below is a concrete failing case worked through the plan. Changes to the architecture made during the build were reviewed the same way, and their findings follow the original ones. No requirement or bound was eased by any fix.
+
+2. Findings
+===========
+
+The table lists each failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names its pending row instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The read-back check used in-memory results, so a written ECSM file was never compared, and playback into a D or CLK pin gave no output edge for one direction, so a rise and fall swap passed.
+     - high
+     - The validate stage parses the written ECSM and Liberty files. Every set is checked for order and direction, and playback always drives a clkinv_2.
+     - validate.test 4.1 to 4.3 on a written case; the ecsm_rise_fall_swapped fault
+   * - 2
+     - The closed form was applied to one inverter of the flip-flop, to a gate off the GCLK path, and to one finger of each clkinv_2 network.
+     - high
+     - The fit takes every finger of the stage named in each cell description, and the dlclkp_2 stage is the NAND2 on the GCLK path.
+     - fit.test total-width case; study:fit rows while open
+   * - 3
+     - One constraint pass rule had no edge to measure for hold and removal, and a failing trial's missing delay stopped the stage.
+     - high
+     - Pass rules per search type, an outcome recorded in every trial, and the delay declared as a measurement that may be absent.
+     - constraint.test pass-rule cases; dfxtp_1 constraints in CI
+   * - 4
+     - 200 clock edges gave only 100 samples per output edge of a flip-flop.
+     - medium
+     - 400 clock cycles for flip-flops and the latch.
+     - jitter stage sample count; study:jitter rows while open
+   * - 5
+     - Yosys writes only signal pins, so the kit subcircuits could not be called from its netlist.
+     - high
+     - The path deck is written in Tcl with the node order of the kit's .subckt lines.
+     - study:paths while open
+   * - 6
+     - A 5 ns window cannot hold a flip-flop's second edge at 1.5 ns slew and maximum load.
+     - high
+     - Windows sized per point from a coarse corner run, with at most two doubled reruns.
+     - dfxtp_1 grid in CI, including the slowest corner point
+   * - 7
+     - A cell left out for a listed miss broke the shift-register mapping and so turned CI red.
+     - high
+     - The register is built from the cells the merged library holds.
+     - study:paths while open
+   * - 8
+     - Constraint trials with a 0.01 ns edge cost 2.7 s, and the plain bracket took 26 minutes of CI.
+     - high
+     - A ±0.5 ns bracket widened once, windows that shrink with it, and constraints in CI for dfxtp_1 only.
+     - CI wall time printed by .ci/run
+   * - 9
+     - Refinement and playback were in no budget line.
+     - high
+     - At most two rounds, a fixed 36 playback points per arc, and a step limit per stage that the pool checks before it runs.
+     - pool.test 2.3 to 2.5b
+   * - 10
+     - Decks split over two workers fell below the least count per deck.
+     - medium
+     - Each template states its least count and the split never goes below it.
+     - deck.test 4.1 to 4.3
+   * - 11
+     - The full-build count missed three constrained pins and a scan state.
+     - medium
+     - Budgets restated for the full build, which runs outside CI.
+     - run counts printed by the pool
+   * - 12
+     - clkinv_2 with at most 12 points per axis still missed 7 of 3146 held-out comparisons after two rounds (falling output, 80 to 95 % crossings, slew 0.86 to 1.29 ns, loads 7 to 65 fF), so the calibration gate would have been left out.
+     - high
+     - At most 16 points per axis, and failing intervals are split worst first. clkinv_2 then ends on 13 slews by 15 loads with no miss in 4368 comparisons.
+     - `tclsh exalt.tcl arcs clkinv_2` in CI
+   * - 13
+     - A flip-flop primed by a clock edge at 0.1 ns still had Q at 0.18 V when the measured edge began 1.25 ns later at 162 fF, so the 5 % crossing of the rising edge was missing at every window.
+     - high
+     - A side edge that moves the output is marked settle and waits one window.
+     - deck.test 3.3; dfxtp_1 grid at 0.01 ns and 162 fF in CI
+   * - 14
+     - A transient whose stop time fell on 8.228333 ns with a 1 ps step aborted with "Timestep too small" at its last step.
+     - medium
+     - The stop time is padded by 20 steps and rounded up to 10 ps.
+     - dfxtp_1 coarse run in CI
+   * - 15
+     - Two stages running at once wrote their decks into the same worker folder.
+     - medium
+     - Run folders are made per process and removed after a clean run.
+     - pool.test 2.1 and 2.5
+   * - 16
+     - Tcl reads "nan" as a number, so a nan measurement would have passed the parser.
+     - medium
+     - Measurements must be finite numbers.
+     - pool.test 1.6
+   * - 17
+     - Charge taken over the input ramp alone gave 1.245 fF for the dfxtp_1 CLK pin, against 1.33 fF from signoff's own charge over swing.
+     - low
+     - The charge is integrated over the ramp and a 0.5 ns settle time, which gives 1.331 fF.
+     - signoff arcs capacitance items; pins.test 1.1
+   * - 18
+     - The fit bound of 5 % at held-out bias points cannot be met by the law of eq. (6.9), which has no drain-voltage term in saturation. At VDS = Vdd / 2 the kit's devices carry 11 % (n) to 18 % (p) less current than at Vdd, and near threshold up to 39 % less, so every cell misses there. The pfet_01v8_hvt curve at VDS = Vdd also bends away from a power law by up to 7.3 %.
+     - high
+     - None within the dissertation's law, which the specification asks for. The bound stays at 5 %, the check runs in CI, and each missed group stands on the pending list by name with its worst error. Only a miss outside those groups stops the fit stage, so the n network at VDS = Vdd still guards the fit, and the alpha_exchanged fault fails there.
+     - fit.test 7.1 (a listed miss) and 7.2; the alpha_exchanged fault
+
+3. Open points
+==============
+
+The cost of signoff's four fault runs is to be measured on the first full CI run. OpenSTA reads the ECSM groups of a per-cell file without a warning in a trial run, and the ECSM files still stay out of the signoff corner's library list, because signoff judges the NLDM tables.
