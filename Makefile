@@ -24,13 +24,13 @@ KEPT_LIBS    := $(patsubst %,build/lib/cells/$(KIT)%.lib,$(COMMITTED))
 STATUS       := $(patsubst %,build/check/%.status,$(PRESENT))
 SOURCES      := $(wildcard lib/*.tcl) exalt.tcl
 
-.PHONY: all sample library check test unit signoff pending liberty clean
+.PHONY: all sample library study check test unit signoff pending liberty clean
 .SECONDARY:
 
 all:
-	$(MAKE) FROM_NGSPICE="$(CELLS)" library check report
+	$(MAKE) FROM_NGSPICE="$(CELLS)" library check study
 
-sample: library check
+sample: library check study
 
 # ------------------------------------------------------------------------------
 # Characterisation
@@ -39,7 +39,7 @@ sample: library check
 build/kit/header.tcl: lib/kit.tcl lib/liberty.tcl
 	$(EXALT) header
 
-build/pins/%.tcl: cells/%.tcl decks/capacitance.sp build/kit/header.tcl
+build/pins/%.tcl: cells/%.tcl decks/capacitance.sp decks/receiver.sp build/kit/header.tcl lib/pins.tcl
 	$(EXALT) pins $*
 
 build/arcs/%.tcl: cells/%.tcl decks/arc_grid.sp build/kit/header.tcl lib/arcs.tcl lib/deck.tcl lib/pool.tcl
@@ -47,6 +47,13 @@ build/arcs/%.tcl: cells/%.tcl decks/arc_grid.sp build/kit/header.tcl lib/arcs.tc
 
 $(NGSPICE_LIBS): build/lib/cells/$(KIT)%.lib: build/arcs/%.tcl build/pins/%.tcl lib/write.tcl
 	$(EXALT) write $*
+
+# sequential cells carry their setup, hold, recovery and removal tables
+CONSTRAINED  := $(filter $(SEQUENTIAL),$(FROM_NGSPICE))
+$(patsubst %,build/lib/cells/$(KIT)%.lib,$(CONSTRAINED)): build/lib/cells/$(KIT)%.lib: build/constraints/%.tcl
+
+build/constraints/%.tcl: cells/%.tcl decks/constraint.sp build/kit/header.tcl lib/constraint.tcl
+	$(EXALT) constraints $*
 
 $(patsubst %,build/check/%.status,$(FROM_NGSPICE)): build/check/%.status: build/lib/cells/$(KIT)%.lib lib/validate.tcl
 	$(EXALT) validate $*
@@ -67,6 +74,20 @@ $(LIBRARY): $(STATUS) $(NGSPICE_LIBS) $(KEPT_LIBS) lib/merge.tcl
 library: $(LIBRARY)
 
 # ------------------------------------------------------------------------------
+# Study of the clock stage
+# ------------------------------------------------------------------------------
+
+STUDY        ?= $(FROM_NGSPICE)
+
+build/fit/%.tcl: cells/%.tcl decks/iv_sweep.sp decks/bias_caps.sp build/kit/header.tcl lib/fit.tcl signoff/pending
+	$(EXALT) fit $*
+
+build/model/%.csv: build/fit/%.tcl build/arcs/%.tcl decks/stage_transient.sp lib/model.tcl
+	$(EXALT) model $*
+
+study: $(patsubst %,build/model/%.csv,$(STUDY))
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
@@ -83,8 +104,10 @@ pending:
 	@echo "signoff/pending, the open items:"
 	@cat signoff/pending
 
-test: unit
+# the unit tests run after the sample, because some compare against its runs
+test:
 	$(MAKE) sample
+	$(MAKE) unit
 	$(MAKE) signoff
 	$(MAKE) pending
 

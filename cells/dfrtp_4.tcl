@@ -37,12 +37,15 @@ arcs {
             }
         }
     }
+    # Q is first set through CLK, which at 551 fF is slower than the reset
+    # edge that sizes the window, so the set edge waits three windows.
     RESET_B_Q {
         related      RESET_B
         output       Q
         timing_type  clear
         timing_sense positive_unate
         least        20
+        settle       3
         variants {
             clock_low {
                 initial {CLK 0 D 1 RESET_B 1}
@@ -60,4 +63,43 @@ stage {
     input   CLK
     output  a_27_47#
     kind    inverter
+}
+
+# Data searches store the old D with one clock pulse. Reset searches start in
+# reset with D high, so a clock edge that is recovered raises Q.
+constraints {
+    D_setup {
+        pin         D
+        related     CLK
+        timing_type setup_rising
+        output      Q
+        prepare     {{CLK 1} {CLK 0}}
+        rise        {{initial {CLK 0 D 0 RESET_B 1} start 0 rule edge}}
+        fall        {{initial {CLK 0 D 1 RESET_B 1} start 1 rule edge}}
+    }
+    D_hold {
+        pin         D
+        related     CLK
+        timing_type hold_rising
+        output      Q
+        prepare     {{CLK 1} {CLK 0}}
+        rise        {{initial {CLK 0 D 0 RESET_B 1} start 0 rule still}}
+        fall        {{initial {CLK 0 D 1 RESET_B 1} start 1 rule still}}
+    }
+    RESET_B_recovery {
+        pin         RESET_B
+        related     CLK
+        timing_type recovery_rising
+        output      Q
+        prepare     {}
+        rise        {{initial {CLK 0 D 1 RESET_B 0} start 0 rule edge}}
+    }
+    RESET_B_removal {
+        pin         RESET_B
+        related     CLK
+        timing_type removal_rising
+        output      Q
+        prepare     {}
+        rise        {{initial {CLK 0 D 1 RESET_B 0} start 0 rule still}}
+    }
 }

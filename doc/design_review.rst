@@ -111,6 +111,16 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - high
      - None within the dissertation's law, which the specification asks for. The bound stays at 5 %, the check runs in CI, and each missed group stands on the pending list by name with its worst error. Only a miss outside those groups stops the fit stage, so the n network at VDS = Vdd still guards the fit, and the alpha_exchanged fault fails there.
      - fit.test 7.1 (a listed miss) and 7.2; the alpha_exchanged fault
+   * - 19
+     - ECSM playback into a real clkinv_2 looked the set up at the added capacitance plus the receiver's full-swing capacitance. The receiver's Miller charge arrives mostly after it switches, so the driver's falling output reached 50 % up to 18 ps earlier in the direct run, and clkinv_2 missed 5 of 72 arrivals (worst 12.4 ps against 7.5 ps).
+     - high
+     - The pins stage measures the receiver capacitance before (C1) and after (C2) the delay threshold over the kit's slews, and the ECSM file carries them as ecsm_capacitance groups. Playback takes the set at the added capacitance plus C1 up to the threshold and at the added capacitance plus C2 past it, joined at the threshold. clkinv_2 then passes all 72 arrivals, worst 0.82 of the bound.
+     - pins.test 2.1 to 4.3, playback.test 9.1 to 10.3; `tclsh exalt.tcl playback clkinv_2` in CI
+   * - 20
+     - The reset arc of dfrtp_4 sizes its windows from the reset edge, but its set edge goes through CLK, which at 551 fF is slower, so Q stood at 1.58 V when the reset edge began.
+     - medium
+     - An arc may state how many windows its settle steps wait, and the reset arc waits three.
+     - dfrtp_4 grid in the full build
 
 3. Open points
 ==============

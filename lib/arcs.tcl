@@ -32,7 +32,8 @@ proc arcs::job {cell id arc label points} {
     set name [dict get $cell name]
 
     lassign [lindex $points 0] slew load window
-    set first [deck::timeline $steps $slew $window]
+    set settle [settle_windows $arc]
+    set first [deck::timeline $steps $slew $window $settle]
     set params [concat [list load $load] [deck::event_params [dict get $first events]]]
 
     set control {}
@@ -43,7 +44,7 @@ proc arcs::job {cell id arc label points} {
     set n 0
     foreach point $points {
         lassign $point slew load window
-        set timeline [deck::timeline $steps $slew $window]
+        set timeline [deck::timeline $steps $slew $window $settle]
         set events [dict get $timeline events]
         set step [deck::max_step $slew]
         # Some stop times (8.228333 ns with a 1 ps step) end in a timestep-too-small
@@ -96,6 +97,14 @@ proc arcs::job {cell id arc label points} {
                 optional $optional echo $echo steps [expr {round($total)}]]
 }
 
+# Windows a settle step waits, one unless the arc's description says more.
+proc arcs::settle_windows {arc} {
+    if {[dict exists $arc settle]} {
+        return [dict get $arc settle]
+    }
+    return 1
+}
+
 # ------------------------------------------------------------------------------
 # Reading a point back
 # ------------------------------------------------------------------------------
@@ -105,7 +114,7 @@ proc arcs::job {cell id arc label points} {
 proc arcs::point_result {arc label point n values} {
     set variant [dict get $arc variants $label]
     lassign $point slew load window
-    set timeline [deck::timeline [dict get $variant steps] $slew $window]
+    set timeline [deck::timeline [dict get $variant steps] $slew $window [settle_windows $arc]]
     set vdd $deck::vdd
     set result {}
     set k 0

@@ -173,11 +173,11 @@ proc deck::max_step {slew} {
 }
 
 # Steps are {pin value edge}. Edge "-" is a fast side change and "settle" a
-# fast change that moves the output, so it waits one window for the load to
-# charge. Rise or fall marks a measured edge of the slew under test and names
+# fast change that moves the output, so it waits settle_windows windows for
+# the load to charge. Rise or fall marks a measured edge of the slew under test and names
 # the output edge it must produce. Returns the edge start times, swings and
 # the stop time.
-proc deck::timeline {steps slew window} {
+proc deck::timeline {steps slew window {settle_windows 1}} {
     variable fast_slew
     variable fast_settle
     variable lead
@@ -189,7 +189,7 @@ proc deck::timeline {steps slew window} {
             set swing [full_swing $fast_slew]
             set wait $fast_settle
             if {$edge eq "settle"} {
-                set wait [expr {max($fast_settle, $window)}]
+                set wait [expr {max($fast_settle, $settle_windows * $window)}]
             }
             set stop [expr {$time + $swing + $wait}]
             lappend events [dict create pin $pin value $value edge - start $time swing $swing \

@@ -1,5 +1,5 @@
 # ==============================================================================
-# pins.tcl : input pin capacitance from charge over swing
+# pins.tcl : input pin and receiver capacitance from source charge
 # ==============================================================================
 
 package require Tcl 8.6
@@ -8,12 +8,17 @@ package require exalt::pool
 package require exalt::deck
 package require exalt::cells
 package require exalt::kit
+package require exalt::liberty
 package provide exalt::pins 1.0
 
 namespace eval pins {
     variable slew   0.1e-9
     variable settle 0.5e-9
 }
+
+# ------------------------------------------------------------------------------
+# Pin capacitance over the whole swing
+# ------------------------------------------------------------------------------
 
 # Each input pin in turn rises and falls from the rest state while the others
 # hold, in one transient. The charge is integrated over the ramp and a settle
@@ -100,12 +105,239 @@ proc pins::capacitances {cell values} {
     return $result
 }
 
+# ------------------------------------------------------------------------------
+# Receiver capacitance split at the delay threshold
+# ------------------------------------------------------------------------------
+
+proc pins::inputs {cell} {
+    set inputs {}
+    dict for {pin attributes} [dict get $cell pins] {
+        if {[dict get $attributes direction] eq "input"} {
+            lappend inputs $pin
+        }
+    }
+    return $inputs
+}
+
+# Share of the swing that lies before the input threshold on each edge.
+proc pins::first_share {edge} {
+    set threshold [deck::threshold input]
+    switch -- $edge {
+        rise    { return $threshold }
+        fall    { return [expr {1.0 - $threshold}] }
+        default { error "unknown edge '$edge'" }
+    }
+}
+
+proc pins::receiver_steps {cell} {
+    set name [dict get $cell name]
+    set rest [dict get $cell rest]
+    set steps {}
+    foreach pin [inputs $cell] {
+        if {![dict exists $rest $pin]} {
+            error "[cells::short $name]: rest state has no value for $pin"
+        }
+        set level [dict get $rest $pin]
+        foreach value [list [expr {1 - $level}] $level] {
+            lappend steps [list $pin $value [expr {$value ? "rise" : "fall"}]]
+        }
+    }
+    return $steps
+}
+
+# Each point is one slew. Every input pin rises and falls in turn from the
+# rest state, and the source charge is integrated up to the planned threshold
+# crossing and from there to the next edge. The crossing is echoed, so a
+# point whose times never reached the sources fails.
+proc pins::receiver_job {cell slews} {
+    variable settle
+    set name [dict get $cell name]
+    set steps [receiver_steps $cell]
+
+    set first [deck::timeline $steps [lindex $slews 0] $settle]
+    set params [deck::event_params [dict get $first events]]
+
+    # points
+    set control {}
+    set expect {}
+    set echo {}
+    set total 0
+    set n 0
+    foreach slew $slews {
+        set timeline [deck::timeline $steps $slew $settle]
+        set events [dict get $timeline events]
+        set step [deck::max_step $slew]
+        # padded by 20 steps and rounded up to 10 ps, because a stop on the
+        # last window edge can abort with timestep too small
+        set stop [expr {ceil(([dict get $timeline stop] + 20 * $step) / 1e-11) * 1e-11}]
+        set total [expr {$total + $stop / $step}]
+
+        lappend control "* point $n slew [util::spice_number $slew]"
+        lappend control {*}[deck::alter_lines [deck::event_params $events]]
+        lappend control "tran [util::spice_number $step] [util::spice_number $stop] 0 [util::spice_number $step]"
+
+        foreach event $events {
+            set net [string tolower [dict get $event pin]]
+            set edge [dict get $event edge]
+            set tag ${net}_${edge}_p$n
+            set start [dict get $event start]
+            set crossing [expr {$start + [first_share $edge] * [dict get $event swing]}]
+            set from [util::spice_number $start]
+            set middle [util::spice_number $crossing]
+            set to [util::spice_number [dict get $event stop]]
+            lappend control \
+                "meas tran q1_$tag integ i(v$net) from=$from to=$middle" \
+                "meas tran q2_$tag integ i(v$net) from=$middle to=$to"
+            lassign [deck::input_lines $net $edge $start _$tag] lines names
+            lappend control {*}$lines
+            lappend expect q1_$tag q2_$tag {*}$names
+            dict set echo sin_$tag $slew
+            dict set echo tin_$tag $middle
+        }
+        incr n
+    }
+
+    # deck
+    set fields [dict merge [deck::common] [dict create cell $name \
+        subckts [deck::subckt $name] params [deck::param_line $params] \
+        sources [deck::sources [dict get $cell rest] [dict get $first events]] \
+        instance [deck::instance xdut $name {}] points [join $control \n]]]
+    set text [deck::fill receiver.sp $fields]
+    return [pool::job "[cells::short $name] receiver capacitance ([llength $slews] slews)" $text $expect \
+        echo $echo steps [expr {round($total)}]]
+}
+
+proc pins::charge {values name} {
+    if {![dict exists $values $name]} {
+        error "receiver charge $name is missing"
+    }
+    set value [dict get $values $name]
+    if {![util::is_number $value]} {
+        error "receiver charge $name is '$value'"
+    }
+    return $value
+}
+
+# Returns pin -> edge -> {slews S c1 C c2 C} in seconds and farads. C1 is
+# the charge up to the input threshold over the voltage it covers, and C2
+# the charge from there to the next edge over the rest of the swing.
+proc pins::receiver {cell values slews} {
+    set vdd $deck::vdd
+    set result {}
+    foreach pin [inputs $cell] {
+        set net [string tolower $pin]
+        foreach edge {rise fall} {
+            set share [first_share $edge]
+            set c1 {}
+            set c2 {}
+            for {set n 0} {$n < [llength $slews]} {incr n} {
+                foreach segment {1 2} part [list $share [expr {1.0 - $share}]] {
+                    set charge [charge $values q${segment}_${net}_${edge}_p$n]
+                    if {$edge eq "rise" && $charge > 0 || $edge eq "fall" && $charge < 0} {
+                        error "[dict get $cell name] $pin: $edge charge q$segment at slew [lindex $slews $n] is $charge, which has the wrong sign"
+                    }
+                    lappend c$segment [expr {abs($charge) / ($part * $vdd)}]
+                }
+            }
+            dict set result $pin $edge [dict create slews $slews c1 $c1 c2 $c2]
+        }
+    }
+    return $result
+}
+
+# Index values of the cell's first arc, as the receiver tables are indexed.
+proc pins::receiver_slews {cell} {
+    set arc [lindex [dict values [dict get $cell arcs]] 0]
+    lassign [kit::arc_index [dict get $cell name] [dict get $arc related] [dict get $arc output]] slews
+    return $slews
+}
+
+# ------------------------------------------------------------------------------
+# Liberty text
+# ------------------------------------------------------------------------------
+
+# Checks one edge of a stored receiver entry and returns {slews c1 c2}.
+proc pins::receiver_table {entry where} {
+    foreach key {slews c1 c2} {
+        if {![dict exists $entry $key]} {
+            error "$where has no $key"
+        }
+        foreach value [dict get $entry $key] {
+            if {![util::is_number $value] || $value <= 0} {
+                error "$where: $key holds '$value'"
+            }
+        }
+    }
+    set slews [dict get $entry slews]
+    if {[llength $slews] < 2} {
+        error "$where has [llength $slews] slews, at least two are needed"
+    }
+    foreach key {c1 c2} {
+        if {[llength [dict get $entry $key]] != [llength $slews]} {
+            error "$where: $key has [llength [dict get $entry $key]] values for [llength $slews] slews"
+        }
+    }
+    for {set i 1} {$i < [llength $slews]} {incr i} {
+        if {[lindex $slews $i] <= [lindex $slews $i-1]} {
+            error "$where: slews do not rise at position $i"
+        }
+    }
+    return [list $slews [dict get $entry c1] [dict get $entry c2]]
+}
+
+# ECSM receiver groups of one pin, placed inside its pin group. Each edge
+# has two segments, and threshold_pct gives the share of the swing, in
+# percent, completed at the end of the segment.
+proc pins::ecsm_capacitance_text {short pin} {
+    set header [kit::header]
+    if {[dict get $header time_unit] ne "1ns"} {
+        error "time_unit [dict get $header time_unit] is not supported"
+    }
+    lassign [dict get $header capacitive_load_unit] amount unit
+    if {$amount != 1 || [string tolower $unit] ne "pf"} {
+        error "capacitive_load_unit [dict get $header capacitive_load_unit] is not supported"
+    }
+    set path [util::build pins $short.tcl]
+    set pins [util::read_dict $path]
+    if {![dict exists $pins $pin receiver]} {
+        error "$path has no receiver capacitance of $pin"
+    }
+    set receiver [dict get $pins $pin receiver]
+
+    set pad [string repeat " " 12]
+    set lines {}
+    foreach edge {rise fall} {
+        if {![dict exists $receiver $edge]} {
+            error "$path has no $edge receiver capacitance of $pin"
+        }
+        lassign [receiver_table [dict get $receiver $edge] "$path $pin $edge"] slews c1 c2
+        set threshold [dict get $header input_threshold_pct_$edge]
+        set first [expr {$edge eq "rise" ? $threshold : 100.0 - $threshold}]
+        foreach percent [list $first 100] values [list $c1 $c2] {
+            lappend lines "${pad}ecsm_capacitance ($edge) \{" \
+                "$pad    threshold_pct : [util::liberty_number $percent];" \
+                "$pad    index_1 ([liberty::quoted_list [kit::scale $slews 1e9]]);" \
+                "$pad    values ([liberty::quoted_list [kit::scale $values 1e12]]);" \
+                "$pad\}"
+        }
+    }
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------------------
+
 proc pins::run {short} {
     set cell [cells::load $short]
     deck::configure [kit::header]
     lassign [job $cell] inputs job
-    set outcome [lindex [pool::run [list $job]] 0]
+    set slews [receiver_slews $cell]
+    lassign [pool::run [list $job [receiver_job $cell $slews]]] outcome receiver_outcome
     set result [capacitances $cell [dict get $outcome values]]
+    dict for {pin edges} [receiver $cell [dict get $receiver_outcome values] $slews] {
+        dict set result $pin receiver $edges
+    }
     util::write_dict [util::build pins $short.tcl] $result
     return $result
 }

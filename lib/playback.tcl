@@ -33,11 +33,12 @@ namespace eval playback {
 # Items
 # ------------------------------------------------------------------------------
 
-proc playback::item {name playback direct} {
+# Extra fields (lookup load, driver crossing error) are reported, not judged.
+proc playback::item {name playback direct {extra {}}} {
     set error [expr {$playback - $direct}]
     set limit [validate::bound $direct]
-    return [dict create name $name kind arrival playback $playback direct $direct \
-        error $error bound $limit pass [expr {abs($error) <= $limit}]]
+    return [dict merge $extra [dict create name $name kind arrival playback $playback direct $direct \
+        error $error bound $limit pass [expr {abs($error) <= $limit}]]]
 }
 
 proc playback::order_item {name pass} {
@@ -69,12 +70,13 @@ proc playback::summary {items} {
 
 # order items leave the time fields empty
 proc playback::csv {items} {
-    set lines [list "item,playback_ps,direct_ps,error_ps,bound_ps,pass"]
+    set lines [list "item,playback_ps,direct_ps,error_ps,bound_ps,lookup_ff,driver_error_ps,pass"]
     foreach item $items {
         set values {}
-        foreach key {playback direct error bound} {
+        foreach key {playback direct error bound lookup driver_error} \
+                scale {1e12 1e12 1e12 1e12 1e15 1e12} {
             if {[dict exists $item $key]} {
-                lappend values [format %.4f [expr {[dict get $item $key] * 1e12}]]
+                lappend values [format %.4f [expr {[dict get $item $key] * $scale}]]
             } else {
                 lappend values ""
             }
@@ -145,11 +147,11 @@ proc playback::interpolate {slews loads tables slew load} {
 
 # C1 is linear in the receiver's input slew between index values, and the end
 # intervals extrapolate, as OpenSTA does with a one-axis table.
-proc playback::receiver_c1 {table slew} {
+proc playback::receiver_c1 {table slew {segment c1}} {
     set slews [dict get $table slews]
-    set values [dict get $table c1]
+    set values [dict get $table $segment]
     if {[llength $values] != [llength $slews]} {
-        error "receiver table has [llength $values] values of C1 for [llength $slews] slews"
+        error "receiver table has [llength $values] values of [string toupper $segment] for [llength $slews] slews"
     }
     set i [table::interval $slews $slew]
     set low [lindex $slews $i]
@@ -183,6 +185,23 @@ proc playback::receiver_load {grid table edge slew cadd start rounds} {
         set load [expr {$cadd + [receiver_c1 $table [output_slew $edge $crossings]]}]
     }
     return $load
+}
+
+# Past the delay threshold the receiver draws C2, so the waveform after the
+# threshold comes from the set at the added capacitance plus C2, shifted to
+# join the first part at the threshold.
+proc playback::joined {edge first second} {
+    set threshold [deck::threshold output]
+    set shift [expr {[crossing_at $first $threshold] - [crossing_at $second $threshold]}]
+    set crossings {}
+    dict for {fraction time} $first {
+        set after [expr {$edge eq "rise" ? $fraction > $threshold + 1e-9 : $fraction < $threshold - 1e-9}]
+        if {$after} {
+            set time [expr {[crossing_at $second $fraction] + $shift}]
+        }
+        dict set crossings $fraction $time
+    }
+    return $crossings
 }
 
 # ------------------------------------------------------------------------------
@@ -805,7 +824,12 @@ proc playback::plan {short id arc sets pins written} {
                 set load [receiver_load [dict get $grids $edge] [dict get $pins receiver $edge] $edge \
                     $slew $cadd [expr {[dict get $pins $edge] + $cadd}] $receiver_rounds]
                 check_inside $loads $load "held-out $edge load"
-                set crossings [interpolate $edge_slews $edge_loads $tables $slew $load]
+                set before [interpolate $edge_slews $edge_loads $tables $slew $load]
+                set table [dict get $pins receiver $edge]
+                set after_load [expr {$cadd + [receiver_c1 $table [output_slew $edge $before] c2]}]
+                check_inside $loads $after_load "held-out $edge load past the threshold"
+                set after [interpolate $edge_slews $edge_loads $tables $slew $after_load]
+                set crossings [joined $edge $before $after]
                 dict set point lookup $edge $load
                 dict set point crossings $edge $crossings
                 dict set point shapes $edge [pwl $edge $crossings]
@@ -843,8 +867,11 @@ proc playback::arc_items {cell id arc sets pins written} {
                 dict set runs $label [dict get $direct $index $label $edge]
             }
             set chosen [slowest $runs]
+            set crossing [crossing_at [dict get $point crossings $edge] [deck::threshold output]]
+            set extra [dict create lookup [dict get $point lookup $edge] \
+                driver_error [expr {$crossing - [dict get $chosen delay]}]]
             lappend items [item $short/$id/$edge/$where [dict get $played $index $edge arrival] \
-                [dict get $chosen arrival]]
+                [dict get $chosen arrival] $extra]
         }
     }
     util::say "$short $id: [llength $points] points, [dict get $cost direct] direct and [dict get $cost playback] playback runs in [dict get $cost decks] decks"

@@ -234,7 +234,11 @@ proc pool::collect {worker} {
     util::spit [file join [folder $worker] deck.log] $text
 
     if {[catch {parse $text $job $status} parsed]} {
-        lappend failures "[dict get $job name]: $parsed"
+        # a later deck reuses the worker folder, so the failed pair is kept apart
+        set kept [file join [folder $worker] failed[dict get $state index]]
+        file copy -force [file join [folder $worker] deck.sp] $kept.sp
+        file copy -force [file join [folder $worker] deck.log] $kept.log
+        lappend failures "[dict get $job name]: $parsed\n    deck kept as $kept.sp"
     } else {
         set path [cache_path [dict get $state key]]
         util::write_dict $path $parsed

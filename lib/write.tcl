@@ -9,6 +9,7 @@ package require exalt::liberty
 package require exalt::cells
 package require exalt::kit
 package require exalt::deck
+package require exalt::pins
 package provide exalt::write 1.0
 
 namespace eval write {
@@ -221,6 +222,9 @@ proc write::cell_text {short cell arcs pins header ecsm} {
                 lappend lines "            $key : [util::liberty_number [expr {[dict get $pins $pin $field] * $load}]];"
             }
             lappend lines "            max_transition : [util::liberty_number [dict get $header default_max_transition]];"
+            if {$ecsm} {
+                lappend lines [pins::ecsm_capacitance_text $short $pin]
+            }
             if {[constrained $cell]} {
                 set text [constraint::timing_text $short $pin]
                 if {$text ne ""} {

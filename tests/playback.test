@@ -137,6 +137,17 @@ test playback-3.5 {no direct run to choose from fails} -body {
     playback::slowest {}
 } -returnCodes error -result {no direct run to choose from}
 
+# 4 ps late against 100 ps is inside max(5 ps, 2 ps). The lookup load and the
+# driver's crossing error are reported in fF and ps, and an order item fills
+# only its name and pass columns.
+test playback-3.6 {csv rows of an arrival with its lookup and of an order item} -body {
+    playback::csv [list [playback::item x 104e-12 100e-12 {lookup 5.5e-15 driver_error -1.25e-12}] \
+        [playback::order_item y 0]]
+} -result {item,playback_ps,direct_ps,error_ps,bound_ps,lookup_ff,driver_error_ps,pass
+x,104.0000,100.0000,4.0000,5.0000,5.5000,-1.2500,1
+y,,,,,,,0
+}
+
 # ------------------------------------------------------------------------------
 # Held-out points
 # ------------------------------------------------------------------------------
@@ -641,5 +652,26 @@ test playback-9.5 {each edge is looked up with the C1 of its own edge} -body {
     }
     list [llength $points] [lsort -unique [dict get $offsets rise]] [lsort -unique [dict get $offsets fall]]
 } -result {36 4.000 3.000}
+
+# ------------------------------------------------------------------------------
+# Two-segment receiver load
+# ------------------------------------------------------------------------------
+
+test playback-10.1 {past the threshold the second set is joined at the 50 % crossing, rising} -body {
+    set first  {0.2 1.0 0.5 2.0 0.8 3.0}
+    set second {0.2 1.5 0.5 3.0 0.8 5.0}
+    # shift is 2.0 - 3.0 = -1.0, so the 80 % point moves to 5.0 - 1.0
+    playback::joined rise $first $second
+} -result {0.2 1.0 0.5 2.0 0.8 4.0}
+
+test playback-10.2 {past the threshold the second set is joined at the 50 % crossing, falling} -body {
+    set first  {0.2 3.0 0.5 2.0 0.8 1.0}
+    set second {0.2 5.0 0.5 3.0 0.8 1.5}
+    playback::joined fall $first $second
+} -result {0.2 4.0 0.5 2.0 0.8 1.0}
+
+test playback-10.3 {a second set without the threshold voltage fails} -body {
+    playback::joined rise {0.2 1.0 0.5 2.0 0.8 3.0} {0.2 1.5 0.8 5.0}
+} -returnCodes error -result {crossing set has no voltage 0.5}
 
 cleanupTests

@@ -1,0 +1,1 @@
+A {rise 4.5e-15 fall 4.4e-15 capacitance 4.45e-15 receiver {rise {slews {1e-11 1e-10 1e-9} c1 {3.6e-15 4.2e-15 5.0e-15} c2 {5.4e-15 4.8e-15 4.0e-15}} fall {slews {1e-11 1e-10 1e-9} c1 {3.0e-15 3.2e-15 3.3e-15} c2 {6.0e-15 5.8e-15 5.6e-15}}}}
