@@ -85,7 +85,13 @@ build/fit/%.tcl: cells/%.tcl decks/iv_sweep.sp decks/bias_caps.sp build/kit/head
 build/model/%.csv: build/fit/%.tcl build/arcs/%.tcl decks/stage_transient.sp lib/model.tcl
 	$(EXALT) model $*
 
-study: $(patsubst %,build/model/%.csv,$(STUDY))
+build/check/%.playback.csv: build/lib/cells/$(KIT)%.lib build/pins/clkinv_2.tcl build/arcs/%.tcl decks/playback.sp lib/playback.tcl
+	$(EXALT) playback $*
+
+build/check/paths.csv: $(LIBRARY) synth/shift_register.v synth/map.tcl sta/time_shift_register.tcl lib/paths.tcl decks/path.sp
+	$(EXALT) paths $(PRESENT)
+
+study: $(patsubst %,build/model/%.csv,$(STUDY)) $(patsubst %,build/check/%.playback.csv,$(STUDY)) build/check/paths.csv
 
 # ------------------------------------------------------------------------------
 # Checks

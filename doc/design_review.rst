@@ -87,10 +87,10 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - A side edge that moves the output is marked settle and waits one window.
      - deck.test 3.3; dfxtp_1 grid at 0.01 ns and 162 fF in CI
    * - 14
-     - A transient whose stop time fell on 8.228333 ns with a 1 ps step aborted with "Timestep too small" at its last step.
+     - A transient whose stop time was a whole number of maximum steps (2.39 ns at 1 ps, one point of the dfrtp_4 reset grid) aborted with "Timestep too small" at its last step.
      - medium
-     - The stop time is padded by 20 steps and rounded up to 10 ps.
-     - dfxtp_1 coarse run in CI
+     - The stop time is padded by 20 steps and set half a step off the step grid, in every deck that builds its own transient.
+     - deck.test 3.3b; dfrtp_4 reset grid in the full build
    * - 15
      - Two stages running at once wrote their decks into the same worker folder.
      - medium

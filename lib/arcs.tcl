@@ -47,9 +47,7 @@ proc arcs::job {cell id arc label points} {
         set timeline [deck::timeline $steps $slew $window $settle]
         set events [dict get $timeline events]
         set step [deck::max_step $slew]
-        # Some stop times (8.228333 ns with a 1 ps step) end in a timestep-too-small
-        # abort at the very last step, so the stop is padded and rounded up to 10 ps.
-        set stop [expr {ceil(([dict get $timeline stop] + 20 * $step) / 1e-11) * 1e-11}]
+        set stop [deck::stop_time [dict get $timeline stop] $step]
         set total [expr {$total + $stop / $step}]
         set suffix_point _p$n
 

@@ -164,6 +164,13 @@ proc deck::full_swing {slew} {
     return [expr {$slew / $span}]
 }
 
+# A stop time that is a whole number of maximum steps can end in a
+# timestep-too-small abort at the last step (2.39 ns at 1 ps), so the stop is
+# padded by 20 steps and set half a step off the step grid.
+proc deck::stop_time {stop step} {
+    return [expr {(ceil($stop / $step) + 20.5) * $step}]
+}
+
 proc deck::max_step {slew} {
     set step [expr {[full_swing $slew] / 50.0}]
     if {$step > 1e-12} {

@@ -808,7 +808,7 @@ proc fit::caps_job {cell parameters slew} {
     set times [edges $slew]
     set swing [dict get $times swing]
     set step [deck::max_step $slew]
-    set stop [dict get $times stop]
+    set stop [deck::stop_time [dict get $times stop] $step]
     set input [dict get $bench input]
     set output [dict get $bench output]
     set middle [format %.6g [expr {0.5 * $vdd}]]

@@ -483,7 +483,7 @@ proc model::stage_job {cell slews} {
         set times [fit::edges $slew]
         set swing [dict get $times swing]
         set step [deck::max_step $slew]
-        set stop [dict get $times stop]
+        set stop [deck::stop_time [dict get $times stop] $step]
         set total [expr {$total + $stop / $step}]
         set params [list rise_start [dict get $times fall] rise_end [expr {[dict get $times fall] + $swing}] \
                          fall_start [dict get $times rise] fall_end [expr {[dict get $times rise] + $swing}]]

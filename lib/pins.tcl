@@ -75,6 +75,7 @@ proc pins::job {cell} {
         }
     }
     set step [deck::max_step $slew]
+    set time [deck::stop_time $time $step]
     set control [linsert $control 0 "tran [util::spice_number $step] [util::spice_number $time] 0 [util::spice_number $step]"]
     set fields [dict merge [deck::common] [dict create cell $name \
         subckts [deck::subckt $name] sources [join $sources \n] \
@@ -167,9 +168,7 @@ proc pins::receiver_job {cell slews} {
         set timeline [deck::timeline $steps $slew $settle]
         set events [dict get $timeline events]
         set step [deck::max_step $slew]
-        # padded by 20 steps and rounded up to 10 ps, because a stop on the
-        # last window edge can abort with timestep too small
-        set stop [expr {ceil(([dict get $timeline stop] + 20 * $step) / 1e-11) * 1e-11}]
+        set stop [deck::stop_time [dict get $timeline stop] $step]
         set total [expr {$total + $stop / $step}]
 
         lappend control "* point $n slew [util::spice_number $slew]"

@@ -426,12 +426,6 @@ proc playback::opposite {edge} {
     return [expr {$edge eq "rise" ? "fall" : "rise"}]
 }
 
-# A stop time that falls on the last window edge can abort with timestep too
-# small, so it is padded by 20 steps and rounded up to 10 ps, as in arcs.tcl.
-proc playback::padded_stop {time step} {
-    return [expr {ceil(($time + 20 * $step) / 1e-11) * 1e-11}]
-}
-
 proc playback::subckts {name} {
     variable next_cell
     set text [deck::subckt $name]
@@ -472,7 +466,7 @@ proc playback::direct_job {cell id arc label points} {
         set timeline [deck::timeline $steps $slew [dict get $point window]]
         set events [dict get $timeline events]
         set step [deck::max_step $slew]
-        set stop [padded_stop [dict get $timeline stop] $step]
+        set stop [deck::stop_time [dict get $timeline stop] $step]
         set total [expr {$total + $stop / $step}]
 
         lappend control "* point $n slew [util::spice_number $slew] added [util::spice_number $cadd]"
@@ -545,7 +539,7 @@ proc playback::playback_job {cell id points} {
         set cadd [dict get $point cadd]
         set step [deck::max_step $slew]
         set segments [segments $point]
-        set stop [padded_stop [dict get [lindex $segments end] end] $step]
+        set stop [deck::stop_time [dict get [lindex $segments end] end] $step]
         set total [expr {$total + $stop / $step}]
         set values [list cadd $cadd]
         foreach segment $segments {

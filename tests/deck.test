@@ -65,6 +65,11 @@ test deck-3.3 {a measured edge waits its swing and window, a settle edge its win
          [format %.4e [dict get [lindex $events 2] end]] [format %.4e [dict get $timeline stop]]
 } -result {2.1167e-09 3.5333e-09 5.5333e-09}
 
+test deck-3.3b {the stop time is padded and lies half a step off the step grid} -body {
+    set stop [deck::stop_time 2.39e-9 1e-12]
+    list [format %.4e $stop] [format %.2f [expr {fmod($stop / 1e-12, 1.0)}]]
+} -result {2.4105e-09 0.50}
+
 test deck-3.4 {a source with a changed pin lacking an initial value is refused} -body {
     deck::sources {A 0} [dict get [deck::timeline {{B 1 rise}} 0.1e-9 1e-9] events]
 } -returnCodes error -result {pin B changes but has no initial value}

@@ -1,0 +1,150 @@
+===================================
+Timed Paths of the Shift Register
+===================================
+
+1. Design
+=========
+
+synth/shift_register.v is an 8-bit shift register built from the cells of the merged library. Its clock is gated by a dlclkp_2, the first bit is a dfrtp_4 reset stage, the second bit a sdfxtp_1 scan entry, the remaining six bits a dfxtp_1 chain, and the last bit passes through a dlxtp_1 output latch. The serial input is inverted by a clkinv_2 on its way in, and a second clkinv_2 gives serial_out_n. The latch is open while the gated clock is low, so its gate is driven by a third clkinv_2 and serial_out moves on the falling clock edge.
+
+The stages are listed in the following table with the Verilog define that turns each one on.
+
+============== ================== ==================== ==================================================
+stage          cells              define               without it
+============== ================== ==================== ==================================================
+clock gate     dlclkp_2           EXALT_CLOCK_GATE     every stage takes the clock port directly
+inverters      clkinv_2           EXALT_INVERTER       serial_in goes straight to the first bit, no serial_out_n
+reset stage    dfrtp_4            EXALT_RESET_STAGE    the first bit is a plain chain flip-flop
+scan entry     sdfxtp_1           EXALT_SCAN_ENTRY     the second bit is a plain chain flip-flop
+output latch   dlxtp_1, clkinv_2  EXALT_OUTPUT_LATCH   serial_out is the last bit
+chain          dfxtp_1            none                 dfflibmap places another flip-flop of the library
+============== ================== ==================== ==================================================
+
+The register keeps its 8 bits in every variant. The ports are given in the following table.
+
+============ ========= ==============================================
+port         direction present
+============ ========= ==============================================
+clock        input     always
+serial_in    input     always
+serial_out   output    always
+serial_out_n output    with EXALT_INVERTER
+enable       input     with EXALT_CLOCK_GATE
+reset_n      input     with EXALT_RESET_STAGE, active low
+scan_in      input     with EXALT_SCAN_ENTRY
+scan_enable  input     with EXALT_SCAN_ENTRY
+============ ========= ==============================================
+
+2. Mapping
+==========
+
+The paths stage reads build/lib/tt/cells.tcl and sets a define for every stage whose cells the library holds. Yosys then runs synth/map.tcl on build/lib/tt/exalt_tt.lib: ``read_liberty -lib``, ``synth -flatten``, ``dfflibmap -liberty``, ``splitnets``, ``opt_clean -purge``, ``check -assert`` and ``write_verilog`` into build/sta/shift_register.v. The clock gate, the scan entry, the latch and the inverters are placed by hand, and dfflibmap maps the reset stage and the chain.
+
+ABC cannot map onto this library. It stops with "Library with only 1 cell classes cannot be used" because clkinv_2 is its only combinational cell, and Yosys then warns that the SCL conversion failed. The script therefore calls ``abc -liberty`` only when the library holds at least two combinational cells, and ``select -assert-none t:$*`` fails the mapping if any generic gate is left over. Any line of the Yosys output or log that contains "warning" or "error" fails the stage, whatever the exit status.
+
+3. Static Timing
+================
+
+sta/time_shift_register.tcl is run as ``sta -no_init -no_splash -exit sta/time_shift_register.tcl``. It reads the library and the mapped netlist, propagates the clock through the clock gate and the latch gate inverter, and reports every path with ``report_checks -path_delay min_max -group_path_count 1000 -endpoint_path_count 10`` in full clock-expanded form. It then writes build/sta/shift_register.sdf, reads it back and reports again. Every path of the second report must carry the same name, and its arrival must lie within 0.05 ps per point plus 0.05 ps of the first, which is the rounding of four-digit SDF values. Any line of the OpenSTA output that contains "warning" or "error" fails the stage.
+
+The constraints are given in the following table.
+
+================ ========= =================================================================
+constraint       value     reason
+================ ========= =================================================================
+clock period     2 ns      more than half a cycle remains after the slowest clock-to-output arc of the set, so the latch opening never overlaps the next launch
+input delay      0.4 ns    inputs move clear of every hold window of the set
+output delay     0.4 ns    outputs are due 0.4 ns before the next rising edge
+input transition 0.1 ns    inside the slew index of every cell of the set
+output load      10 fF     two gate inputs and a short wire on each output
+================ ========= =================================================================
+
+The script writes these values in seconds and farads to build/sta/constraints.tcl, from which the transistor-level run takes them.
+
+4. Transistor-Level Run
+=======================
+
+build/sta/path.sp is written in Tcl from the mapped netlist. Each instance calls the kit's subcircuit with the node order of its .subckt line, with VPWR and VPB on the supply and VGND and VNB on ground. A constant connection (``1'b1`` on an unused RESET_B, for example) goes to the matching rail. Internal nets take an ``n_`` prefix, and ports keep their names. Each output port carries the 10 fF load of the STA run, and the deck is run through the pool with the kit's transistor netlists.
+
+Each input port is a PWL source whose edges are ramps of the 0.1 ns transition, measured between the library's slew thresholds and centred on the event time. The run has 24 cycles of the 2 ns clock, which rises at the start of each cycle and falls at its middle. The data inputs change 0.4 ns after the rising edge, with the sequences given in the following table.
+
+=========== ==================================================
+input       sequence per cycle
+=========== ==================================================
+serial_in   0 1 1 0 1 0 0 1 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0
+scan_in     1 0 1 0 1 1 0 0 1 0 1 0 0 1 1 0 1 0 1 1 0 0 1 0
+enable      high except in cycle 15, so cycle 16 has no gated edge
+scan_enable high in cycles 18 and 19
+reset_n     low until the input event of cycle 0, then high
+=========== ==================================================
+
+A zero-delay logic model of the six cells runs the same events and records which nodes switch at each event. A path is measured in every cycle in which each of its points switches with the edge the report gives. The launch is the 50 % crossing of its first point (the clock port or a data input), and the arrival is the 50 % crossing of its end node. The window of a measurement closes where the logic model next switches the end node, one period after the launch, or at the end of the run, whichever comes first. The crossing must fall inside the window, and at its close the end node must lie within 10 % of the supply of its new rail. A path that the stimulus never switches stops the stage.
+
+5. Accuracy Gate
+================
+
+The compared quantity is the delay from the launch point, which is the OpenSTA arrival less the launch time it reports (0 for a rising clock, 1 ns for a falling clock, 0.4 ns for a data input). The input and output delays and the half period are therefore not counted in the error. For each path the error is (STA less ngspice) over ngspice, and the cycle with the largest error is kept. Every path must agree within 10 %, which is the specification's bound over whole timed paths, and the stage exits non-zero when any path misses.
+
+A path whose points all lie on one node carries no cell arc. Such paths run from a data input straight to a check pin (enable to the clock gate, scan_in and scan_enable to the scan entry, reset_n to RESET_B). Their delay is zero in both tools, so they are printed and marked in build/sta/paths.csv but are not compared.
+
+6. Cells Left Out
+=================
+
+A cell that the merged library does not hold drops the stages that need it, and the stage prints each dropped path with the cell that dropped it. The dropped paths are given in the following table.
+
+========= ===============================================================================
+cell      paths dropped
+========= ===============================================================================
+dlclkp_2  clock through GCLK to every stage, enable to GATE (clock gating setup and hold)
+clkinv_2  serial_in through input_inverter, serial_out through output_inverter, and the latch paths below
+dfrtp_4   clock through the reset stage to the second bit, reset_n to RESET_B (recovery and removal)
+sdfxtp_1  clock through the scan entry to the third bit, scan_in to SCD and scan_enable to SCE
+dlxtp_1   last bit to the latch D, falling clock through the latch gate inverter and the latch to serial_out
+dfxtp_1   none, the chain moves to another flip-flop of the library
+========= ===============================================================================
+
+Without any flip-flop in the library dfflibmap cannot map the register, and the stage fails.
+
+7. Output Files
+===============
+
+The stage writes the files given in the following table, all under build/.
+
+======================== ==========================================================================
+file                     content
+======================== ==========================================================================
+sta/shift_register.v     mapped netlist
+sta/yosys.log            Yosys console output (yosys.log.full holds its log)
+sta/checks.rpt           report_checks before the SDF read-back
+sta/checks_sdf.rpt       report_checks after the SDF read-back
+sta/shift_register.sdf   written SDF
+sta/constraints.tcl      constraints in SI units
+sta/paths.csv            path, type, startpoint, endpoint, launch_ps, arrival_ps, compared
+sta/path.sp              transistor-level deck
+check/paths.csv          path, sta_ps, ngspice_ps, error_pct, pass
+======================== ==========================================================================
+
+A path is named by its type, its launch point and its end point, each with its edge (^ rising, v falling). Both CSV files are deleted when the stage starts.
+
+8. Results
+==========
+
+The library currently holds clkinv_2 and dfxtp_1, so the register has the dfxtp_1 chain and the two data inverters, and the other four cells drop their stages. OpenSTA times 8 paths, which are 4 distinct paths each reported as min and max, and the SDF read-back moves no arrival. The results of ``EXALT_WORKERS=1 tclsh exalt.tcl paths`` are given in the following table.
+
+============================== ======== ============ =========
+path                           STA (ps) ngspice (ps) error (%)
+============================== ======== ============ =========
+clock ^ > serial_out v         233.8    231.2        +1.11
+clock ^ > serial_out_n ^       296.9    298.3        -0.49
+clock ^ > serial_out ^         304.8    307.2        -0.79
+clock ^ > serial_out_n v       389.8    394.7        -1.24
+============================== ======== ============ =========
+
+The worst error is -1.24 %. The ngspice delay of each path is the same to 0.1 ps in all five cycles that exercise it.
+
+The STA delay of clock ^ > serial_out ^ follows by hand from the written dfxtp_1 cell_rise table. The load is the 10 fF port load plus the 4.489 fF rise capacitance of the output inverter input (14.49 fF), and the transition is 0.1 ns. Interpolating between loads 9.002 fF and 23.59 fF gives 290.96 ps at 0.05313 ns and 311.48 ps at 0.1225 ns, and interpolating between these slews gives 304.8 ps, as OpenSTA reports. The same steps on cell_fall with the 4.448 fF fall capacitance give 233.8 ps for clock ^ > serial_out v.
+
+9. Open Points
+==============
+
+The written dfxtp_1 has no setup or hold groups yet, so OpenSTA has no check at the D pins and times only the paths to the output ports. The input inverter path and the chain paths will be timed once the constraint groups are merged. OpenSTA does not time through the reset arc of dfrtp_4 into the next stage by default, so only the recovery and removal checks on RESET_B are reported for the reset stage. The clock gate, reset stage, scan entry and latch variants have not been run against a written library, because none of their cells has been merged yet.
