@@ -24,11 +24,11 @@ KEPT_LIBS    := $(patsubst %,build/lib/cells/$(KIT)%.lib,$(COMMITTED))
 STATUS       := $(patsubst %,build/check/%.status,$(PRESENT))
 SOURCES      := $(wildcard lib/*.tcl) exalt.tcl
 
-.PHONY: all sample library study check test unit signoff pending liberty clean
+.PHONY: all sample library study check test unit signoff report pending liberty clean
 .SECONDARY:
 
 all:
-	$(MAKE) FROM_NGSPICE="$(CELLS)" library check study
+	$(MAKE) FROM_NGSPICE="$(CELLS)" library check study signoff report
 
 sample: library check study
 
@@ -91,7 +91,11 @@ build/check/%.playback.csv: build/lib/cells/$(KIT)%.lib build/pins/clkinv_2.tcl 
 build/check/paths.csv: $(LIBRARY) synth/shift_register.v synth/map.tcl sta/time_shift_register.tcl lib/paths.tcl decks/path.sp
 	$(EXALT) paths $(PRESENT)
 
-study: $(patsubst %,build/model/%.csv,$(STUDY)) $(patsubst %,build/check/%.playback.csv,$(STUDY)) build/check/paths.csv
+build/check/%.jitter.csv: cells/%.tcl build/kit/header.tcl decks/static_shift.sp decks/noise.sp lib/jitter.tcl
+	$(EXALT) jitter $*
+
+study: $(patsubst %,build/model/%.csv,$(STUDY)) $(patsubst %,build/check/%.playback.csv,$(STUDY)) \
+       $(patsubst %,build/check/%.jitter.csv,$(STUDY)) build/check/paths.csv
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -106,6 +110,9 @@ check: $(LIBRARY)
 signoff: $(LIBRARY)
 	signoff run signoff/exalt.toml
 
+report:
+	$(EXALT) report $(PRESENT)
+
 pending:
 	@echo "signoff/pending, the open items:"
 	@cat signoff/pending
@@ -115,6 +122,7 @@ test:
 	$(MAKE) sample
 	$(MAKE) unit
 	$(MAKE) signoff
+	$(MAKE) report
 	$(MAKE) pending
 
 # refresh the committed per-cell files from the cells just built

@@ -50,3 +50,27 @@ stage {
     output  a_957_369#
     kind    nand2
 }
+
+# GCLK shows what the latch held when CLK rose: a pulse for GATE high, none
+# for GATE low. A falling GATE before the edge and a rising GATE after it
+# must leave GCLK low, while a falling GATE after it must not cut the pulse.
+constraints {
+    GATE_setup {
+        pin         GATE
+        related     CLK
+        timing_type setup_rising
+        output      GCLK
+        prepare     {}
+        rise        {{initial {CLK 0 GATE 0} start 0 rule edge}}
+        fall        {{initial {CLK 0 GATE 1} start 0 rule still}}
+    }
+    GATE_hold {
+        pin         GATE
+        related     CLK
+        timing_type hold_rising
+        output      GCLK
+        prepare     {}
+        rise        {{initial {CLK 0 GATE 0} start 0 rule still}}
+        fall        {{initial {CLK 0 GATE 1} start 0 rule edge}}
+    }
+}

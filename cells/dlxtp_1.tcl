@@ -55,3 +55,26 @@ stage {
     output  a_27_47#
     kind    inverter
 }
+
+# The latch starts transparent, so Q follows the old D without a preparing
+# pulse, and the searches run against the closing GATE edge.
+constraints {
+    D_setup {
+        pin         D
+        related     GATE
+        timing_type setup_falling
+        output      Q
+        prepare     {}
+        rise        {{initial {GATE 1 D 0} start 0 rule latch}}
+        fall        {{initial {GATE 1 D 1} start 1 rule latch}}
+    }
+    D_hold {
+        pin         D
+        related     GATE
+        timing_type hold_falling
+        output      Q
+        prepare     {}
+        rise        {{initial {GATE 1 D 0} start 0 rule still}}
+        fall        {{initial {GATE 1 D 1} start 1 rule still}}
+    }
+}

@@ -58,3 +58,66 @@ stage {
     output  a_27_47#
     kind    inverter
 }
+
+# SCE is searched with D and SCD apart in both orders, so the mux stores
+# either level, and the more demanding case is written.
+constraints {
+    D_setup {
+        pin         D
+        related     CLK
+        timing_type setup_rising
+        output      Q
+        prepare     {{CLK 1} {CLK 0}}
+        rise        {{initial {CLK 0 D 0 SCD 0 SCE 0} start 0 rule edge}}
+        fall        {{initial {CLK 0 D 1 SCD 0 SCE 0} start 1 rule edge}}
+    }
+    D_hold {
+        pin         D
+        related     CLK
+        timing_type hold_rising
+        output      Q
+        prepare     {{CLK 1} {CLK 0}}
+        rise        {{initial {CLK 0 D 0 SCD 0 SCE 0} start 0 rule still}}
+        fall        {{initial {CLK 0 D 1 SCD 0 SCE 0} start 1 rule still}}
+    }
+    SCD_setup {
+        pin         SCD
+        related     CLK
+        timing_type setup_rising
+        output      Q
+        prepare     {{CLK 1} {CLK 0}}
+        rise        {{initial {CLK 0 D 0 SCD 0 SCE 1} start 0 rule edge}}
+        fall        {{initial {CLK 0 D 1 SCD 1 SCE 1} start 1 rule edge}}
+    }
+    SCD_hold {
+        pin         SCD
+        related     CLK
+        timing_type hold_rising
+        output      Q
+        prepare     {{CLK 1} {CLK 0}}
+        rise        {{initial {CLK 0 D 0 SCD 0 SCE 1} start 0 rule still}}
+        fall        {{initial {CLK 0 D 1 SCD 1 SCE 1} start 1 rule still}}
+    }
+    SCE_setup {
+        pin         SCE
+        related     CLK
+        timing_type setup_rising
+        output      Q
+        prepare     {{CLK 1} {CLK 0}}
+        rise        {{initial {CLK 0 D 0 SCD 1 SCE 0} start 0 rule edge}
+                     {initial {CLK 0 D 1 SCD 0 SCE 0} start 1 rule edge}}
+        fall        {{initial {CLK 0 D 1 SCD 0 SCE 1} start 0 rule edge}
+                     {initial {CLK 0 D 0 SCD 1 SCE 1} start 1 rule edge}}
+    }
+    SCE_hold {
+        pin         SCE
+        related     CLK
+        timing_type hold_rising
+        output      Q
+        prepare     {{CLK 1} {CLK 0}}
+        rise        {{initial {CLK 0 D 0 SCD 1 SCE 0} start 0 rule still}
+                     {initial {CLK 0 D 1 SCD 0 SCE 0} start 1 rule still}}
+        fall        {{initial {CLK 0 D 1 SCD 0 SCE 1} start 0 rule still}
+                     {initial {CLK 0 D 0 SCD 1 SCE 1} start 1 rule still}}
+    }
+}

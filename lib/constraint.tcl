@@ -22,6 +22,12 @@ namespace eval constraint {
     variable least    18
     variable rules    {edge still latch}
 
+    # ngspice 45 can abort with "timestep too small" at a PWL corner whose
+    # distance from the previous corner is a round number of maximum steps
+    # (a 2.5 ns ramp at 1 ps), so the step is shortened by an uneven factor,
+    # and a deck that still aborts is rerun with the next one.
+    variable factors  {0.9871 0.9733 0.9611}
+
     # timing type -> side on which the constrained pin may move, related edge
     variable types {
         setup_rising     {early rise}
@@ -164,7 +170,7 @@ proc constraint::kit_axes {name pin related type} {
                 set template [lindex $group 2 0]
                 if {![dict exists $kit_templates $template]
                     || [dict get $kit_templates $template] ne {related_pin_transition constrained_pin_transition}} {
-                    error "kit template $template of $pin $type is not related by constrained transition"
+                    error "kit template $template of $pin $type does not put the related pin's transition first"
                 }
             }
         }
@@ -217,8 +223,9 @@ proc constraint::searches {cell load} {
 # related edge is placed late enough that the earliest offset of the bracket
 # still starts its ramp after the preparation, and the window closes one tail
 # after the last ramp the bracket allows, so windows shrink with the bracket.
-proc constraint::schedule {search offset bracket} {
+proc constraint::schedule {search offset bracket {attempt 0}} {
     variable tail
+    variable factors
     lassign $bracket early late
     if {$offset < $early - 1e-15 || $offset > $late + 1e-15} {
         error "offset $offset lies outside its bracket $bracket"
@@ -244,6 +251,7 @@ proc constraint::schedule {search offset bracket} {
 
     set stop [expr {$clock + max($half_clock, $late + $half_data) + $tail}]
     set step [deck::max_step [expr {min([dict get $search related_slew], [dict get $search constrained_slew])}]]
+    set step [expr {$step * [lindex $factors $attempt]}]
     # padded and rounded to 10 ps, because some stop times abort on the last step
     set end [expr {ceil(($stop + 20 * $step) / 1e-11) * 1e-11}]
     return [dict create ready $ready clock $clock data $data stop $stop end $end step $step \
@@ -269,9 +277,9 @@ proc constraint::far_offset {search} {
 # Every input gets one PWL source with the same number of change slots in
 # every trial, so one netlist serves trials of different searches. Unused
 # slots sit past the end of the run and keep the last level.
-proc constraint::pin_params {pins trial slots vdd} {
+proc constraint::pin_params {pins trial slots vdd attempt} {
     lassign $trial search offset bracket
-    set timing [schedule $search $offset $bracket]
+    set timing [schedule $search $offset $bracket $attempt]
     set params {}
     foreach pin $pins {
         set net [string tolower $pin]
@@ -368,7 +376,7 @@ proc constraint::trial_lines {search timing n} {
 }
 
 # trials: list of {search offset bracket}, all of one cell and one output load.
-proc constraint::job {cell trials label} {
+proc constraint::job {cell trials label {attempt 0}} {
     set name [dict get $cell name]
     set pins [input_pins $cell]
     set vdd $deck::vdd
@@ -402,7 +410,7 @@ proc constraint::job {cell trials label} {
     set n 0
     foreach trial $trials {
         lassign $trial search offset bracket
-        lassign [pin_params $pins $trial $slots $vdd] params timing
+        lassign [pin_params $pins $trial $slots $vdd $attempt] params timing
         if {$n == 0} {
             set defaults $params
         }
@@ -726,14 +734,8 @@ proc constraint::evaluate {cell searches requests} {
     }
 
     set groups [deck::split_points $trials $least [pool::workers]]
-    set jobs {}
-    set part 0
-    foreach group $groups {
-        lappend jobs [job $cell $group "step $round part $part"]
-        incr part
-    }
-    util::say "[cells::short [dict get $cell name]] constraints step $round: [llength $trials] trials in [llength $jobs] decks"
-    set outcomes [pool::run $jobs]
+    util::say "[cells::short [dict get $cell name]] constraints step $round: [llength $trials] trials in [llength $groups] decks"
+    set outcomes [run_groups $cell $groups "step $round"]
     incr round
     incr count [llength $trials]
 
@@ -783,6 +785,47 @@ proc constraint::evaluate {cell searches requests} {
         lappend records $result
     }
     return $records
+}
+
+# Decks that finished stay in the cache, so only the aborted ones are rebuilt
+# with the next step factor.
+proc constraint::run_groups {cell groups label} {
+    variable factors
+    set outcomes {}
+    set pending {}
+    for {set part 0} {$part < [llength $groups]} {incr part} {
+        lappend pending $part
+    }
+    for {set attempt 0} {[llength $pending]} {incr attempt} {
+        set jobs {}
+        foreach part $pending {
+            lappend jobs [job $cell [lindex $groups $part] "$label part $part" $attempt]
+        }
+        if {![catch {pool::run $jobs} results]} {
+            foreach part $pending result $results {
+                dict set outcomes $part $result
+            }
+            break
+        }
+        if {$attempt + 1 >= [llength $factors] || ![string match "*Timestep too small*" $results]} {
+            error $results
+        }
+        set failed {}
+        foreach part $pending job $jobs {
+            if {[pool::cached [pool::key [dict get $job deck]]] eq ""} {
+                lappend failed $part
+            } else {
+                dict set outcomes $part [lindex [pool::run [list $job]] 0]
+            }
+        }
+        util::say "[llength $failed] decks of $label aborted on a time step, rerun with step factor [lindex $factors $attempt+1]"
+        set pending $failed
+    }
+    set ordered {}
+    for {set part 0} {$part < [llength $groups]} {incr part} {
+        lappend ordered [dict get $outcomes $part]
+    }
+    return $ordered
 }
 
 proc constraint::describe {search} {

@@ -164,19 +164,22 @@ proc deck::full_swing {slew} {
     return [expr {$slew / $span}]
 }
 
-# A stop time that is a whole number of maximum steps can end in a
-# timestep-too-small abort at the last step (2.39 ns at 1 ps), so the stop is
-# padded by 20 steps and set half a step off the step grid.
+# The stop is padded by 20 steps and set half a step off the step grid, so
+# the last step never shrinks to a rounding remainder.
 proc deck::stop_time {stop step} {
     return [expr {(ceil($stop / $step) + 20.5) * $step}]
 }
 
+# The step sits just under the round value, because with round steps and
+# round corner times ngspice 45 can land within rounding of the stop time and
+# abort with timestep too small (2 of 24 stop times near 12.1 ns at 1 ps,
+# none of 40 at 0.99937 ps).
 proc deck::max_step {slew} {
     set step [expr {[full_swing $slew] / 50.0}]
     if {$step > 1e-12} {
         set step 1e-12
     }
-    return $step
+    return [expr {$step * 0.99937}]
 }
 
 # Steps are {pin value edge}. Edge "-" is a fast side change and "settle" a

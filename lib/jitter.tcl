@@ -6,13 +6,13 @@ package require Tcl 8.6
 package require exalt::util
 package require exalt::pool
 package require exalt::deck
+package require exalt::table
 package require exalt::cells
 package require exalt::kit
 package provide exalt::jitter 1.0
 
 namespace eval jitter {
     variable samples     200
-    variable shift       0.01
     variable noise_limit 0.1
     variable spread      3.0
     variable seed        1
@@ -285,7 +285,9 @@ proc jitter::regression {delays supply ground} {
     set t [centred $delays]
     set v [centred $supply]
     set g [centred $ground]
-    set vv 0.0; set gg 0.0; set vg 0.0; set tv 0.0; set tg 0.0
+    foreach sum {vv gg vg tv tg} {
+        set $sum 0.0
+    }
     foreach ti $t vi $v gi $g {
         set vv [expr {$vv + $vi * $vi}]
         set gg [expr {$gg + $gi * $gi}]
@@ -306,7 +308,6 @@ proc jitter::regression {delays supply ground} {
 proc jitter::evaluate {delays supply ground dv dg var_v var_g} {
     variable samples
     variable confidence
-    variable residual
     set n [count_check $delays $samples "delay list"]
     count_check $supply $samples "supply noise list"
     count_check $ground $samples "ground noise list"
@@ -315,11 +316,16 @@ proc jitter::evaluate {delays supply ground dv dg var_v var_g} {
     set predicted [predicted_sigma $dv $dg $var_v $var_g]
     set share [residual_share $delays $supply $ground $dv $dg]
     lassign [regression $delays $supply $ground] fit_dv fit_dg
+    return [dict merge [verdict $predicted $low $high $share] [dict create samples $n \
+        sampled $s low $low high $high predicted $predicted share $share \
+        fit_dv $fit_dv fit_dg $fit_dg mean [util::mean $delays]]]
+}
+
+proc jitter::verdict {predicted low high share} {
+    variable residual
     set inside [expr {$predicted >= $low && $predicted <= $high}]
     set close [expr {$share <= $residual}]
-    return [dict create samples $n sampled $s low $low high $high predicted $predicted \
-        inside $inside share $share close $close pass [expr {$inside && $close}] \
-        fit_dv $fit_dv fit_dg $fit_dg mean [util::mean $delays]]
+    return [dict create inside $inside close $close pass [expr {$inside && $close}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -345,22 +351,14 @@ proc jitter::nearest {values target {scale linear}} {
     return $best
 }
 
-proc jitter::midpoints {axis} {
-    set points {}
-    for {set i 1} {$i < [llength $axis]} {incr i} {
-        lappend points [expr {([lindex $axis $i-1] + [lindex $axis $i]) / 2.0}]
-    }
-    return $points
-}
-
 # Slew: the kit's index midpoint nearest 0.1 ns. Load: the index midpoint
 # nearest the geometric centre of the arc's load range.
 proc jitter::point {name related output} {
     variable target_slew
     lassign [kit::arc_index $name $related $output] slews loads
-    set slew [nearest [midpoints $slews] $target_slew]
+    set slew [nearest [table::midpoints $slews] $target_slew]
     set centre [expr {sqrt([lindex $loads 0] * [lindex $loads end])}]
-    set load [nearest [midpoints $loads] $centre log]
+    set load [nearest [table::midpoints $loads] $centre log]
     return [list $slew $load]
 }
 
@@ -434,10 +432,13 @@ proc jitter::measured {events} {
     return $result
 }
 
+# Corner times keep twelve digits. Rounded to six (0.1 ps late in a run), a
+# clock corner near 281 ns ended the dfxtp_1 transient with a too-small
+# timestep.
 proc jitter::pwl_line {name nodes points} {
     set pairs {}
     foreach {time value} $points {
-        lappend pairs "[util::spice_number $time] [util::spice_number $value]"
+        lappend pairs "[format %.12e $time] [util::spice_number $value]"
     }
     set lines {}
     for {set i 0} {$i < [llength $pairs]} {incr i 4} {
@@ -504,9 +505,16 @@ proc jitter::delay_line {name input output event} {
 # Static shifts
 # ------------------------------------------------------------------------------
 
+# The rail shift is Gaussian, so the slope that best predicts the delay in the
+# least-squares sense is the mean of the local slope over the noise. A central
+# difference with a step of sqrt(3) sigma gives that mean up to fifth-order
+# terms, where a small fixed step gives only the slope at zero.
+proc jitter::shift_step {vdd} {
+    return [expr {sqrt(3.0 * [noise_variance $vdd])}]
+}
+
 proc jitter::shift_points {vdd} {
-    variable shift
-    set h [expr {$shift * $vdd}]
+    set h [shift_step $vdd]
     return [list nominal 0.0 0.0 supply_up $h 0.0 supply_down -$h 0.0 \
                  ground_up 0.0 $h ground_down 0.0 -$h]
 }
@@ -522,7 +530,7 @@ proc jitter::static_job {cell id slew load window} {
     set timeline [timeline [dict get $variant initial] [dict get $variant steps] $slew $window 1]
     set events [dict get $timeline events]
     set step [deck::max_step $slew]
-    set stop [expr {[dict get $timeline stop] + 20 * $step}]
+    set stop [deck::stop_time [dict get $timeline stop] $step]
     set first [lindex [measured $events] 0]
 
     set control {}
@@ -542,10 +550,13 @@ proc jitter::static_job {cell id slew load window} {
         foreach event [measured $events] {
             set edge [dict get $event edge]
             set td [util::spice_number [dict get $event start]]
-            set settle [expr {$edge eq "rise" ? 0.95 : 0.05}]
+            # settling is judged between the shifted rails, which a large shift
+            # moves past the nominal 5 % and 95 % levels
+            set share [expr {$edge eq "rise" ? 0.95 : 0.05}]
+            set settle [expr {$dg + $share * ($vdd + $dv - $dg)}]
             lappend control [delay_line delay_${edge}_p$n $input $output $event]
             lappend control "meas tran level_${edge}_p$n find v($output) at=$td"
-            lappend control "meas tran settle_${edge}_p$n when v($output)=[format %.6g [expr {$settle * $vdd}]] $edge=1 td=$td"
+            lappend control "meas tran settle_${edge}_p$n when v($output)=[format %.6g $settle] $edge=1 td=$td"
             lappend expect delay_${edge}_p$n level_${edge}_p$n settle_${edge}_p$n
             lappend optional settle_${edge}_p$n
         }
@@ -616,7 +627,6 @@ proc jitter::rerun_window {window attempt} {
 # Central differences on both rails. Returns the static results, the
 # sensitivities per edge and the noise window.
 proc jitter::static_shift {cell id slew load} {
-    variable shift
     set vdd $deck::vdd
     set window [first_window $load]
     for {set attempt 0} {1} {incr attempt} {
@@ -640,7 +650,7 @@ proc jitter::static_shift {cell id slew load} {
         set window [rerun_window $window $attempt]
     }
 
-    set h [expr {$shift * $vdd}]
+    set h [shift_step $vdd]
     set sensitivity {}
     foreach edge [dict keys [dict get $results nominal]] {
         set delay {}
@@ -668,7 +678,7 @@ proc jitter::noise_job {cell id slew load events rails expected note} {
     set output [string tolower [dict get $arc output]]
 
     set step [deck::max_step $slew]
-    set stop [expr {[dict get [lindex $events end] stop] + 20 * $step}]
+    set stop [deck::stop_time [dict get [lindex $events end] stop] $step]
     set measures {}
     set expect {}
     set echo {}
@@ -693,7 +703,7 @@ proc jitter::noise_job {cell id slew load events rails expected note} {
         step [util::spice_number $step] stop [util::spice_number $stop] \
         measures [join $measures \n]]]
     set text [deck::fill noise.sp $fields]
-    return [pool::job "[cells::short $name] $id noise ([llength $expected] samples)" $text $expect \
+    return [pool::job "[cells::short $name] $id noise ([llength $expected] edges)" $text $expect \
         echo $echo steps [expr {round($stop / $step)}]]
 }
 
@@ -753,30 +763,30 @@ proc jitter::noise_run {cell id slew load window} {
 # ------------------------------------------------------------------------------
 
 # Reads the model only when the fit stage has written its parameters. The
-# model's sensitivities are those of the clock stage, so they are compared
-# only where the stage output is the arc output.
-proc jitter::closed_form {cell id rows} {
+# model describes the clock stage at the load of the fit run, so its sigma
+# is reported beside the sampled one and is not judged against it. Stages
+# whose output is an internal node are not sampled by the noise run.
+proc jitter::closed_form {cell id slew edges} {
     set short [cells::short [dict get $cell name]]
-    set path [util::build fit $short.tcl]
     set result {}
-    if {![file exists $path]} {
-        foreach edge [dict keys $rows] {
+    if {![file exists [util::build fit $short.tcl]]} {
+        foreach edge $edges {
             dict set result $edge "not run: build/fit/$short.tcl is missing"
         }
         return $result
     }
     set arc [dict get $cell arcs $id]
     if {[dict get $cell stage output] ne [dict get $arc output]} {
-        foreach edge [dict keys $rows] {
+        foreach edge $edges {
             dict set result $edge "not run: stage node [dict get $cell stage output] is not sampled"
         }
         return $result
     }
     package require exalt::model
     set variance [noise_variance $deck::vdd]
-    dict for {edge row} $rows {
-        set model [model::sensitivity $short $edge]
-        dict set result $edge [predicted_sigma [dict get $model dv] [dict get $model dg] $variance $variance]
+    foreach edge $edges {
+        lassign [model::sensitivity $short $edge $slew] dv dg
+        dict set result $edge [predicted_sigma $dv $dg $variance $variance]
     }
     return $result
 }
@@ -873,7 +883,7 @@ proc jitter::run {short} {
             dict set edge_rows $edge [dict merge $result $sensitivity \
                 [dict create arc $id edge $edge slew $slew load $load]]
         }
-        set closed [closed_form $cell $id $edge_rows]
+        set closed [closed_form $cell $id $slew [dict keys $edge_rows]]
         dict for {edge row} $edge_rows {
             lappend rows [dict merge $row [dict create closed_form [dict get $closed $edge]]]
         }
@@ -885,9 +895,19 @@ proc jitter::run {short} {
 
     set misses {}
     foreach item $items {
-        if {![dict get $item pass]} {
-            lappend misses "[dict get $item name] [dict get $item value] (bounds [dict get $item lower] to [dict get $item upper])"
+        if {[dict get $item pass]} {
+            continue
         }
+        set lower [dict get $item lower]
+        set upper [dict get $item upper]
+        if {$lower eq ""} {
+            set bound "at most $upper"
+        } elseif {$upper eq ""} {
+            set bound "at least $lower"
+        } else {
+            set bound "$lower to $upper"
+        }
+        lappend misses "[dict get $item name] [dict get $item value], bound $bound"
     }
     foreach row $rows {
         util::say [format "%s %s %s: predicted %.3f ps, sampled %.3f ps in \[%.3f, %.3f\], residual %.1f %%" \
@@ -965,8 +985,10 @@ proc jitter::lowpass {short {intervals {}}} {
                                   [pwl_line vground "vgnd 0" $ground_points]] \n]
             set expected {}
             set pairs {}
+            # A control-mode measure reads its at= time to seven digits, so the
+            # echo time is rounded the same way before the rails are evaluated.
             foreach event [measured $events] {
-                set at [expr {[dict get $event start] + [dict get $event swing] / 2.0}]
+                set at [util::spice_number [expr {[dict get $event start] + [dict get $event swing] / 2.0}]]
                 set dv [pwl_value $supply_values $interval $at]
                 set dg [pwl_value $ground_values $interval $at]
                 lappend expected [list $at [expr {$vdd + $dv}] $dg]
@@ -998,7 +1020,8 @@ proc jitter::lowpass {short {intervals {}}} {
         }
     }
 
-    set lines [list [generated "jitter::lowpass $short"] \
+    set command "echo 'package require exalt::jitter; jitter::lowpass $short' | TCLLIBPATH=lib tclsh"
+    set lines [list [generated $command] \
         "arc,edge,step_ns,samples,sampled_ps,quasi_static_ps,static_ps,sampled_over_quasi,residual_pct"]
     foreach row $rows {
         lappend lines [join [list [dict get $row arc] [dict get $row edge] \

@@ -163,8 +163,10 @@ proc util::liberty_number {value} {
     return [format %.7g $value]
 }
 
+# Nine digits keep corner times of a microsecond deck apart by femtoseconds,
+# where six digits put them on the 1 ps grid of the maximum step.
 proc util::spice_number {value} {
-    return [format %.6e $value]
+    return [format %.9e $value]
 }
 
 # ------------------------------------------------------------------------------

@@ -62,8 +62,14 @@ if {[llength $unlisted]} {
 if {[llength $stale]} {
     lappend problems "listed as failing but passed, so the row must go: [join $stale {, }]"
 }
-if {[llength $names]} {
-    puts "tests: listed misses that failed as listed: [join $names {, }]"
+set expected {}
+foreach name $names {
+    if {$name in $listed} {
+        lappend expected $name
+    }
+}
+if {[llength $expected]} {
+    puts "tests: listed misses that failed as listed: [join $expected {, }]"
 }
 if {[llength $problems]} {
     puts stderr "tests: [join $problems {; }]"

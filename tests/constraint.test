@@ -354,6 +354,44 @@ test entry-1.7 {the stage fails on a kit that is not there} -body {
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
+# Reruns of an aborted deck
+# ------------------------------------------------------------------------------
+
+# Every deck fails through a stand-in for ngspice, and the count of decks it
+# saw shows how often a group was rerun. The real version line is read first,
+# because the pool asks the command for it only once.
+proc aborted {message} {
+    pool::version
+    set saved [expr {[info exists ::env(EXALT_BUILD)] ? $::env(EXALT_BUILD) : ""}]
+    set build [makeDirectory constraint_abort]
+    set count [file join $build count]
+    set ::env(EXALT_BUILD) $build
+    set ::env(CONSTRAINT_COUNT) $count
+    set ::env(CONSTRAINT_MESSAGE) $message
+    pool::configure -command [list sh [file join $::here cases constraint_abort.sh]]
+    set trial [list [list $::fast -1e-10 {-0.5e-9 0.5e-9}]]
+    set status [catch {constraint::run_groups $::cell [list $trial] "abort test"} result]
+    pool::configure -command {ngspice -b}
+    set decks [llength [split [string trim [util::slurp $count]] \n]]
+    if {$saved eq ""} {
+        unset ::env(EXALT_BUILD)
+    } else {
+        set ::env(EXALT_BUILD) $saved
+    }
+    unset ::env(CONSTRAINT_COUNT) ::env(CONSTRAINT_MESSAGE)
+    removeDirectory constraint_abort
+    return [list $status $decks [string match "*$message*" $result]]
+}
+
+test rerun-1.1 {a deck aborting on a time step is run three times, then fails} -body {
+    aborted {doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-24}
+} -result {1 3 1}
+
+test rerun-1.2 {any other failure is not rerun} -body {
+    aborted {Error: no such vector q}
+} -result {1 1 1}
+
+# ------------------------------------------------------------------------------
 # Liberty text from a made-up result
 # ------------------------------------------------------------------------------
 

@@ -54,9 +54,9 @@ test deck-3.1 {the full swing is the transition over the slew thresholds} -body 
     format %.6e [deck::full_swing 0.6e-9]
 } -result 1.000000e-09
 
-test deck-3.2 {maximum step is a fiftieth of the swing, at most 1 ps} -body {
+test deck-3.2 {maximum step is a fiftieth of the swing, at most 1 ps, just under the round value} -body {
     list [format %.4e [deck::max_step 0.01e-9]] [format %.4e [deck::max_step 1.5e-9]]
-} -result {3.3333e-13 1.0000e-12}
+} -result {3.3312e-13 9.9937e-13}
 
 test deck-3.3 {a measured edge waits its swing and window, a settle edge its window} -body {
     set timeline [deck::timeline {{CLK 1 settle} {CLK 0 -} {CLK 1 rise}} 0.6e-9 2e-9]

@@ -368,12 +368,11 @@ proc scratch_build {name} {
     return $build
 }
 
+# The build folder goes through env(1), because unsetting the env array cuts
+# Tcl's link to the process environment for every later exec.
 proc run_stage {root build args} {
-    set saved [array get ::env]
-    set ::env(EXALT_BUILD) $build
-    set code [catch {exec [info nameofexecutable] [file join $root exalt.tcl] {*}$args 2>@1} output]
-    array unset ::env
-    array set ::env $saved
+    set code [catch {exec env EXALT_BUILD=$build [info nameofexecutable] \
+        [file join $root exalt.tcl] {*}$args 2>@1} output]
     return [list $code $output]
 }
 

@@ -100,7 +100,7 @@ test pins-2.6 {the deck splits each edge at the planned crossing and echoes it} 
     regexp {meas tran q1_clk_rise_p0 integ i\(vclk\) from=(\S+) to=(\S+)} $deck -> from middle
     regexp {meas tran q2_clk_rise_p0 integ i\(vclk\) from=(\S+) to=(\S+)} $deck -> again stop
     list $from $middle $again $stop [dict get $job echo tin_clk_fall_p0] [dict get $job echo sin_d_rise_p1]
-} -result {1.000000e-10 1.833333e-10 1.833333e-10 7.666667e-10 8.500000e-10 2e-10}
+} -result {1.000000000e-10 1.833333333e-10 1.833333333e-10 7.666666667e-10 8.500000000e-10 2e-10}
 
 test pins-2.7 {both segments of every pin and edge are expected at every slew} -body {
     set job [pins::receiver_job [cells::load dfxtp_1] {1e-10 2e-10}]

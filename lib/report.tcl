@@ -1,0 +1,312 @@
+# ==============================================================================
+# report.tcl : error histograms, term sizes and misses
+# ==============================================================================
+
+package require Tcl 8.6
+package require exalt::util
+package require exalt::cells
+package require exalt::check
+package provide exalt::report 1.0
+
+namespace eval report {
+    variable bins 24
+}
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+# Rows of a generated CSV as dicts; the generator line above the header is
+# skipped, and a row with the wrong field count fails.
+proc report::csv_rows {path} {
+    if {![file readable $path]} {
+        error "missing result file $path"
+    }
+    set lines {}
+    foreach line [split [util::slurp $path] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend lines $line
+    }
+    if {[llength $lines] == 0} {
+        error "$path has no header"
+    }
+    set header [split [lindex $lines 0] ,]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "$path: a row has [llength $fields] fields for [llength $header] columns"
+        }
+        set row {}
+        foreach key $header value $fields {
+            dict set row $key $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Signed error as a share of its bound, for every row that has both.
+proc report::ratios {rows} {
+    set values {}
+    foreach row $rows {
+        set error [dict get $row error_ps]
+        set bound [dict get $row bound_ps]
+        if {$error eq "" || $bound eq ""} {
+            continue
+        }
+        if {![util::is_number $error] || ![util::is_number $bound] || $bound <= 0} {
+            error "garbled error or bound in row [dict get $row item]"
+        }
+        lappend values [expr {$error / $bound}]
+    }
+    return $values
+}
+
+proc report::failed {rows} {
+    set names {}
+    foreach row $rows {
+        if {[dict get $row pass] ni {0 1}} {
+            error "garbled pass field in row [lindex $row 1]"
+        }
+        if {![dict get $row pass]} {
+            lappend names [lindex [dict values $row] 0]
+        }
+    }
+    return $names
+}
+
+# ------------------------------------------------------------------------------
+# Histogram
+# ------------------------------------------------------------------------------
+
+# Counts over equal bins between low and high; values outside land in the
+# end bins, so every value is counted.
+proc report::histogram {values low high} {
+    variable bins
+    set counts [lrepeat $bins 0]
+    set width [expr {($high - $low) / double($bins)}]
+    foreach value $values {
+        set bin [expr {int(floor(($value - $low) / $width))}]
+        set bin [expr {min(max($bin, 0), $bins - 1)}]
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return $counts
+}
+
+proc report::svg {title values low high unit} {
+    variable bins
+    set counts [histogram $values $low $high]
+    set most [expr {max(1, [tcl::mathfunc::max {*}$counts])}]
+    set width 480
+    set height 220
+    set left 40
+    set base 180
+    set bar [expr {($width - $left - 10) / double($bins)}]
+    set lines [list "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\" font-family=\"sans-serif\" font-size=\"11\">"]
+    lappend lines "<text x=\"$left\" y=\"14\">[xml $title] ([llength $values] values)</text>"
+    for {set i 0} {$i < $bins} {incr i} {
+        set count [lindex $counts $i]
+        set tall [expr {140.0 * $count / $most}]
+        set x [format %.1f [expr {$left + $i * $bar}]]
+        set y [format %.1f [expr {$base - $tall}]]
+        lappend lines "<rect x=\"$x\" y=\"$y\" width=\"[format %.1f [expr {$bar - 1}]]\" height=\"[format %.1f $tall]\" fill=\"#4a6fa5\"/>"
+    }
+    lappend lines "<line x1=\"$left\" y1=\"$base\" x2=\"[expr {$width - 10}]\" y2=\"$base\" stroke=\"black\"/>"
+    foreach tick [list $low [expr {($low + $high) / 2.0}] $high] {
+        set x [format %.1f [expr {$left + ($tick - $low) / ($high - $low) * ($width - $left - 10)}]]
+        lappend lines "<text x=\"$x\" y=\"[expr {$base + 14}]\" text-anchor=\"middle\">[format %g $tick]</text>"
+    }
+    lappend lines "<text x=\"[expr {$width / 2}]\" y=\"[expr {$base + 30}]\" text-anchor=\"middle\">[xml $unit]</text>"
+    lappend lines "<text x=\"4\" y=\"[expr {$base - 140}]\">$most</text>"
+    lappend lines "</svg>"
+    return "[join $lines \n]\n"
+}
+
+proc report::xml {text} {
+    return [string map {& &amp; < &lt; > &gt; \" &quot;} $text]
+}
+
+# ------------------------------------------------------------------------------
+# Sections
+# ------------------------------------------------------------------------------
+
+proc report::figure {values} {
+    if {[llength $values] == 0} {
+        error "no values to summarise"
+    }
+    set magnitudes [lmap value $values {expr {abs($value)}}]
+    return [list [util::maximum $magnitudes] [util::median $magnitudes]]
+}
+
+# One method judged against a bound: worst and median share of the bound,
+# its histogram and its failed items.
+proc report::bounded {name pattern shorts} {
+    set rows {}
+    set found {}
+    foreach short $shorts {
+        set path [util::build check $short.$pattern.csv]
+        if {![file exists $path]} {
+            continue
+        }
+        lappend found $short
+        lappend rows {*}[csv_rows $path]
+    }
+    if {[llength $found] == 0} {
+        return [dict create name $name cells {} text "No $pattern results were found for [join $shorts {, }], so this method was not reported."]
+    }
+    set values [ratios $rows]
+    lassign [figure $values] worst median
+    set file $pattern.svg
+    util::spit [util::build report $file] [svg $name $values -1.5 1.5 "error as a share of max(5 %, 2 ps)"]
+    return [dict create name $name cells $found values [llength $values] worst $worst median $median \
+        failed [failed $rows] svg $file]
+}
+
+proc report::model_section {shorts} {
+    set closed {}
+    set numerical {}
+    set found {}
+    foreach short $shorts {
+        set path [util::build model $short.csv]
+        if {![file exists $path]} {
+            continue
+        }
+        lappend found $short
+        foreach row [csv_rows $path] {
+            lappend closed [dict get $row closed_delay_error_pct]
+            lappend numerical [dict get $row numerical_delay_error_pct]
+        }
+    }
+    set result [dict create cells $found]
+    if {[llength $found] == 0} {
+        return $result
+    }
+    foreach {key values} [list closed $closed numerical $numerical] {
+        lassign [figure $values] worst median
+        dict set result $key [dict create worst $worst median $median count [llength $values]]
+        util::spit [util::build report model_$key.svg] [svg "$key delay error" $values -50 50 "error in %"]
+    }
+    return $result
+}
+
+proc report::kit_median {} {
+    set path [util::build signoff exalt report.json]
+    if {![file exists $path]} {
+        return {}
+    }
+    if {![regexp {"kit_median_error_tt_plain_pct":\s*([0-9.eE+-]+)} [util::slurp $path] -> value]} {
+        return {}
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Stage
+# ------------------------------------------------------------------------------
+
+proc report::run {shorts} {
+    set lines [list "# Exalt report" ""]
+    lappend lines "Generated by \"tclsh exalt.tcl report [join $shorts]\" from git [util::git_revision] on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each figure below comes from the build folder of that run." ""
+
+    lappend lines "## 1. Errors against direct ngspice runs" ""
+    lappend lines "Each method is compared at points that no table used. The error is given as a share of the bound max(5 %, 2 ps), so a magnitude above 1 is a miss." ""
+    lappend lines "| method | cells | comparisons | worst | median | misses | histogram |"
+    lappend lines "|--------|-------|-------------|-------|--------|--------|-----------|"
+    set notes {}
+    foreach {name pattern} {"NLDM tables" arcs "ECSM crossing times" ecsm "ECSM playback" playback} {
+        set section [bounded $name $pattern $shorts]
+        if {[dict exists $section text]} {
+            lappend notes [dict get $section text]
+            continue
+        }
+        lappend lines [format "| %s | %s | %d | %.2f | %.2f | %d | %s |" $name [join [dict get $section cells] {, }] \
+            [dict get $section values] [dict get $section worst] [dict get $section median] \
+            [llength [dict get $section failed]] [dict get $section svg]]
+    }
+    lappend lines "" {*}$notes ""
+
+    set median [kit_median]
+    lappend lines "## 2. Kit median" ""
+    if {$median eq ""} {
+        lappend lines "signoff's report.json was not found, so the median error against the kit's tables is not given here." ""
+    } else {
+        lappend lines [format "signoff gives a median error of %.1f %% against the kit's tt tables (bound 25 %% for plain netlists)." $median] ""
+    }
+
+    set model [model_section $shorts]
+    lappend lines "## 3. Closed form and numerical model" ""
+    if {[llength [dict get $model cells]] == 0} {
+        lappend lines "No model results were found." ""
+    } else {
+        lappend lines "The clock stage delay of each model is compared with ngspice at the stage's own output node ([join [dict get $model cells] {, }])." ""
+        lappend lines "| model | points | worst error | median error | histogram |"
+        lappend lines "|-------|--------|-------------|--------------|-----------|"
+        foreach key {closed numerical} {
+            set entry [dict get $model $key]
+            lappend lines [format "| %s | %d | %.1f %% | %.1f %% | model_%s.svg |" $key [dict get $entry count] \
+                [dict get $entry worst] [dict get $entry median] $key]
+        }
+        lappend lines ""
+    }
+
+    lappend lines "## 4. Term sizes" ""
+    set terms [util::build model terms.csv]
+    if {[file exists $terms]} {
+        lappend lines "The terms that the dissertation neglects are given as a share of term (1), at each cell's fastest held-out slew, beside the dissertation's 0.35 um figure." ""
+        lappend lines "| cell | edge | term | share on sky130 | dissertation |"
+        lappend lines "|------|------|------|-----------------|--------------|"
+        set fastest {}
+        foreach row [csv_rows $terms] {
+            set key [list [dict get $row cell] [dict get $row edge]]
+            if {![dict exists $fastest $key] || [dict get $row slew_ps] < [dict get $fastest $key]} {
+                dict set fastest $key [dict get $row slew_ps]
+            }
+        }
+        foreach row [csv_rows $terms] {
+            set key [list [dict get $row cell] [dict get $row edge]]
+            if {[dict get $row slew_ps] != [dict get $fastest $key]} {
+                continue
+            }
+            lappend lines [format "| %s | %s | %s | %s %% | %s |" [dict get $row cell] [dict get $row edge] \
+                [dict get $row term] [dict get $row share_pct] [dict get $row dissertation_0.35um]]
+        }
+        lappend lines ""
+    } else {
+        lappend lines "The term-size table was not found." ""
+    }
+
+    lappend lines "## 5. Jitter" ""
+    set jitter_rows {}
+    foreach short $shorts {
+        set path [util::build check $short.jitter.csv]
+        if {[file exists $path]} {
+            lappend jitter_rows {*}[csv_rows $path]
+        }
+    }
+    if {[llength $jitter_rows]} {
+        lappend lines "| item | value | lower | upper | pass |"
+        lappend lines "|------|-------|-------|-------|------|"
+        foreach row $jitter_rows {
+            lappend lines "| [join [dict values $row] { | }] |"
+        }
+        lappend lines ""
+    } else {
+        lappend lines "No jitter results were found." ""
+    }
+
+    lappend lines "## 6. Misses" ""
+    lappend lines "Every unmet figure stands on signoff/pending. Its study:miss rows, with their measured errors, are listed below." ""
+    lappend lines "| item | measured |"
+    lappend lines "|------|----------|"
+    dict for {key reason} [check::pending_rows] {
+        if {[string match study:miss:* $key]} {
+            lappend lines "| [string range $key 11 end] | $reason |"
+        }
+    }
+    lappend lines ""
+    util::spit [util::build report exalt_report.md] "[join $lines \n]\n"
+    util::say "report written to [util::build report exalt_report.md]"
+}

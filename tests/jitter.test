@@ -1,0 +1,450 @@
+# ==============================================================================
+# jitter.test : jitter statistics, noise, stimulus and stage runs
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+package require exalt::jitter
+package require math::statistics
+
+namespace eval jitter_test {}
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+deck::configure [kit::header]
+
+proc jitter_test::near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ------------------------------------------------------------------------------
+# Gamma and chi-square
+# ------------------------------------------------------------------------------
+
+test jitter-1.1 {ln_gamma of 5 and of one half} -body {
+    list [jitter_test::near [jitter::ln_gamma 5] [expr {log(24.0)}] 1e-12] \
+         [jitter_test::near [jitter::ln_gamma 0.5] [expr {0.5 * log(acos(-1.0))}] 1e-12]
+} -result {1 1}
+
+# with two degrees of freedom the quantile is -2 ln(1 - p)
+test jitter-1.2 {quantiles of two dof against the closed form} -body {
+    list [jitter_test::near [jitter::chi2_quantile 0.975 2] [expr {-2.0 * log(0.025)}] 1e-9] \
+         [jitter_test::near [jitter::chi2_quantile 0.025 2] [expr {-2.0 * log(0.975)}] 1e-11]
+} -result {1 1}
+
+test jitter-1.3 {one dof: the square of the normal quantile 1.959964} -body {
+    jitter_test::near [jitter::chi2_quantile 0.95 1] [expr {1.959963984540054 ** 2}] 1e-9
+} -result 1
+
+test jitter-1.4 {100 dof against the printed table (129.561, 74.222)} -body {
+    list [format %.3f [jitter::chi2_quantile 0.975 100]] [format %.3f [jitter::chi2_quantile 0.025 100]]
+} -result {129.561 74.222}
+
+# tcllib's own incomplete gamma serves as the second implementation
+test jitter-1.5 {199 dof quantiles put tcllib's cdf at 0.975 and 0.025} -body {
+    set upper [jitter::chi2_quantile 0.975 199]
+    set lower [jitter::chi2_quantile 0.025 199]
+    list [jitter_test::near [math::statistics::cdf-chisquare 199 $upper] 0.975 2e-6] \
+         [jitter_test::near [math::statistics::cdf-chisquare 199 $lower] 0.025 2e-6] \
+         [expr {$lower < 199 && $upper > 199}]
+} -result {1 1 1}
+
+test jitter-1.6 {p outside (0, 1) fails} -body {
+    jitter::chi2_quantile 1.0 10
+} -returnCodes error -result {chi-square quantile needs 0 < p < 1, got '1.0'}
+
+test jitter-1.7 {a garbled dof fails} -body {
+    jitter::chi2_quantile 0.5 ten
+} -returnCodes error -result {chi-square quantile needs a positive integer dof, got 'ten'}
+
+test jitter-1.8 {a garbled argument of the incomplete gamma fails} -body {
+    jitter::gamma_p 1.0 nan
+} -returnCodes error -result {gamma_p needs a > 0 and a number x, got a '1.0' x 'nan'}
+
+# ------------------------------------------------------------------------------
+# Interval and verdict
+# ------------------------------------------------------------------------------
+
+# n = 3: s sqrt(2 / (-2 ln 0.025)) and s sqrt(2 / (-2 ln 0.975)) for s = 2
+test jitter-2.1 {interval of s = 2 over three samples by hand} -body {
+    lassign [jitter::interval 2.0 3] low high
+    list [format %.6f $low] [format %.5f $high]
+} -result {1.041317 12.56947}
+
+# Wilson and Hilferty's cube-root approximation, good to about 1e-4 at 199 dof
+proc jitter_test::wilson_hilferty {z dof} {
+    set spread [expr {2.0 / (9.0 * $dof)}]
+    expr {$dof * (1.0 - $spread + $z * sqrt($spread)) ** 3}
+}
+
+test jitter-2.2 {interval of 200 samples against the cube-root approximation} -body {
+    lassign [jitter::interval 1.0 200] low high
+    list [format %.4f $low] [format %.4f $high] \
+        [jitter_test::near $low [expr {sqrt(199.0 / [jitter_test::wilson_hilferty 1.959964 199])}] 2e-4] \
+        [jitter_test::near $high [expr {sqrt(199.0 / [jitter_test::wilson_hilferty -1.959964 199])}] 2e-4]
+} -result {0.9107 1.1089 1 1}
+
+test jitter-2.3 {interval of a single sample fails} -body {
+    jitter::interval 1.0 1
+} -returnCodes error -result {interval needs at least two samples, got '1'}
+
+foreach {case factor end expected} {
+    2.4 1.000001 low  1
+    2.5 0.999999 low  0
+    2.6 0.999999 high 1
+    2.7 1.000001 high 0
+} {
+    test jitter-$case "prediction $factor times the $end end of the interval" -body [string map \
+        [list @factor@ $factor @end@ $end] {
+        lassign [jitter::interval 1.0 200] low high
+        set predicted [expr {$@end@ * @factor@}]
+        dict get [jitter::verdict $predicted $low $high 0.1] inside
+    }] -result $expected
+}
+
+test jitter-2.8 {residual share just under 20 % passes} -body {
+    dict get [jitter::verdict 1.0 0.9 1.1 0.199999] close
+} -result 1
+
+test jitter-2.9 {residual share just over 20 % fails} -body {
+    dict get [jitter::verdict 1.0 0.9 1.1 0.200001] close
+} -result 0
+
+# ------------------------------------------------------------------------------
+# Noise sequence
+# ------------------------------------------------------------------------------
+
+test jitter-3.1 {a fixed seed gives the same sequence twice} -body {
+    set first [jitter::gaussian_sequence 500 0.06 0.18 7]
+    set second [jitter::gaussian_sequence 500 0.06 0.18 7]
+    list [expr {$first eq $second}] \
+         [expr {$first ne [jitter::gaussian_sequence 500 0.06 0.18 8]}]
+} -result {1 1}
+
+# phi(3) = 0.0044318 and Phi(3) = 0.99865 from the normal table
+test jitter-3.2 {truncation factor at 3 sigma by hand} -body {
+    format %.5f [jitter::truncation_factor 3.0]
+} -result [format %.5f [expr {sqrt(1.0 - 6.0 * 0.0044318 / (2.0 * 0.99865 - 1.0))}]]
+
+test jitter-3.3 {every sample within 0.1 Vdd and the sigma near 0.06 V times the factor} -body {
+    set limit [expr {0.1 * 1.8}]
+    set values [jitter::gaussian_sequence 20000 [expr {$limit / 3.0}] $limit 1]
+    set expected [expr {$limit / 3.0 * [jitter::truncation_factor 3.0]}]
+    list [expr {[util::maximum $values] <= $limit && [util::minimum $values] >= -$limit}] \
+         [jitter_test::near [util::sigma $values] $expected [expr {0.02 * $expected}]] \
+         [jitter_test::near [util::mean $values] 0.0 0.002]
+} -result {1 1 1}
+
+test jitter-3.4 {noise pairs come in supply and ground order from one stream} -body {
+    set pairs [jitter::noise_pairs 3 1.8]
+    set flat [jitter::gaussian_sequence 6 0.06 0.18 $jitter::seed]
+    list [llength $pairs] [expr {[concat {*}$pairs] eq $flat}]
+} -result {3 1}
+
+test jitter-3.5 {a count of zero fails} -body {
+    jitter::gaussian_sequence 0 0.06 0.18 1
+} -returnCodes error -result {noise sequence needs a positive count, got '0'}
+
+test jitter-3.6 {population variance of each rail} -body {
+    format %.6e [jitter::noise_variance 1.8]
+} -result [format %.6e [expr {(0.06 * [jitter::truncation_factor 3.0]) ** 2}]]
+
+# ------------------------------------------------------------------------------
+# Sensitivity and prediction
+# ------------------------------------------------------------------------------
+
+proc jitter_test::quadratic {x} {
+    expr {3.0 + 2.0 * $x + 5.0 * $x * $x}
+}
+
+test jitter-4.1 {central difference of 3 + 2x + 5x^2 is exactly the slope} -body {
+    set h 0.018
+    format %.12f [jitter::central [jitter_test::quadratic -$h] [jitter_test::quadratic $h] $h]
+} -result 2.000000000000
+
+test jitter-4.2 {the two ends swapped give the opposite sign} -body {
+    set h 0.018
+    format %.12f [jitter::central [jitter_test::quadratic $h] [jitter_test::quadratic -$h] $h]
+} -result -2.000000000000
+
+test jitter-4.3 {a garbled delay fails the central difference} -body {
+    jitter::central 1e-10 missing 0.018
+} -returnCodes error -result {central difference of a non-number 'missing'}
+
+test jitter-4.4 {predicted sigma by hand, rails of unequal variance} -body {
+    format %.9f [jitter::predicted_sigma 3.0 4.0 2.0 0.5]
+} -result [format %.9f [expr {sqrt(9.0 * 2.0 + 16.0 * 0.5)}]]
+
+test jitter-4.5 {shift points: nominal, then each rail up and down by sqrt(3) times the rail sigma} -body {
+    # 0.1 x 1.8 V / 3 = 60 mV, times the 3-sigma truncation factor 0.98658, times sqrt(3)
+    set points [jitter::shift_points 1.8]
+    list [lmap {label dv dg} $points {set label}] [format %.5f [lindex $points 4]] \
+        [format %.5f [lindex $points 7]] [format %.5f [lindex $points 14]]
+} -result {{nominal supply_up supply_down ground_up ground_down} 0.10253 -0.10253 -0.10253}
+
+# ------------------------------------------------------------------------------
+# One edge judged from samples
+# ------------------------------------------------------------------------------
+
+# Orthogonal patterns over 200 samples: supply alternates, ground changes every
+# second sample, and the residual pattern is orthogonal to both.
+proc jitter_test::patterns {count} {
+    set supply {}
+    set ground {}
+    set residual {}
+    for {set i 0} {$i < $count} {incr i} {
+        set a [expr {$i % 2 ? -1.0 : 1.0}]
+        set b [expr {($i / 2) % 2 ? -1.0 : 1.0}]
+        lappend supply [expr {0.05 * $a}]
+        lappend ground [expr {0.05 * $b}]
+        lappend residual [expr {$a * $b}]
+    }
+    return [list $supply $ground $residual]
+}
+
+proc jitter_test::delays {dv dg share count} {
+    lassign [jitter_test::patterns $count] supply ground residual
+    set linear [expr {0.05 * sqrt($dv * $dv + $dg * $dg)}]
+    set size [expr {$linear * $share / sqrt(1.0 - $share * $share)}]
+    set delays {}
+    foreach v $supply g $ground r $residual {
+        lappend delays [expr {100e-12 + $dv * $v + $dg * $g + $size * $r}]
+    }
+    return [list $delays $supply $ground]
+}
+
+test jitter-5.1 {residual share of a built residual of 20 % by hand} -body {
+    lassign [jitter_test::delays -90e-12 -25e-12 0.2 200] delays supply ground
+    format %.9f [jitter::residual_share $delays $supply $ground -90e-12 -25e-12]
+} -result 0.200000000
+
+test jitter-5.2 {residual share just under and just over 20 % through the edge judge} -body {
+    set result {}
+    foreach share {0.199999 0.200001} {
+        lassign [jitter_test::delays -90e-12 -25e-12 $share 200] delays supply ground
+        lappend result [dict get [jitter::evaluate $delays $supply $ground -90e-12 -25e-12 0.0025 0.0025] close]
+    }
+    set result
+} -result {1 0}
+
+test jitter-5.3 {sampled sigma and the recovered slopes by hand} -body {
+    lassign [jitter_test::delays -90e-12 -25e-12 0.0 200] delays supply ground
+    set result [jitter::evaluate $delays $supply $ground -90e-12 -25e-12 0.0025 0.0025]
+    list [jitter_test::near [dict get $result sampled] [expr {0.05 * sqrt(90e-12 ** 2 + 25e-12 ** 2) * sqrt(200.0 / 199.0)}] 1e-18] \
+         [format %.3e [dict get $result fit_dv]] [format %.3e [dict get $result fit_dg]] \
+         [format %.3e [dict get $result predicted]]
+} -result {1 -9.000e-11 -2.500e-11 4.670e-12}
+
+test jitter-5.4 {a flipped supply sensitivity shows in the residual} -body {
+    lassign [jitter_test::delays -90e-12 -25e-12 0.0 200] delays supply ground
+    format %.4f [jitter::residual_share $delays $supply $ground 90e-12 -25e-12]
+} -result [format %.4f [expr {2.0 * 90.0 / sqrt(90.0 ** 2 + 25.0 ** 2)}]]
+
+test jitter-5.5 {199 samples fail} -body {
+    lassign [jitter_test::delays -90e-12 -25e-12 0.1 199] delays supply ground
+    jitter::evaluate $delays $supply $ground -90e-12 -25e-12 0.0025 0.0025
+} -returnCodes error -result {delay list has 199 samples, fewer than 200}
+
+test jitter-5.6 {a garbled sample fails} -body {
+    lassign [jitter_test::delays -90e-12 -25e-12 0.1 200] delays supply ground
+    jitter::evaluate [lreplace $delays 17 17 failed] $supply $ground -90e-12 -25e-12 0.0025 0.0025
+} -returnCodes error -result {delay list holds a non-number 'failed'}
+
+test jitter-5.7 {noise lists shorter than the delays fail} -body {
+    lassign [jitter_test::delays -90e-12 -25e-12 0.1 200] delays supply ground
+    jitter::residual_share $delays [lrange $supply 1 end] $ground -90e-12 -25e-12
+} -returnCodes error -result {residual needs one noise pair per delay}
+
+# ------------------------------------------------------------------------------
+# Point and stimulus
+# ------------------------------------------------------------------------------
+
+test jitter-6.1 {nearest picks the least distance in either order} -body {
+    list [jitter::nearest {0.0878e-9 0.2024e-9} 0.1e-9] [jitter::nearest {0.2024e-9 0.0878e-9} 0.1e-9]
+} -result {0.0878e-9 0.0878e-9}
+
+test jitter-6.2 {nearest on a log scale picks differently from linear} -body {
+    list [jitter::nearest {9.3e-15 28.4e-15} 17.0e-15 log] [jitter::nearest {28.4e-15 9.3e-15} 17.0e-15]
+} -result {28.4e-15 9.3e-15}
+
+test jitter-6.3 {nearest of nothing fails} -body {
+    jitter::nearest {} 1.0
+} -returnCodes error -result {nearest of an empty list}
+
+test jitter-6.4 {clkinv_2 point: slew midpoint 0.0878 ns, load midpoint 9.34 fF} -body {
+    lassign [jitter::point sky130_fd_sc_hd__clkinv_2 A Y] slew load
+    list [format %.4e $slew] [format %.4e $load]
+} -result {8.7803e-11 9.3434e-15}
+
+test jitter-6.5 {the noise window takes the slowest settling in either order} -body {
+    list [format %.3e [jitter::window {2e-10 3e-10}]] [format %.3e [jitter::window {3e-10 2e-10}]] \
+         [format %.3e [jitter::window {1e-11 2e-11}]]
+} -result {4.500e-10 4.500e-10 1.500e-10}
+
+test jitter-6.6 {a garbled settle time fails} -body {
+    jitter::window {2e-10 {}}
+} -returnCodes error -result {settle times holds a non-number ''}
+
+test jitter-6.7 {windows double twice and then fail} -body {
+    set window 1e-10
+    set doubled {}
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        set window [jitter::rerun_window $window $attempt]
+        lappend doubled [format %.1e $window]
+    }
+    list $doubled [catch {jitter::rerun_window $window 2} message] $message
+} -result {{2.0e-10 4.0e-10} 1 {output does not settle after 2 window doublings}}
+
+test jitter-6.8 {clock arcs are those from the stage input} -body {
+    list [jitter::clock_arcs [cells::load dfrtp_4]] [jitter::clock_arcs [cells::load dlxtp_1]]
+} -result {CLK_Q GATE_Q}
+
+test jitter-6.9 {repeated flip-flop steps: one rise and one fall per repeat, no idle edges} -body {
+    set steps {{CLK 1 settle} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
+    set timeline [jitter::timeline {CLK 0 D 0} $steps 1e-10 5e-10 3]
+    set events [dict get $timeline events]
+    set edges {}
+    foreach event [jitter::measured $events] {
+        lappend edges [dict get $event edge][dict get $event repeat]
+    }
+    list [llength $events] $edges
+} -result {19 {rise0 fall0 rise1 fall1 rise2 fall2}}
+
+test jitter-6.10 {each measured edge starts a ramp and a window after its noise step} -body {
+    set timeline [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-10 3e-10 2]
+    set gaps {}
+    foreach event [jitter::measured [dict get $timeline events]] {
+        lappend gaps [format %.3e [expr {[dict get $event start] - [dict get $event noise]}]]
+    }
+    set gaps
+} -result {3.200e-10 3.200e-10 3.200e-10 3.200e-10}
+
+test jitter-6.11 {a measured step that does not move its pin fails} -body {
+    jitter::timeline {A 0} {{A 0 rise}} 1e-10 3e-10 1
+} -returnCodes error -result {measured step A 0 rise does not move A}
+
+test jitter-6.12 {a pin without an initial value fails} -body {
+    jitter::timeline {A 0} {{B 1 -} {A 1 fall}} 1e-10 3e-10 1
+} -returnCodes error -result {pin B changes but has no initial value}
+
+# values of one PWL source, continuation lines joined
+proc jitter_test::pwl_values {text name} {
+    set joined [string map [list "\n+ " " "] $text]
+    foreach line [split $joined \n] {
+        if {[lindex $line 0] eq $name} {
+            regexp {pwl\(([^)]*)\)} $line -> points
+            set values {}
+            foreach {time value} $points {
+                lappend values [expr {$value + 0.0}]
+            }
+            return $values
+        }
+    }
+    error "no source $name"
+}
+
+test jitter-6.13 {inputs are driven from node 0 and rails step to the drawn values} -body {
+    set timeline [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-10 3e-10 1]
+    set events [dict get $timeline events]
+    set sources [jitter::sources {A 0} $events]
+    set rails [jitter::rails $events {{0.05 -0.02} {-0.1 0.03}}]
+    list [lrange $sources 0 2] [jitter_test::pwl_values $sources va] \
+         [jitter_test::pwl_values $rails vsupply] [jitter_test::pwl_values $rails vground]
+} -result {{va a 0} {0.0 0.0 1.8 1.8 0.0} {1.8 1.8 1.85 1.85 1.7} {0.0 0.0 -0.02 -0.02 0.03}}
+
+test jitter-6.14 {one noise pair per measured edge, or the rails fail} -body {
+    set timeline [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-10 3e-10 1]
+    jitter::rails [dict get $timeline events] {{0.05 -0.02}}
+} -returnCodes error -result {1 noise pairs for 2 measured edges}
+
+# ------------------------------------------------------------------------------
+# Reading runs back
+# ------------------------------------------------------------------------------
+
+set static_events [dict get [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-10 3e-10 1] events]
+
+proc jitter_test::static_values {} {
+    set values {}
+    for {set n 0} {$n < 5} {incr n} {
+        dict set values delay_fall_p$n 6.5e-11
+        dict set values level_fall_p$n 1.8
+        dict set values settle_fall_p$n 2e-9
+        dict set values delay_rise_p$n 7.1e-11
+        dict set values level_rise_p$n 0.0
+    }
+    return $values
+}
+
+test jitter-7.1 {a missing settle crossing is read as empty, so the window is doubled} -body {
+    set results [jitter::static_results [jitter_test::static_values] $static_events]
+    list [dict get $results ground_up rise settle] [format %.3e [dict get $results nominal fall delay]]
+} -result {{} 6.500e-11}
+
+test jitter-7.2 {a missing delay fails} -body {
+    jitter::static_results [dict remove [jitter_test::static_values] delay_rise_p3] $static_events
+} -returnCodes error -result {static shift ground_up: delay_rise_p3 is missing}
+
+test jitter-7.3 {an output on the wrong rail before its edge fails} -body {
+    jitter::static_results [dict replace [jitter_test::static_values] level_rise_p0 1.8] $static_events
+} -returnCodes error -result {static shift nominal: output starts at 1.8 V before its rise edge}
+
+test jitter-7.4 {a missing noise sample fails} -body {
+    set timeline [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-10 3e-10 2]
+    jitter::sample_lists {delay_fall_s0 1e-11 delay_rise_s0 1e-11 delay_fall_s1 1e-11} \
+        [dict get $timeline events] {{0 0} {0 0} {0 0} {0 0}}
+} -returnCodes error -result {noise run: delay_rise_s1 is missing}
+
+# ------------------------------------------------------------------------------
+# Stage runs (ngspice through the pool, deck cache shared)
+# ------------------------------------------------------------------------------
+
+proc jitter_test::scratch_build {name} {
+    set build [makeDirectory $name]
+    set cache [file join $::root build cache]
+    file mkdir $cache
+    if {![file exists [file join $build cache]]} {
+        file link -symbolic [file join $build cache] $cache
+    }
+    return $build
+}
+
+# The build folder goes through env(1), because unsetting the whole env array
+# cuts Tcl's link to the process environment for every later exec.
+proc jitter_test::run_stage {root build args} {
+    set code [catch {exec env EXALT_BUILD=$build [info nameofexecutable] \
+        [file join $root exalt.tcl] {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+test jitter-8.1 {clkinv_2 passes both checks on both edges} -body {
+    set build [jitter_test::scratch_build jitter_build]
+    lassign [jitter_test::run_stage $root $build jitter clkinv_2] code output
+    set text [util::slurp [file join $build check clkinv_2.jitter.csv]]
+    list $code [regexp -all -line {,1$} $text]
+} -cleanup {
+    removeDirectory jitter_build
+} -result {0 6}
+
+test jitter-8.2 {the supply sensitivity sign flipped in a copy fails on the residual} -body {
+    set copy [makeDirectory jitter_fault_copy]
+    foreach item {exalt.tcl lib decks cells} {
+        file copy -force [file join $root $item] $copy
+    }
+    exec patch -p1 -s -d $copy -i [file join $here faults dv_sign_flipped.patch]
+    lassign [jitter_test::run_stage $copy [jitter_test::scratch_build jitter_fault_build] jitter clkinv_2] code output
+    list $code [regexp {clkinv_2/A_Y/(rise|fall)/residual_pct} $output] \
+        [regexp {sigma_ps} $output]
+} -cleanup {
+    removeDirectory jitter_fault_copy
+    removeDirectory jitter_fault_build
+} -result {1 1 0}
+
+test jitter-8.3 {dfxtp_1 passes both checks on both edges} -body {
+    set build [jitter_test::scratch_build jitter_flop_build]
+    lassign [jitter_test::run_stage $root $build jitter dfxtp_1] code output
+    set text [util::slurp [file join $build check dfxtp_1.jitter.csv]]
+    list $code [regexp -all -line {,1$} $text]
+} -cleanup {
+    removeDirectory jitter_flop_build
+} -result {0 6}
+
+cleanupTests
