@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-The plan was reviewed before any design work, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below is a concrete failing case worked through the plan. Changes to the architecture made during the build were reviewed the same way, and their findings follow the original ones. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========

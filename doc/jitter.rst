@@ -37,11 +37,13 @@ dfxtp_1   CLK_Q    0.0878     6.218
 3. Sensitivities
 ================
 
-static_shift.sp runs five points in one deck with alterparam: nominal, supply up and down by 0.01 Vdd (0.018 V), and ground up and down by the same amount. The supply source drives VPWR and VPB and the ground source drives VGND and VNB. The inputs are driven from node 0, so a ground shift reaches the cell only through its rails, as in figure 6.9 (b). Delay is measured from the input's 0.9 V crossing to the output's 0.9 V crossing, both against node 0, and every point echoes the rail voltages that it ran with. The sensitivities are the central differences
+static_shift.sp runs five points in one deck with alterparam: nominal, supply up and down by a step h, and ground up and down by the same step. The supply source drives VPWR and VPB and the ground source drives VGND and VNB. The inputs are driven from node 0, so a ground shift reaches the cell only through its rails, as in figure 6.9 (b). Delay is measured from the input's 0.9 V crossing to the output's 0.9 V crossing, both against node 0, and every point echoes the rail voltages that it ran with. The sensitivities are the central differences
 
-    dt/dV = (t(+0.018 V) - t(-0.018 V)) / 0.036 V
+    dt/dV = (t(+h) - t(-h)) / 2h
 
-and the same for dt/dG. Each point also records when the output reaches 95 % (rise) or 5 % (fall) of 1.8 V. When that crossing is missing, the deck is rerun with a doubled window, at most twice. The window of the noise run is 1.5 times the slowest of these settling times, and at least 0.15 ns.
+and the same for dt/dG. The step is h = sqrt(3) sigma, where sigma is the truncated rail noise sigma of section 4 (0.1025 V at 1.8 V). For a Gaussian shift the slope of the best linear predictor of the delay is the mean of the local slope over the noise, and a central difference with this step gives that mean up to fifth-order terms. A small step gives only the slope at zero shift, which the delay's bend over ±0.1 Vdd moves away from the mean slope.
+
+Each point also records when the output reaches 95 % (rise) or 5 % (fall) of the way between its shifted rails. When that crossing is missing, the deck is rerun with a doubled window, at most twice. The window of the noise run is 1.5 times the slowest of these settling times, and at least 0.15 ns.
 
 4. Noise Run
 ============

@@ -114,6 +114,63 @@ proc check::cells {shorts rows merged} {
 }
 
 # ------------------------------------------------------------------------------
+# Written files read by the tools
+# ------------------------------------------------------------------------------
+
+# signoff reads only the merged library, so every per-cell and ECSM file is
+# read here by OpenSTA and Yosys, and any warning or error fails.
+proc check::tool_lines {output} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp -nocase {warning|error} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+proc check::readable {paths} {
+    foreach tool {sta yosys} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on the path"
+        }
+    }
+    set failures {}
+    foreach path $paths {
+        if {![file readable $path]} {
+            lappend failures "$path is missing"
+            continue
+        }
+        set script [util::build check read_[file tail $path].tcl]
+        util::spit $script "read_liberty [list $path]\nputs \"read [list [file tail $path]]\"\n"
+        if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
+            lappend failures "OpenSTA stops on [file tail $path]: [lindex [split $output \n] end]"
+        } elseif {![string match "*read [file tail $path]*" $output]} {
+            lappend failures "OpenSTA did not finish reading [file tail $path]"
+        }
+        foreach line [tool_lines $output] {
+            lappend failures "OpenSTA on [file tail $path]: $line"
+        }
+        if {[catch {exec yosys -q -p "read_liberty -lib $path" 2>@1} output]} {
+            lappend failures "Yosys stops on [file tail $path]: [lindex [split $output \n] end]"
+        }
+        foreach line [tool_lines $output] {
+            lappend failures "Yosys on [file tail $path]: $line"
+        }
+    }
+    return $failures
+}
+
+proc check::written_files {shorts} {
+    set paths {}
+    foreach short $shorts {
+        set name [dict get [cells::load $short] name]
+        lappend paths [util::build lib cells $name.lib] [util::build ecsm $name.ecsm.lib]
+    }
+    return $paths
+}
+
+# ------------------------------------------------------------------------------
 # Stage
 # ------------------------------------------------------------------------------
 
@@ -121,6 +178,7 @@ proc check::run {shorts} {
     set rows [pending_rows]
     set merged [merged]
     set failures [cells $shorts $rows $merged]
+    lappend failures {*}[readable [written_files $shorts]]
     foreach short $shorts {
         set status [status $short]
         foreach part {nldm ecsm} {

@@ -983,17 +983,7 @@ proc fit::run {short} {
         [dict get $worst error_pct] [dict get $worst network] [dict get $worst vgs] [dict get $worst vds]]
     # the law has no drain-voltage term, so known misses stand on the pending
     # list by group and only an unlisted miss stops the stage
-    set rows [check::pending_rows]
-    set unlisted {}
-    foreach item $items {
-        if {[dict get $item pass]} {
-            continue
-        }
-        set name [item_name $short $item]
-        if {![check::listed_item $rows $name]} {
-            lappend unlisted $name
-        }
-    }
+    set unlisted [unlisted $short $items [check::pending_rows]]
     if {[llength $unlisted]} {
         error "$short: [llength $unlisted] held-out bias points miss the $fit::bound_pct % fit bound and stand on no pending row: [check::grouped $unlisted]"
     }
@@ -1001,6 +991,21 @@ proc fit::run {short} {
         util::say "$short: [dict get $verdict failed] of [dict get $verdict items] held-out bias points miss the $fit::bound_pct % fit bound, each under its pending row"
     }
     return $result
+}
+
+# Names of the failed items that no pending row lists.
+proc fit::unlisted {short items rows} {
+    set names {}
+    foreach item $items {
+        if {[dict get $item pass]} {
+            continue
+        }
+        set name [item_name $short $item]
+        if {![check::listed_item $rows $name]} {
+            lappend names $name
+        }
+    }
+    return $names
 }
 
 proc fit::item_name {short item} {

@@ -505,18 +505,61 @@ proc jitter::delay_line {name input output event} {
 # Static shifts
 # ------------------------------------------------------------------------------
 
-# The rail shift is Gaussian, so the slope that best predicts the delay in the
-# least-squares sense is the mean of the local slope over the noise. A central
-# difference with a step of sqrt(3) sigma gives that mean up to fifth-order
-# terms, where a small fixed step gives only the slope at zero.
+# Fourth moment over second of the truncated rail noise, from the truncation
+# point c in units of the untruncated sigma.
+proc jitter::kurtosis_ratio {c} {
+    set density [expr {exp(-$c * $c / 2.0) / sqrt(2.0 * acos(-1.0))}]
+    set mass [expr {2.0 * [normal_cdf $c] - 1.0}]
+    set second [expr {1.0 - 2.0 * $c * $density / $mass}]
+    set fourth [expr {3.0 - 2.0 * ($c ** 3 + 3.0 * $c) * $density / $mass}]
+    return [expr {$fourth / $second}]
+}
+
+# The slope of the best linear predictor of the delay over both rails is
+# E[d t] / E[d^2]. A three-point rule whose nodes and weights match the
+# truncated law's moments up to the fourth gives it for every delay that is
+# cubic in each rail, cross terms included, so each slope is a central
+# difference at the outer nodes weighted over the other rail's nodes.
 proc jitter::shift_step {vdd} {
-    return [expr {sqrt(3.0 * [noise_variance $vdd])}]
+    variable noise_limit
+    variable spread
+    set sigma [expr {$noise_limit * $vdd / $spread}]
+    return [expr {$sigma * sqrt([kurtosis_ratio $spread])}]
+}
+
+proc jitter::node_weights {vdd} {
+    set h [shift_step $vdd]
+    set outer [expr {[noise_variance $vdd] / (2.0 * $h * $h)}]
+    return [list [expr {-$h}] $outer 0.0 [expr {1.0 - 2.0 * $outer}] $h $outer]
 }
 
 proc jitter::shift_points {vdd} {
+    set points {}
+    foreach {dv weight_v} [node_weights $vdd] {
+        foreach {dg weight_g} [node_weights $vdd] {
+            lappend points [point_label $dv $dg] $dv $dg
+        }
+    }
+    return $points
+}
+
+proc jitter::point_label {dv dg} {
+    set sign {{value} {expr {$value < 0 ? "m" : ($value > 0 ? "p" : "0")}}}
+    return "v[apply $sign $dv]_g[apply $sign $dg]"
+}
+
+# Weighted central differences on the 3 by 3 node grid.
+proc jitter::slopes {delays vdd} {
     set h [shift_step $vdd]
-    return [list nominal 0.0 0.0 supply_up $h 0.0 supply_down -$h 0.0 \
-                 ground_up 0.0 $h ground_down 0.0 -$h]
+    set dv 0.0
+    set dg 0.0
+    foreach {node weight} [node_weights $vdd] {
+        set dv [expr {$dv + $weight * [central [dict get $delays [point_label -$h $node]] \
+                                                [dict get $delays [point_label $h $node]] $h]}]
+        set dg [expr {$dg + $weight * [central [dict get $delays [point_label $node -$h]] \
+                                                [dict get $delays [point_label $node $h]] $h]}]
+    }
+    return [list $dv $dg]
 }
 
 proc jitter::static_job {cell id slew load window} {
@@ -650,16 +693,15 @@ proc jitter::static_shift {cell id slew load} {
         set window [rerun_window $window $attempt]
     }
 
-    set h [shift_step $vdd]
     set sensitivity {}
-    foreach edge [dict keys [dict get $results nominal]] {
+    set nominal [point_label 0.0 0.0]
+    foreach edge [dict keys [dict get $results $nominal]] {
         set delay {}
-        foreach label {nominal supply_up supply_down ground_up ground_down} {
-            dict set delay $label [dict get $results $label $edge delay]
+        dict for {label edges} $results {
+            dict set delay $label [dict get $edges $edge delay]
         }
-        dict set sensitivity $edge [dict create nominal [dict get $delay nominal] \
-            dv [central [dict get $delay supply_down] [dict get $delay supply_up] $h] \
-            dg [central [dict get $delay ground_down] [dict get $delay ground_up] $h]]
+        lassign [slopes $delay $vdd] dv dg
+        dict set sensitivity $edge [dict create nominal [dict get $delay $nominal] dv $dv dg $dg]
     }
     return [dict create results $results sensitivity $sensitivity window [window $settles]]
 }

@@ -72,5 +72,27 @@ test check-1.11 {a missing pending list fails} -body {
     check::pending_rows [file join $scratch no_pending]
 } -returnCodes error -match glob -result {missing pending list*}
 
+# ------------------------------------------------------------------------------
+# Tools reading written files
+# ------------------------------------------------------------------------------
+
+test check-2.1 {a clean written case reads with no warning} -body {
+    check::readable [list [file join [file dirname [info script]] cases receiver_inv.lib]]
+} -result {}
+
+# the read-back case times Y from a pin A it never declares
+test check-2.2 {a library that makes OpenSTA warn fails} -body {
+    set failures [check::readable [list [file join [file dirname [info script]] cases validate_inv.lib]]]
+    string match "*port A not found*" $failures
+} -result 1
+
+test check-2.3 {a missing file fails} -body {
+    check::readable [list [file join $scratch no_such.lib]]
+} -match glob -result {{*no_such.lib is missing}}
+
+test check-2.4 {warning and error lines are picked out, in any case} -body {
+    check::tool_lines "read ok\nWarning: x\nan ERROR here\nfine"
+} -result {{Warning: x} {an ERROR here}}
+
 unset ::env(EXALT_BUILD)
 cleanupTests

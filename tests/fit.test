@@ -402,4 +402,26 @@ test fit-7.2 {alpha exchanged in a copy fails the fit check of the n network} -c
     list $clean_code $code [string match "*stand on no pending row: fit/clkinv_2/n/vds_1.800*" $output]
 } -result {0 1 1}
 
+# ------------------------------------------------------------------------------
+# Listed misses guard the rest of each network
+# ------------------------------------------------------------------------------
+
+test fit-8.1 {a p point at Vdd outside the listed VGS range stops the stage} -body {
+    set rows [check::pending_rows]
+    set listed [fit::item p 1.375 1.8 100e-6 93e-6 1]
+    set other  [fit::item p 1.675 1.8 100e-6 93e-6 1]
+    fit::unlisted dfxtp_1 [list $listed $other] $rows
+} -result {fit/dfxtp_1/p/vds_1.800/vgs_1.675}
+
+test fit-8.2 {an n point at Vdd is listed nowhere, in either item order} -body {
+    set rows [check::pending_rows]
+    set n [fit::item n 1.375 1.8 100e-6 94e-6 1]
+    set p [fit::item p 1.375 1.8 100e-6 93e-6 1]
+    list [fit::unlisted clkinv_2 [list $n $p] $rows] [fit::unlisted clkinv_2 [list $p $n] $rows]
+} -result {fit/clkinv_2/n/vds_1.800/vgs_1.375 fit/clkinv_2/n/vds_1.800/vgs_1.375}
+
+test fit-8.3 {the half-supply points stand on their group rows} -body {
+    fit::unlisted clkinv_2 [list [fit::item n 0.925 0.9 30e-6 44e-6 1]] [check::pending_rows]
+} -result {}
+
 cleanupTests

@@ -174,12 +174,33 @@ test jitter-4.4 {predicted sigma by hand, rails of unequal variance} -body {
     format %.9f [jitter::predicted_sigma 3.0 4.0 2.0 0.5]
 } -result [format %.9f [expr {sqrt(9.0 * 2.0 + 16.0 * 0.5)}]]
 
-test jitter-4.5 {shift points: nominal, then each rail up and down by sqrt(3) times the rail sigma} -body {
-    # 0.1 x 1.8 V / 3 = 60 mV, times the 3-sigma truncation factor 0.98658, times sqrt(3)
-    set points [jitter::shift_points 1.8]
-    list [lmap {label dv dg} $points {set label}] [format %.5f [lindex $points 4]] \
-        [format %.5f [lindex $points 7]] [format %.5f [lindex $points 14]]
-} -result {{nominal supply_up supply_down ground_up ground_down} 0.10253 -0.10253 -0.10253}
+test jitter-4.5 {shift nodes match the truncated law's second and fourth moments} -body {
+    # sigma 60 mV truncated at 3 sigma: E[d^2] = 0.97334 sigma^2, E[d^4] = 2.6800 sigma^4,
+    # so the outer node is 60 mV x sqrt(2.6800 / 0.97334) and its weight 0.97334 / (2 x 2.7534)
+    lassign [jitter::node_weights 1.8] low w_low mid w_mid high w_high
+    list [format %.5f $high] [format %.3f $w_high] [format %.3f $w_mid] [format %.5f $low] \
+        [format %.4f [expr {$w_low + $w_mid + $w_high}]]
+} -result {0.09956 0.177 0.647 -0.09956 1.0000}
+
+test jitter-4.6 {the rule gives exact slopes for a delay cubic in each rail with cross terms} -body {
+    set vdd 1.8
+    set variance [jitter::noise_variance $vdd]
+    set delays {}
+    foreach {label dv dg} [jitter::shift_points $vdd] {
+        dict set delays $label [expr {100.0 + 30.0 * $dv - 50.0 * $dg + 400.0 * $dv ** 3
+                                      + 200.0 * $dv * $dg ** 2 - 80.0 * $dg ** 3}]
+    }
+    lassign [jitter::slopes $delays $vdd] slope_v slope_g
+    # E[d t] / E[d^2] by hand: 30 + 400 m4/m2 + 200 m2, and -50 - 80 m4/m2
+    set ratio [expr {[jitter::kurtosis_ratio 3.0] * 0.06 ** 2}]
+    list [format %.6f $slope_v] [format %.6f [expr {30.0 + 400.0 * $ratio + 200.0 * $variance}]] \
+         [format %.6f $slope_g] [format %.6f [expr {-50.0 - 80.0 * $ratio}]]
+} -match regexp -result {^(\S+) \1 (\S+) \2$}
+
+test jitter-4.7 {nine points, nominal among them} -body {
+    set labels [lmap {label dv dg} [jitter::shift_points 1.8] {set label}]
+    list [llength $labels] [expr {"v0_g0" in $labels}]
+} -result {9 1}
 
 # ------------------------------------------------------------------------------
 # One edge judged from samples
@@ -364,7 +385,7 @@ set static_events [dict get [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-1
 
 proc jitter_test::static_values {} {
     set values {}
-    for {set n 0} {$n < 5} {incr n} {
+    for {set n 0} {$n < 9} {incr n} {
         dict set values delay_fall_p$n 6.5e-11
         dict set values level_fall_p$n 1.8
         dict set values settle_fall_p$n 2e-9
@@ -376,16 +397,16 @@ proc jitter_test::static_values {} {
 
 test jitter-7.1 {a missing settle crossing is read as empty, so the window is doubled} -body {
     set results [jitter::static_results [jitter_test::static_values] $static_events]
-    list [dict get $results ground_up rise settle] [format %.3e [dict get $results nominal fall delay]]
+    list [dict get $results v0_gp rise settle] [format %.3e [dict get $results v0_g0 fall delay]]
 } -result {{} 6.500e-11}
 
 test jitter-7.2 {a missing delay fails} -body {
     jitter::static_results [dict remove [jitter_test::static_values] delay_rise_p3] $static_events
-} -returnCodes error -result {static shift ground_up: delay_rise_p3 is missing}
+} -returnCodes error -result {static shift v0_gm: delay_rise_p3 is missing}
 
 test jitter-7.3 {an output on the wrong rail before its edge fails} -body {
     jitter::static_results [dict replace [jitter_test::static_values] level_rise_p0 1.8] $static_events
-} -returnCodes error -result {static shift nominal: output starts at 1.8 V before its rise edge}
+} -returnCodes error -result {static shift vm_gm: output starts at 1.8 V before its rise edge}
 
 test jitter-7.4 {a missing noise sample fails} -body {
     set timeline [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-10 3e-10 2]

@@ -1,0 +1,97 @@
+=============
+Exalt Design
+=============
+
+1. Design
+=========
+
+Exalt characterises the clock-path cells of sky130_fd_sc_hd at the tt corner (1.80 V, 25 C) with ngspice 45. Every stage is a Tcl package under lib/, run as ``tclsh exalt.tcl STAGE CELL...``, and make runs the stages in order. Each stage reads only the files that earlier stages wrote under build/, so any stage can be rerun alone. Supply, temperature, thresholds, slew derate and units come from the header of the kit's tt Liberty file, and the decks measure at exactly those thresholds.
+
+The stages are given in the following table.
+
+=========== ======================================= ============================================
+stage       reads                                   writes
+=========== ======================================= ============================================
+header      the kit's tt Liberty header             build/kit/header.tcl
+arcs        cells/CELL.tcl, decks/arc_grid.sp       build/arcs/CELL.tcl
+pins        decks/capacitance.sp, receiver.sp       build/pins/CELL.tcl
+constraints decks/constraint.sp                     build/constraints/CELL.tcl
+write       arcs, pins, constraints                 build/lib/cells/CELL.lib, build/ecsm/CELL.ecsm.lib
+validate    the written files, held-out runs        build/check/CELL.{arcs,ecsm}.csv, CELL.status
+merge       every per-cell file whose check passed  build/lib/tt/exalt_tt.lib
+check       statuses, merged cell list, pending     exit status of the own gates
+fit, model  decks/iv_sweep.sp, bias_caps.sp         build/fit, build/model, term sizes
+jitter      decks/static_shift.sp, noise.sp         build/jitter, build/check/CELL.jitter.csv
+playback    written ECSM file, receiver tables      build/check/CELL.playback.csv
+paths       merged library, synth/, sta/            build/sta, build/check/paths.csv
+report      build/check, signoff's report.json      build/report/exalt_report.md
+=========== ======================================= ============================================
+
+2. Job Pool
+===========
+
+The pool runs two ngspice processes at once (``ngspice -b``) through Tcl pipes, each in a run folder of its own process and worker. Every deck sets ``num_threads=1`` and the pool sets ``OMP_NUM_THREADS=1``. A deck's results are cached under the SHA-256 of its full text and the ngspice version line. The deck text holds the model library with its corner, the cell's own subcircuit text, the temperature and every option, so a change to any of them is a cache miss.
+
+A run fails when ngspice exits non-zero, prints an error, aborts a transient, prints a value that is no finite number, leaves out an expected measurement, or echoes a parameter (a load, a slew, a rail) that differs from the one requested by more than 0.1 %. Measurements that a deck may legitimately lack are named in the job. Each stage is held to a count of planned transient steps (``EXALT_STEP_LIMIT``), checked before any deck of a batch runs.
+
+Every transient uses a maximum step of 0.99937 times the smaller of one fiftieth of the input's full swing and 1 ps, with a stop time half a step off the step grid. Times are written to nine digits. Echoed values are compared within 0.1 %, because ngspice prints them to seven digits.
+
+3. Arcs
+=======
+
+Each arc starts on the kit's own index values (seven slews from 0.01 ns to 1.5 ns, seven loads up to the arc's max_capacitance), and only the index values are taken from the kit. A cell description lists each arc's stimulus as a list of steps: fast side changes, side changes that move the output and wait for it (settle), and the measured edges with the output edge each must produce. Windows are sized from a first run at the four grid corners, and a point whose crossings are missing is rerun with a doubled window, at most twice. Where side states change the delay, every state is run and, per edge, the slowest is written.
+
+For every point the output crossings at 5, 10, 20 ... 90 and 95 % of the supply are taken from the input's 50 % crossing. Delay is the 50 % crossing and slew the 20 to 80 % time over the derate. The midpoint of every slew interval crossed with every load interval is run directly and compared with bilinear interpolation of delay, slew and every crossing. The bound is max(5 %, 2 ps) of the direct value. Failing intervals are split worst first, at most two rounds and at most 16 points per axis.
+
+4. Written Files
+================
+
+The NLDM file of a cell holds the kit's cell and pin names, pg_pin groups, area from the kit's LEF, pin capacitances, function strings and ff, latch or statetable groups, and one timing group per arc with related_pin, timing_type and timing_sense. The clock gate carries clock_gating_integrated_cell "latch_posedge" with clock_gate_clock_pin, clock_gate_enable_pin and clock_gate_out_pin. Sequential cells add their setup, hold, recovery and removal groups. The ECSM file holds the same groups, an ecsm_waveform per grid point inside each transition table (index_3 the output voltage as a share of the supply, values the crossing times in ns), and ecsm_capacitance groups per input pin. Both files name the command and the git revision that made them.
+
+The validate stage parses both written files back, checks the order and direction of every crossing set, and compares them with the held-out runs. A cell with any miss is left out of the merged library and must stand on the pending list by name.
+
+5. Receiver Capacitance
+=======================
+
+The pins stage measures each input pin's charge over its full swing and a 0.5 ns settle time (the Liberty capacitance) and, over the kit's slews, the charge before (C1) and after (C2) the delay threshold. ECSM playback drives a clkinv_2 from the interpolated set: the waveform up to the threshold is taken at the added capacitance plus C1, and past it at the added capacitance plus C2, joined at the threshold.
+
+6. Clock Stage Models
+=====================
+
+The fit stage takes each cell's clock stage whole, every finger at its own W and L, and fits VT, alpha, Ks, VD0, Kt and Kr of eqs. (6.9) to (6.21) of "Timing Uncertainty in Sigma-Delta Analog-to-Digital Converters", section 6.2.1. The fit is judged at held-out bias points against 5 %. The law has no drain-voltage term in saturation, so the points at VDS = Vdd / 2 and part of the pfet_01v8_hvt curve miss, and those groups stand on the pending list with their worst error. A miss outside them stops the stage. The model stage evaluates the three-region closed form and a fourth-order Runge-Kutta solution of eq. (6.22) and reports their errors against ngspice at the stage's own node, with the term-size table.
+
+7. Constraints
+==============
+
+Setup, hold, recovery and removal are found by bisection of the constrained pin's arrival against the clock edge on the kit's 3 by 3 constraint index. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. Each search starts from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. All searches of a cell advance together, one deck per bisection step.
+
+8. Jitter
+=========
+
+dt/dV and dt/dG are the slopes of the best linear predictor of the delay over both rails. They come from nine static runs on a 3 by 3 grid of rail shifts whose nodes (0 and ±0.0996 V at 1.8 V) and weights (0.647 and 0.177) match the second and fourth moments of the truncated rail noise. Each slope is a central difference at the outer nodes, weighted over the other rail's nodes, which is exact for a delay cubic in each rail with cross terms. The closed-form sensitivity of eqs. (6.62) and (6.66) is reported beside it where the fit exists, and a sweep of the noise step time from 10 ps to 10 ns (section 6.5) runs outside CI. One noise transient per clock arc holds 200 samples of each output edge, with truncated Gaussian supply and ground shifts from a fixed seed. The predicted sigma must fall inside the chi-square 95 % interval of the sampled sigma, and the rms residual of the per-sample prediction must stay within 20 % of the sampled sigma.
+
+9. Timed Paths
+==============
+
+An 8-bit shift register with a clock gate, a reset stage, a scan entry and an output latch is built from the cells that the merged library holds, mapped by Yosys, timed by OpenSTA (with SDF written and read back) and simulated at transistor level from the mapped netlist. Every timed path must agree with ngspice within 10 %.
+
+10. Checks and Pending List
+===========================
+
+signoff (``signoff run signoff/exalt.toml``) reads and re-simulates the merged library and compares it with the kit's tables. The project's own gates are the held-out tables and crossings, playback, timed paths, jitter and the alpha-power fit, and each fails CI when missed outside its listed misses. The check stage also has OpenSTA and Yosys read every per-cell and ECSM file, which signoff does not read, and fails on any warning. signoff/pending lists every unmet figure, and CI prints it.
+
+The faults of the specification are planted by signoff in copies of the project, each from a patch under tests/faults, as the following table shows.
+
+======================= ============================================= ===================================
+fault                   planted in                                    caught by
+======================= ============================================= ===================================
+ecsm_rise_fall_swapped  the clkinv_2 ECSM file                         read-back order check of A to Y
+ps_as_ns                clkinv_2 delay tables written in ps            signoff's arcs check
+alpha_exchanged         the clkinv_2 fit                               fit check of the n network
+dv_sign_flipped         the clkinv_2 jitter sensitivity                residual check of A to Y
+======================= ============================================= ===================================
+
+11. CI
+======
+
+CI rebuilds clkinv_2 and dfxtp_1 from ngspice with their constraints, fit, models, jitter and playback, and takes the other cells from their committed files under liberty/. It then runs the unit tests, signoff, the report and prints the pending list. signoff's rebuilt check compares the committed files of the two CI cells with the fresh ones.
