@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -131,6 +131,46 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - high
      - The maximum step is 0.99937 times the round value, times are written to nine digits, and every stop time lies half a step off the step grid. None of 40 trial stop times aborted.
      - deck.test 3.2 and 3.3b; every CI deck
+   * - 23
+     - With the fit's missed groups on the pending list, the p network had no guard left: a patch that doubled Ksp would raise the p error at VDS = Vdd to about 100 %, inside a listed group, and the stage would carry on.
+     - high
+     - The missed p points at VDS = Vdd are listed one by one (clkinv_2) or by their exact VGS range (1.225 to 1.575 V), so every other p point at VDS = Vdd still stops the stage. No bound was widened.
+     - fit.test 8.1 to 8.3
+   * - 24
+     - A single-rail central difference at dG = 0 misses the cross terms of two independent rails (for t = b1 u + b3 u^3 with u = dV - dG it captures half the curvature correction), and the step of finding 21 matched the cubic term of an untruncated Gaussian, 8.5 % off for noise truncated at 3 sigma. The dfxtp_1 margin was 1.9 %, the size of these biases.
+     - medium
+     - The slopes are the best linear predictor over both rails, from nine static runs on a 3 by 3 grid whose nodes (0, ±0.0996 V) and weights (0.647, 0.177) match the truncated law's second and fourth moments. dfxtp_1 rise then predicts 20.543 ps inside 19.841 to 24.161 ps (3.5 % margin) with a 16.2 % residual.
+     - jitter.test 4.5 to 4.7 and 8.1 to 8.3
+   * - 25
+     - The design restated no CI budget after the refinement limit, settle steps and receiver runs were added, and the reviewer's estimate reached 51 to 56 minutes before installs.
+     - medium
+     - The budget is taken from a full CI run on a clean clone and stated in the design.
+     - the CI run recorded in doc/design.rst section 11
+   * - 26
+     - Forty trial stop times without an abort do not show the abort rate is gone: at the old rate of about 0.5 % per transient, no abort in 40 has probability 0.83.
+     - medium
+     - The evidence is the rebuild of all six cells after the fix, every transient of it, with the failed deck kept by the pool whenever a run fails. The design states the step rule as 0.99937 times min(swing / 50, 1 ps).
+     - the full rebuild of the six cells; pool.test
+   * - 27
+     - The ECSM files, now with ecsm_capacitance groups, and the per-cell files were never read by OpenSTA in CI, because signoff reads only the merged library.
+     - medium
+     - The check stage has OpenSTA and Yosys read every per-cell and ECSM file and fails on any warning or error.
+     - check.test 2.1 to 2.4; the check stage in CI
+   * - 28
+     - Fixed playback points on the kit's midpoints would fall on grid values added by refinement.
+     - low
+     - None needed. The playback points come from the final grid that the ECSM file holds.
+     - playback.test 4.1 to 4.6
+   * - 29
+     - The design as built left out the clock-gating attributes, the constraint stage, the CI sample, the faults, the closed-form jitter comparison, the low-pass sweep and the echo tolerance.
+     - low
+     - Each is now stated in doc/design.rst.
+     - doc/design.rst
+   * - 30
+     - The dfrtp_4 reset arc still missed 4 of 1170 held-out comparisons after two rounds (fall slew at 0.33 to 0.51 ns input slew and 1 to 4 fF, worst -4.46 ps against 2.07 ps). There the fall slew does not change smoothly with input slew and load (41.5 ps at 0.51 ns and 1.05 fF, 45.5 ps at 0.51 ns and 2.50 fF, 35.7 ps at 0.42 ns and 2.50 fF). Leaving the whole cell out would also drop its clock arc, which passes.
+     - medium
+     - An arc that misses after refinement is left out of both written files, and its miss must stand on the pending list under the cell and arc. The rest of the cell is written and checked.
+     - check.test 1.12 and 1.13; the dfrtp_4 full build
 
 3. Open points
 ==============

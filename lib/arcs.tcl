@@ -526,7 +526,7 @@ proc arcs::characterise {cell id arc} {
     return [dict create related [dict get $arc related] output [dict get $arc output] \
         timing_type [dict get $arc timing_type] timing_sense [dict get $arc timing_sense] \
         edges $edges slews $slews loads $loads grid $kept heldout $heldout \
-        history $history items $items]
+        history $history items $items pass [expr {$failed == 0}]]
 }
 
 # ------------------------------------------------------------------------------

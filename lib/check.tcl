@@ -94,6 +94,13 @@ proc check::cells {shorts rows merged} {
     set failures {}
     foreach short $shorts {
         set status [status $short]
+        if {[dict exists $status left_out]} {
+            dict for {id summary} [dict get $status left_out] {
+                if {![listed $rows study:miss:$short/$id]} {
+                    lappend failures "$short $id is left out for [dict get $summary misses] held-out misses and has no study:miss:$short/$id row"
+                }
+            }
+        }
         set in_library [expr {$short in [dict get $merged included]}]
         if {[dict get $status pass]} {
             if {!$in_library} {

@@ -232,8 +232,9 @@ proc write::cell_text {short cell arcs pins header ecsm} {
                 }
             }
         } else {
+            set kept [kept_arcs $arcs]
             set maximum 0
-            dict for {id arc} $arcs {
+            dict for {id arc} $kept {
                 if {[dict get $arc output] eq $pin} {
                     set maximum [expr {max($maximum, [lindex [dict get $arc loads] end])}]
                 }
@@ -241,7 +242,7 @@ proc write::cell_text {short cell arcs pins header ecsm} {
             if {$maximum > 0} {
                 lappend lines "            max_capacitance : [util::liberty_number [expr {$maximum * $load}]];"
             }
-            dict for {id arc} $arcs {
+            dict for {id arc} $kept {
                 if {[dict get $arc output] eq $pin} {
                     lappend lines [timing_text $arc $header $ecsm]
                 }
@@ -253,9 +254,24 @@ proc write::cell_text {short cell arcs pins header ecsm} {
     return [join $lines \n]
 }
 
+# An arc whose held-out comparison still missed after refinement is left out
+# of both files, and its miss must stand on the pending list.
+proc write::kept_arcs {arcs} {
+    set kept {}
+    dict for {id arc} $arcs {
+        if {![dict exists $arc pass] || [dict get $arc pass]} {
+            dict set kept $id $arc
+        }
+    }
+    if {[dict size $kept] == 0} {
+        error "every arc of the cell missed its held-out check"
+    }
+    return $kept
+}
+
 proc write::templates {short cell arcs} {
     set templates {}
-    dict for {id arc} $arcs {
+    dict for {id arc} [kept_arcs $arcs] {
         set slews [dict get $arc slews]
         set loads [dict get $arc loads]
         dict set templates [template_name $slews $loads] [dict create \

@@ -15,7 +15,8 @@ proc put_status {short pass failed} {
         ecsm [dict create items 10 failed {} worst_ratio 0.5 worst y]]
 }
 
-set rows [dict create study:miss:* wildcard "study:miss:dfxtp_1/CLK_Q/fall/delay" "6.1 % at 1.5 ns"]
+set rows [dict create study:miss:* wildcard "study:miss:dfxtp_1/CLK_Q/fall/delay" "6.1 % at 1.5 ns" \
+    "study:miss:dfxtp_1/CLK_Q" "left out, 4 misses"]
 
 test check-1.1 {a narrowed row lists its cell} -body {
     check::listed $rows study:miss:dfxtp_1
@@ -53,6 +54,22 @@ test check-1.7 {a missing cell left out without its own row fails} -body {
 test check-1.7b {misses are grouped by arc, edge and quantity} -body {
     check::grouped {c/A_Y/rise/order/1ns/0.1pF c/A_Y/rise/order/2ns/0.1pF c/A_Y/fall/delay/1ns/0.1pF}
 } -result {c/A_Y/rise/order (2 points), c/A_Y/fall/delay (1 points)}
+
+test check-1.12 {a left-out arc listed under its own row holds} -body {
+    put_status dfxtp_1 1 {}
+    set status [util::read_dict [util::build check dfxtp_1.status]]
+    dict set status left_out CLK_Q {misses 4 worst {}}
+    util::write_dict [util::build check dfxtp_1.status] $status
+    check::cells dfxtp_1 $rows {included dfxtp_1 left_out {}}
+} -result {}
+
+test check-1.13 {a left-out arc with no row of its own fails} -body {
+    put_status clkinv_2 1 {}
+    set status [util::read_dict [util::build check clkinv_2.status]]
+    dict set status left_out A_Y {misses 4 worst {}}
+    util::write_dict [util::build check clkinv_2.status] $status
+    check::cells clkinv_2 $rows {included clkinv_2 left_out {}}
+} -result {{clkinv_2 A_Y is left out for 4 held-out misses and has no study:miss:clkinv_2/A_Y row}}
 
 test check-1.8 {a cell with no status fails} -body {
     check::cells dlxtp_1 $rows {included {} left_out {}}
