@@ -130,7 +130,7 @@ proc kit::arc_index {cell related output} {
                 set table_body [liberty::body [lindex $found 0]]
                 set slews [liberty::numbers [liberty::complex $table_body index_1]]
                 set loads [liberty::numbers [liberty::complex $table_body index_2]]
-                return [list [scale $slews 1e-9] [scale $loads 1e-12]]
+                return [list [util::scaled $slews 1e-9] [util::scaled $loads 1e-12]]
             }
         }
     }
@@ -152,19 +152,11 @@ proc kit::constraint_index {cell pin related type} {
                 set table_body [liberty::body [lindex $found 0]]
                 set first [liberty::numbers [liberty::complex $table_body index_1]]
                 set second [liberty::numbers [liberty::complex $table_body index_2]]
-                return [list [scale $first 1e-9] [scale $second 1e-9]]
+                return [list [util::scaled $first 1e-9] [util::scaled $second 1e-9]]
             }
         }
     }
     error "kit has no $type constraint of $pin against $related on $cell"
-}
-
-proc kit::scale {values factor} {
-    set scaled {}
-    foreach value $values {
-        lappend scaled [expr {$value * $factor}]
-    }
-    return $scaled
 }
 
 # ------------------------------------------------------------------------------

@@ -315,8 +315,8 @@ proc pins::ecsm_capacitance_text {short pin} {
         foreach percent [list $first 100] values [list $c1 $c2] {
             lappend lines "${pad}ecsm_capacitance ($edge) \{" \
                 "$pad    threshold_pct : [util::liberty_number $percent];" \
-                "$pad    index_1 ([liberty::quoted_list [kit::scale $slews 1e9]]);" \
-                "$pad    values ([liberty::quoted_list [kit::scale $values 1e12]]);" \
+                "$pad    index_1 ([liberty::quoted_list [util::scaled $slews 1e9]]);" \
+                "$pad    values ([liberty::quoted_list [util::scaled $values 1e12]]);" \
                 "$pad\}"
         }
     }

@@ -158,6 +158,14 @@ proc util::sigma {values} {
     return [expr {sqrt($sum / ($count - 1))}]
 }
 
+proc util::scaled {values factor} {
+    set result {}
+    foreach value $values {
+        lappend result [expr {$value * $factor}]
+    }
+    return $result
+}
+
 # Seconds and farads become Liberty's ns and pF, rounded to seven digits.
 proc util::liberty_number {value} {
     return [format %.7g $value]

@@ -75,23 +75,15 @@ proc validate::timing_group {body cell related output} {
     return [liberty::body [lindex $found 0]]
 }
 
-proc validate::scaled {values factor} {
-    set result {}
-    foreach value $values {
-        lappend result [expr {$value * $factor}]
-    }
-    return $result
-}
-
 # NLDM table of one edge and quantity, in seconds and farads.
 proc validate::nldm {timing edge quantity time load} {
     set name [expr {$quantity eq "delay" ? "cell_$edge" : "${edge}_transition"}]
     lassign [liberty::table [liberty::group $timing $name]] first second rows
     set scaled_rows {}
     foreach row $rows {
-        lappend scaled_rows [scaled $row $time]
+        lappend scaled_rows [util::scaled $row $time]
     }
-    return [list [scaled $first $time] [scaled $second $load] $scaled_rows]
+    return [list [util::scaled $first $time] [util::scaled $second $load] $scaled_rows]
 }
 
 # ECSM sets of one edge: dict "slew load" -> {fraction time ...}.
@@ -103,7 +95,7 @@ proc validate::ecsm_sets {timing edge time load} {
         set slew [expr {[lindex [liberty::numbers [liberty::complex $body index_1]] 0] * $time}]
         set c [expr {[lindex [liberty::numbers [liberty::complex $body index_2]] 0] * $load}]
         set fractions [liberty::numbers [liberty::complex $body index_3]]
-        set times [scaled [liberty::numbers [liberty::complex $body values]] $time]
+        set times [util::scaled [liberty::numbers [liberty::complex $body values]] $time]
         if {[llength $fractions] != [llength $times]} {
             error "ecsm_waveform [lindex $waveform 2] has [llength $times] times for [llength $fractions] voltages"
         }

@@ -41,14 +41,6 @@ proc write::load_scale {header} {
     return 1e12
 }
 
-proc write::scaled {values factor} {
-    set result {}
-    foreach value $values {
-        lappend result [expr {$value * $factor}]
-    }
-    return $result
-}
-
 # ------------------------------------------------------------------------------
 # Header
 # ------------------------------------------------------------------------------
@@ -122,8 +114,8 @@ proc write::timing_text {arc header ecsm} {
     set load [load_scale $header]
     set slews [dict get $arc slews]
     set loads [dict get $arc loads]
-    set first [scaled $slews $time]
-    set second [scaled $loads $load]
+    set first [util::scaled $slews $time]
+    set second [util::scaled $loads $load]
     set template [template_name $slews $loads]
     set lines [list "            timing () \{"]
     lappend lines "                related_pin : \"[dict get $arc related]\";"
@@ -164,7 +156,7 @@ proc write::ecsm_lines {arc edge time load} {
         foreach c [dict get $arc loads] {
             set crossings [dict get $arc grid [list $slew $c] $edge crossings]
             set fractions [dict keys $crossings]
-            set times [scaled [dict values $crossings] $time]
+            set times [util::scaled [dict values $crossings] $time]
             lappend lines "ecsm_waveform (\"${edge}_${i}_$j\") \{"
             lappend lines "    index_1 ([liberty::quoted_list [list [expr {$slew * $time}]]]);"
             lappend lines "    index_2 ([liberty::quoted_list [list [expr {$c * $load}]]]);"
