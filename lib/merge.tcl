@@ -20,6 +20,30 @@ proc merge::status {short} {
     return [util::read_dict $path]
 }
 
+# Template groups of a written file, by line, since each is written as one
+# block that closes on a line of its own.
+proc merge::templates {text} {
+    set templates {}
+    set block {}
+    foreach line [split $text \n] {
+        if {$block eq "" && [regexp {^    lu_table_template \("([^"]+)"\) \{$} $line -> name]} {
+            set block [list $line]
+            continue
+        }
+        if {$block ne ""} {
+            lappend block $line
+            if {$line eq "    \}"} {
+                dict set templates $name [join $block \n]
+                set block {}
+            }
+        }
+    }
+    if {$block ne ""} {
+        error "template $name is not closed"
+    }
+    return $templates
+}
+
 # A cell joins the library only when its own held-out check passed. With no
 # cells named, every cell that has a read-back status is taken.
 proc merge::run {shorts} {
@@ -38,9 +62,7 @@ proc merge::run {shorts} {
         set name [dict get $cell name]
         set text [util::slurp [util::build lib cells $name.lib]]
         lappend groups [liberty::cell_text $text $name]
-        foreach block [regexp -all -inline {\n    lu_table_template \("[^"]+"\) \{.*?\n    \}} $text] {
-            regexp {lu_table_template \("([^"]+)"\)} $block -> template
-            set block [string trimleft $block \n]
+        dict for {template block} [templates $text] {
             if {[dict exists $templates $template] && [dict get $templates $template] ne $block} {
                 error "template $template differs between cells"
             }
