@@ -83,8 +83,8 @@ constraints {
         timing_type hold_rising
         output      Q
         prepare     {{CLK 1} {CLK 0}}
-        rise        {{initial {CLK 0 D 0 RESET_B 1} start 0 rule still}}
-        fall        {{initial {CLK 0 D 1 RESET_B 1} start 1 rule still}}
+        rise        {{initial {CLK 0 D 1 RESET_B 1} prepare {{CLK 1} {CLK 0} {D 0}} start 1 rule edge}}
+        fall        {{initial {CLK 0 D 0 RESET_B 1} prepare {{CLK 1} {CLK 0} {D 1}} start 0 rule edge}}
     }
     RESET_B_recovery {
         pin         RESET_B

@@ -44,8 +44,9 @@ stage {
     kind    inverter
 }
 
-# A clock pulse first stores the constrained pin's old level, so Q starts on
-# the rail given by start.
+# A clock pulse first stores a level, so Q starts on the rail given by start.
+# A hold case then sets its pin to the opposite level, so the captured value
+# makes an output edge whose pushout marks the violation, as setup does.
 constraints {
     D_setup {
         pin         D
@@ -62,7 +63,7 @@ constraints {
         timing_type hold_rising
         output      Q
         prepare     {{CLK 1} {CLK 0}}
-        rise        {{initial {CLK 0 D 0} start 0 rule still}}
-        fall        {{initial {CLK 0 D 1} start 1 rule still}}
+        rise        {{initial {CLK 0 D 1} prepare {{CLK 1} {CLK 0} {D 0}} start 1 rule edge}}
+        fall        {{initial {CLK 0 D 0} prepare {{CLK 1} {CLK 0} {D 1}} start 0 rule edge}}
     }
 }

@@ -77,8 +77,8 @@ constraints {
         timing_type hold_rising
         output      Q
         prepare     {{CLK 1} {CLK 0}}
-        rise        {{initial {CLK 0 D 0 SCD 0 SCE 0} start 0 rule still}}
-        fall        {{initial {CLK 0 D 1 SCD 0 SCE 0} start 1 rule still}}
+        rise        {{initial {CLK 0 D 1 SCD 0 SCE 0} prepare {{CLK 1} {CLK 0} {D 0}} start 1 rule edge}}
+        fall        {{initial {CLK 0 D 0 SCD 0 SCE 0} prepare {{CLK 1} {CLK 0} {D 1}} start 0 rule edge}}
     }
     SCD_setup {
         pin         SCD
@@ -95,8 +95,8 @@ constraints {
         timing_type hold_rising
         output      Q
         prepare     {{CLK 1} {CLK 0}}
-        rise        {{initial {CLK 0 D 0 SCD 0 SCE 1} start 0 rule still}}
-        fall        {{initial {CLK 0 D 1 SCD 1 SCE 1} start 1 rule still}}
+        rise        {{initial {CLK 0 D 0 SCD 1 SCE 1} prepare {{CLK 1} {CLK 0} {SCD 0}} start 1 rule edge}}
+        fall        {{initial {CLK 0 D 1 SCD 0 SCE 1} prepare {{CLK 1} {CLK 0} {SCD 1}} start 0 rule edge}}
     }
     SCE_setup {
         pin         SCE
@@ -115,9 +115,9 @@ constraints {
         timing_type hold_rising
         output      Q
         prepare     {{CLK 1} {CLK 0}}
-        rise        {{initial {CLK 0 D 0 SCD 1 SCE 0} start 0 rule still}
-                     {initial {CLK 0 D 1 SCD 0 SCE 0} start 1 rule still}}
-        fall        {{initial {CLK 0 D 1 SCD 0 SCE 1} start 0 rule still}
-                     {initial {CLK 0 D 0 SCD 1 SCE 1} start 1 rule still}}
+        rise        {{initial {CLK 0 D 1 SCD 1 SCE 0} prepare {{CLK 1} {CLK 0} {D 0}} start 1 rule edge}
+                     {initial {CLK 0 D 0 SCD 0 SCE 0} prepare {{CLK 1} {CLK 0} {D 1}} start 0 rule edge}}
+        fall        {{initial {CLK 0 D 1 SCD 1 SCE 1} prepare {{CLK 1} {CLK 0} {SCD 0}} start 1 rule edge}
+                     {initial {CLK 0 D 0 SCD 0 SCE 1} prepare {{CLK 1} {CLK 0} {SCD 1}} start 0 rule edge}}
     }
 }

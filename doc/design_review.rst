@@ -171,6 +171,11 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - medium
      - An arc that misses after refinement is left out of both written files, and its miss must stand on the pending list under the cell and arc. The rest of the cell is written and checked.
      - check.test 1.12 and 1.13; the dfrtp_4 full build
+   * - 31
+     - signoff found the dfxtp_1 hold tables too optimistic: at -274.4 ps (CLK 10 ps, D 500 ps) the cell failed to capture from CLK=0 D=1 Q=0, and still failed at -260.7 ps, and the rise table likewise at -108.9 ps. The plan's hold rule kept Q on the old value and waited for Q to leave its rail by 10 %, which happens only when the master has flipped, well after the capture is slowed.
+     - high
+     - Hold cases of the flip-flops first store the opposite level, so the old value makes an output edge, and the hold is where that edge is pushed out by 10 %, the same rule as setup and the kit's violation_delay_degrade_pct. Latch holds and removal keep the still rule, because no edge follows there.
+     - signoff's arcs hold items; constraint.test
 
 3. Open points
 ==============

@@ -99,9 +99,6 @@ proc constraint::check_entry {cell id entry} {
         if {[llength $step] != 2 || [lindex $step 0] ni $inputs || [lindex $step 1] ni {0 1}} {
             error "constraint $id of $short has a garbled prepare step '$step'"
         }
-        if {[lindex $step 0] eq $pin} {
-            error "constraint $id of $short moves $pin while preparing"
-        }
     }
     foreach table $tables {
         set cases [dict get $entry $table]
@@ -123,15 +120,21 @@ proc constraint::check_entry {cell id entry} {
                     error "constraint $id/$table of $short leaves $input unset"
                 }
             }
-            if {[dict get $initial $pin] != ($table eq "fall")} {
-                error "constraint $id/$table of $short starts $pin at [dict get $initial $pin]"
-            }
-            set level [dict get $initial $related]
-            foreach step [dict get $entry prepare] {
-                if {[lindex $step 0] eq $related} {
-                    set level [lindex $step 1]
+            set prepare [case_prepare $entry $case]
+            foreach step $prepare {
+                if {[llength $step] != 2 || [lindex $step 0] ni $inputs || [lindex $step 1] ni {0 1}} {
+                    error "constraint $id/$table of $short has a garbled prepare step '$step'"
                 }
             }
+            # the pins stand where the preparation leaves them
+            set ready $initial
+            foreach step $prepare {
+                dict set ready [lindex $step 0] [lindex $step 1]
+            }
+            if {[dict get $ready $pin] != ($table eq "fall")} {
+                error "constraint $id/$table of $short starts $pin at [dict get $ready $pin]"
+            }
+            set level [dict get $ready $related]
             if {$level != ($edge eq "fall")} {
                 error "constraint $id/$table of $short leaves $related at $level before its $edge edge"
             }
@@ -177,6 +180,15 @@ proc constraint::kit_axes {name pin related type} {
     }
 }
 
+# A case may bring its own preparation, for example to store the value
+# opposite to the one its clock edge captures.
+proc constraint::case_prepare {entry case} {
+    if {[dict exists $case prepare]} {
+        return [dict get $case prepare]
+    }
+    return [dict get $entry prepare]
+}
+
 # One search per table, grid point and case. Keys are "id table i j case".
 proc constraint::searches {cell load} {
     variable types
@@ -202,7 +214,7 @@ proc constraint::searches {cell load} {
                             i $i j $j case $k related_slew $related_slew \
                             constrained_slew $constrained_slew side $side edge $edge \
                             initial [dict get $case initial] start [dict get $case start] \
-                            rule [dict get $case rule] prepare [dict get $entry prepare] \
+                            rule [dict get $case rule] prepare [case_prepare $entry $case] \
                             output [dict get $entry output] load $load]
                         incr j
                     }
@@ -252,8 +264,7 @@ proc constraint::schedule {search offset bracket {attempt 0}} {
     set stop [expr {$clock + max($half_clock, $late + $half_data) + $tail}]
     set step [deck::max_step [expr {min([dict get $search related_slew], [dict get $search constrained_slew])}]]
     set step [expr {$step * [lindex $factors $attempt]}]
-    # padded and rounded to 10 ps, because some stop times abort on the last step
-    set end [expr {ceil(($stop + 20 * $step) / 1e-11) * 1e-11}]
+    set end [deck::stop_time $stop $step]
     return [dict create ready $ready clock $clock data $data stop $stop end $end step $step \
         changes $changes]
 }
