@@ -482,20 +482,24 @@ test second-1.1 {dfxtp_1 works inside its setup and hold and fails 2 ps outside}
     set hold_search [dict get $searches {D_hold fall 0 0 0}]
     set bracket {-1e-9 1e-9}
     set far [constraint::far_offset $setup_search]
+    set late [constraint::far_offset $hold_search]
     set trials [list [list $setup_search $far [list $far $far]] \
-        [list $setup_search [expr {-$setup - 2e-12}] $bracket] \
-        [list $setup_search [expr {-$setup + 2e-12}] $bracket] \
-        [list $hold_search [expr {$hold + 2e-12}] $bracket] \
-        [list $hold_search [expr {$hold - 2e-12}] $bracket]]
+                     [list $setup_search [expr {-$setup - 2e-12}] $bracket] \
+                     [list $setup_search [expr {-$setup + 2e-12}] $bracket] \
+                     [list $hold_search $late [list $late $late]] \
+                     [list $hold_search [expr {$hold + 2e-12}] $bracket] \
+                     [list $hold_search [expr {$hold - 2e-12}] $bracket]]
     set run [lindex [pool::run [list [constraint::job $cell $trials "second simulation"]]] 0]
     set values [dict get $run values]
     set absent [dict get $run absent]
-    set relaxed [dict get [constraint::outcome edge $values $absent 0] delay]
+    # both searches capture with an output edge, each against its own relaxed trial
     set passes {}
-    set n 1
-    foreach rule {edge edge still still} start {0 0 1 1} {
-        lappend passes [constraint::judge $rule $start [constraint::outcome $rule $values $absent $n] $relaxed $vdd]
-        incr n
+    foreach {reference first} {0 1 3 4} {
+        set relaxed [dict get [constraint::outcome edge $values $absent $reference] delay]
+        set start [dict get [lindex $trials $first 0] start]
+        foreach n [list $first [expr {$first + 1}]] {
+            lappend passes [constraint::judge edge $start [constraint::outcome edge $values $absent $n] $relaxed $vdd]
+        }
     }
     set passes
 } -result {1 0 1 0}
