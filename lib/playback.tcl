@@ -916,7 +916,17 @@ proc playback::run {short} {
     lassign [validate::units $body $ecsm_path] time load
     set items {}
     set playable {}
+    # the arcs file is read later for the runs, here only for left-out arcs
+    set written {}
+    if {[file exists [util::build arcs $short.tcl]]} {
+        set written [dict get [util::read_dict [util::build arcs $short.tcl]] arcs]
+    }
     dict for {id arc} [dict get $cell arcs] {
+        # an arc left out of the written files stands on the pending list instead
+        if {[dict exists $written $id pass] && ![dict get $written $id pass]} {
+            util::say "$short $id: left out of the written files, so it is not played back"
+            continue
+        }
         set sets [arc_sets $body $name $arc $time $load]
         set order [order_items $short $id $sets]
         lappend items {*}$order
