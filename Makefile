@@ -24,7 +24,7 @@ KEPT_LIBS    := $(patsubst %,build/lib/cells/$(KIT)%.lib,$(COMMITTED))
 STATUS       := $(patsubst %,build/check/%.status,$(PRESENT))
 SOURCES      := $(wildcard lib/*.tcl) exalt.tcl
 
-.PHONY: all sample library study check test unit signoff report pending liberty clean
+.PHONY: all sample library study check test unit signoff report reports pending liberty clean
 .SECONDARY:
 
 all:
@@ -124,6 +124,11 @@ test:
 	$(MAKE) signoff
 	$(MAKE) report
 	$(MAKE) pending
+
+# refresh the committed short report from the last report stage
+reports:
+	mkdir -p reports
+	cp build/report/exalt_report.md build/report/*.svg reports/
 
 # refresh the committed per-cell files from the cells just built
 liberty:

@@ -297,7 +297,25 @@ proc report::run {shorts} {
         lappend lines "No jitter results were found." ""
     }
 
-    lappend lines "## 6. Misses" ""
+    lappend lines "## 6. Timed paths" ""
+    set paths [util::build check paths.csv]
+    if {[file exists $paths]} {
+        set errors {}
+        set failed 0
+        foreach row [csv_rows $paths] {
+            lappend errors [dict get $row error_pct]
+            if {![dict get $row pass]} {
+                incr failed
+            }
+        }
+        lassign [figure $errors] worst median
+        lappend lines [format "The shift register's %d timed paths agree with ngspice to %.2f %% at worst and %.2f %% at the median (bound 10 %%), with %d misses." \
+            [llength $errors] $worst $median $failed] ""
+    } else {
+        lappend lines "No timed-path results were found." ""
+    }
+
+    lappend lines "## 7. Misses" ""
     lappend lines "Every unmet figure stands on signoff/pending. Its study:miss rows, with their measured errors, are listed below." ""
     lappend lines "| item | measured |"
     lappend lines "|------|----------|"
