@@ -287,6 +287,7 @@ proc report::run {shorts} {
         }
     }
     if {[llength $jitter_rows]} {
+        lappend lines "For a sigma row the value is the predicted sigma and the bounds are the 95 % interval of the sampled sigma. For a residual row the value is the rms residual as a share of the sampled sigma." ""
         lappend lines "| item | value | lower | upper | pass |"
         lappend lines "|------|-------|-------|-------|------|"
         foreach row $jitter_rows {

@@ -61,3 +61,17 @@ The repository is laid out by stage.
 | doc/        | datasheet-style documents and the design review               |
 | tests/      | tcltest files, own cases, fixtures and fault patches          |
 | build/      | every generated file, never committed                         |
+
+## 5. Results
+
+The committed report (reports/exalt_report.md) was made from the full build at git d815e09, where `signoff run signoff/exalt.toml` ended with SIGNOFF PASS. Its main figures are given in the following table, as a share of each bound.
+
+| check                                   | bound               | worst  | misses |
+|-----------------------------------------|---------------------|--------|--------|
+| NLDM delay and slew at held-out points  | max(5 %, 2 ps)      | 0.67   | 0 of 1536 |
+| ECSM crossing times at held-out points  | max(5 %, 2 ps)      | 0.76   | 0 of 8448 |
+| ECSM playback into a clkinv_2           | max(5 %, 2 ps)      | 0.82   | 0 of 504 |
+| timed paths of the shift register       | 10 %                | 0.40   | 0 of 44 |
+| jitter sigma and residual, six cells    | 95 % interval, 20 % | inside | 0 of 24 |
+
+signoff gives a median error of 12.5 % against the kit's tt tables (25 % allowed for plain netlists). The alpha-power fit misses its 5 % bound at VDS = Vdd / 2 and on part of the pfet_01v8_hvt curve, and the dfrtp_4 RESET_B to Q arc is left out of the written files. Both stand on signoff/pending with their measured errors, so no release is cut.
