@@ -11,6 +11,7 @@ package require exalt::cells
 package require exalt::kit
 package require exalt::validate
 package require exalt::pins
+package require exalt::arcs
 package provide exalt::playback 1.0
 
 namespace eval playback {
@@ -449,7 +450,8 @@ proc playback::direct_job {cell id arc label points} {
     set mid [mid_level]
 
     set first [lindex $points 0]
-    set timeline [deck::timeline $steps [dict get $first slew] [dict get $first window]]
+    set settle [arcs::settle_windows $arc]
+    set timeline [deck::timeline $steps [dict get $first slew] [dict get $first window] $settle]
     set params [concat [list cadd [dict get $first cadd]] [deck::event_params [dict get $timeline events]]]
     set sources [deck::sources [dict get $variant initial] [dict get $timeline events]]
 
@@ -463,7 +465,7 @@ proc playback::direct_job {cell id arc label points} {
     foreach point $points {
         set slew [dict get $point slew]
         set cadd [dict get $point cadd]
-        set timeline [deck::timeline $steps $slew [dict get $point window]]
+        set timeline [deck::timeline $steps $slew [dict get $point window] $settle]
         set events [dict get $timeline events]
         set step [deck::max_step $slew]
         set stop [deck::stop_time [dict get $timeline stop] $step]
@@ -603,7 +605,8 @@ proc playback::direct_result {arc label point n values} {
     variable start_band
     variable end_band
     set variant [dict get $arc variants $label]
-    set timeline [deck::timeline [dict get $variant steps] [dict get $point slew] [dict get $point window]]
+    set timeline [deck::timeline [dict get $variant steps] [dict get $point slew] [dict get $point window] \
+        [arcs::settle_windows $arc]]
     set result {}
     set short 0
     set k 0
