@@ -14,7 +14,8 @@ FROM_NGSPICE ?= $(SAMPLE)
 COMMITTED    := $(filter-out $(FROM_NGSPICE),$(patsubst liberty/$(KIT)%.lib,%,$(wildcard liberty/$(KIT)*.lib)))
 PRESENT      := $(FROM_NGSPICE) $(COMMITTED)
 
-# transient steps one stage may plan, a count and never a time
+# Transient steps one stage may plan, a count and never a time. At 0.18 ms
+# per flip-flop step, 40 million steps fill the 60 minutes of CI on two workers.
 EXALT_STEP_LIMIT ?= 40000000
 export EXALT_STEP_LIMIT
 
