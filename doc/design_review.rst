@@ -145,7 +145,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - The design restated no CI budget after the refinement limit, settle steps and receiver runs were added, and the reviewer's estimate reached 51 to 56 minutes before installs.
      - medium
      - The budget is taken from a full CI run on a clean clone and stated in the design.
-     - the CI run recorded in doc/design.rst section 11
+     - the CI run recorded in the Exalt Design, section 11
    * - 26
      - Forty trial stop times without an abort do not show the abort rate is gone: at the old rate of about 0.5 % per transient, no abort in 40 has probability 0.83.
      - medium
@@ -164,8 +164,8 @@ The table lists each failing case, its severity, the fix or the reason for none,
    * - 29
      - The design as built left out the clock-gating attributes, the constraint stage, the CI sample, the faults, the closed-form jitter comparison, the low-pass sweep and the echo tolerance.
      - low
-     - Each is now stated in doc/design.rst.
-     - doc/design.rst
+     - Each is now stated in the Exalt Design.
+     - Exalt Design, sections 4, 7, 8, 10 and 11
    * - 30
      - The dfrtp_4 reset arc still missed 4 of 1170 held-out comparisons after two rounds (fall slew at 0.33 to 0.51 ns input slew and 1 to 4 fF, worst -4.46 ps against 2.07 ps). There the fall slew does not change smoothly with input slew and load (41.5 ps at 0.51 ns and 1.05 fF, 45.5 ps at 0.51 ns and 2.50 fF, 35.7 ps at 0.42 ns and 2.50 fF). Leaving the whole cell out would also drop its clock arc, which passes.
      - medium

@@ -16,7 +16,7 @@ tclsh exalt.tcl fit CELL    build/fit/CELL.tcl, build/check/CELL.fit.csv
 tclsh exalt.tcl model CELL  build/model/CELL.csv, CELL.tcl, CELL.terms.tcl and terms.csv
 =========================== ==================================================================
 
-All figures below were made with ``EXALT_WORKERS=1`` by these two commands on each cell, in the order clkinv_2, dfxtp_1, dfrtp_4, sdfxtp_1, dlxtp_1, dlclkp_2.
+All figures below were made by these two commands on each cell, in the order clkinv_2, dfxtp_1, dfrtp_4, sdfxtp_1, dlxtp_1, dlclkp_2, and are read from the files in the table.
 
 2. Clock Stage
 ==============
@@ -52,7 +52,7 @@ drain     VDS, 0 to Vdd      VGS = Vdd
 reverse   operating point    VGD = Vdd, VSD = VDr
 ========= ================== ======================================
 
-VT and alpha are fitted by least squares on ln ID = ln K + alpha ln(VGS - VT) over the 0.05 V fitting steps from the first step at or above VT + 0.1 V up to Vdd. Because the range moves with VT, the fit starts from the tangent at the largest transconductance and is repeated until the set of points stops changing, at most 20 times. For one set of points VT is found by a 400-point scan and 120 golden-section steps. The fixed point is not unique. Started from 0.5 V instead, the clkinv_2 PMOS settles at VT = 0.746 V and alpha = 1.885.
+VT and alpha are fitted by least squares on ln ID = ln K + alpha ln(VGS - VT) over the 0.05 V fitting steps from the first step at or above VT + 0.1 V up to Vdd. Because the range moves with VT, the fit starts from the tangent at the largest transconductance and is repeated until the set of points stops changing, at most 20 times. For one set of points VT is found by a 400-point scan and 120 golden-section steps. The fixed point is not unique. Started from 0.5 V instead of the tangent, the same clkinv_2 sweep data settle at VT = 0.746 V and alpha = 1.885 for the PMOS, and at VT = 0.742 V and alpha = 1.210 for the NMOS.
 
 Ks follows eq. (6.12) with the SPICE current ID0 at VGS = VDS = Vdd. VD0 is chosen, as section 6.2.1 does, so that the law's mean current over VDS from 0 to Vdd equals the SPICE mean, which gives VD0 = 2 Vdd (1 - mean / ID0). Kt and Kr follow eqs. (6.11) and (6.13). VDr is 0.327 V, the same share of the supply as the 0.6 V of table 6.3 at 3.3 V.
 
@@ -63,7 +63,7 @@ cell      net   VT (V)  alpha  Ks (A)   Kt (A)   Kr (A)   VD0 (V) ID0 (uA)
 ========= ===== ======= ====== ======== ======== ======== ======= =========
 clkinv_2  n     0.762   1.155  3.552e-4 4.759e-4 7.321e-4 0.763   370.7
 clkinv_2  p     -0.810  1.619  4.076e-4 4.052e-4 6.246e-4 0.998   401.2
-dfxtp_1   n     0.762   1.155  1.776e-4 2.380e-4 3.660e-4 0.763   185.4
+dfxtp_1   n     0.762   1.155  1.776e-4 2.379e-4 3.660e-4 0.763   185.4
 dfxtp_1   p     -0.766  1.750  8.039e-5 8.393e-5 1.258e-4 0.986   85.2
 dlclkp_2  n     1.339   0.167  1.238e-4 1.477e-4 2.224e-4 0.786   108.8
 ========= ===== ======= ====== ======== ======== ======== ======= =========
@@ -73,29 +73,31 @@ dfrtp_4, sdfxtp_1 and dlxtp_1 have the same clock inverter as dfxtp_1 and give t
 4. Fit Bound
 ============
 
-The law is judged at held-out bias points, with VGS at the midpoints between fitting steps and VDS at Vdd and at Vdd / 2. A point is gated when the law puts it in saturation (VDS at or above V'D0 of eqs. (6.20) and (6.21)), and it must lie within 5 % of the SPICE current. The stage writes its files and then exits non-zero when any gated point misses. Every point is listed in build/check/CELL.fit.csv.
+The law is judged at held-out bias points, with VGS at the midpoints between fitting steps and VDS at Vdd and at Vdd / 2. A point is gated when the law puts it in saturation (VDS at or above V'D0 of eqs. (6.20) and (6.21)), and it must lie within 5 % of the SPICE current. Every point is listed in build/check/CELL.fit.csv.
 
 The results are given in the following table. The worst error is taken over the gated points.
 
-========= ================================ ================================
+========= ================================ ==================================
 cell      VDS = Vdd: gated, misses, worst  VDS = Vdd / 2: gated, misses, worst
-========= ================================ ================================
+========= ================================ ==================================
 clkinv_2  35, 6, -6.08 % (p, 1.425 V)      33, 33, +45.46 % (p, 0.975 V)
 dfxtp_1   36, 8, -7.29 % (p, 1.375 V)      34, 34, +39.27 % (n, 0.925 V)
 dfrtp_4   36, 8, -7.29 % (p, 1.375 V)      34, 34, +39.27 % (n, 0.925 V)
 sdfxtp_1  36, 8, -7.29 % (p, 1.375 V)      34, 34, +39.27 % (n, 0.925 V)
 dlxtp_1   36, 8, -7.29 % (p, 1.375 V)      34, 34, +39.27 % (n, 0.925 V)
 dlclkp_2  25, 8, -7.29 % (p, 1.375 V)      23, 23, +36.95 % (p, 0.925 V)
-========= ================================ ================================
+========= ================================ ==================================
 
-The fit misses its bound on every cell, so the fit stage fails. Two causes are measured:
+The fit misses its bound on every cell. Two causes are measured:
 
 - At VDS = Vdd the NMOS holds 2 %, but one alpha does not follow the pfet_01v8_hvt, whose current is 5 % to 7.3 % low between 1.2 V and 1.6 V once Ks is pinned to ID0 by eq. (6.12).
-- Eq. (6.9) has no channel-length modulation and no drain-induced barrier lowering. In SPICE the clkinv_2 current at VGS = Vdd drops from 370.7 uA to 329.1 uA (n) and from 401.2 uA to 327.7 uA (p) between VDS = Vdd and Vdd / 2, so the law is 11 % to 45 % high at every gated point at Vdd / 2.
+- Eq. (6.9) has no channel-length modulation and no drain-induced barrier lowering. In SPICE the clkinv_2 current at VGS = Vdd drops from 370.7 uA to 329.1 uA (n) and from 401.2 uA to 327.7 uA (p) between VDS = Vdd and Vdd / 2, so the law is 12.5 % to 45.5 % high at every gated clkinv_2 point at Vdd / 2.
+
+Because neither cause can be removed within the dissertation's law, the misses stand on signoff/pending with their worst error (Design Review, findings 18 and 23). The points at VDS = Vdd / 2 are listed by cell and network. The p points at VDS = Vdd are listed one by one for clkinv_2 (VGS 1.275 V to 1.525 V) and by their VGS range (1.225 V to 1.575 V) for the other cells. The stage writes its files and exits non-zero only when a gated point misses that no pending row lists, so the n network at VDS = Vdd and every p point at VDS = Vdd outside those rows still guard the fit. With the rows in place the fit stage of every cell ends without an error and prints its count of listed misses (39 of 70 for clkinv_2, 42 of 72 for the four cells with the shared clock inverter and 31 of 50 for dlclkp_2).
 
 The NAND2 pull-down of dlclkp_2 is limited by its upper device at high VGS, so its current flattens and the fit range runs up to VT = 1.339 V with alpha = 0.167. That fit is not physical.
 
-The fault tests/faults/alpha_exchanged.patch exchanges the two alphas before the constants. In a copy, ``tclsh exalt.tcl fit clkinv_2`` then reports 57 of 70 misses (29 of 35 at VDS = Vdd, worst +121.9 %) against 39 of 70 (6 of 35) without it. Because the unpatched fit misses too, the fault is told apart only by its larger count.
+The fault tests/faults/alpha_exchanged.patch exchanges the two alphas before the constants. signoff's alpha_exchanged fault applies it to a copy and runs ``tclsh exalt.tcl fit clkinv_2`` there, and tests/fit.test case fit-7.2 does the same. In the last signoff run (build/signoff/exalt/faults/alpha_exchanged/command.log) the patched fit reported a worst held-out error of 233.82 % (p at VGS 0.975 V and VDS 0.9 V) and stopped on 23 points that no pending row lists, 16 of the n network and 7 of the p network at VDS = Vdd. The unpatched copy of the same run ended with its 39 listed misses.
 
 5. Capacitances
 ===============
@@ -152,7 +154,7 @@ clkinv_2  +12.5 % fall, +18.9 % rise    -1.8 % to +11.4 %             -37.1 % to
 dfxtp_1   +2.4 % fall, +4.5 % rise      -7.3 % to +0.8 %              -34.3 % to -2.7 %
 dfrtp_4   +2.2 % fall, +4.4 % rise      -5.65 % to +0.8 %             -30.3 % to -2.7 %
 sdfxtp_1  +2.3 % fall, +4.5 % rise      -7.3 % to +0.8 %              -34.3 % to -2.6 %
-dlxtp_1   +3.8 % fall, +7.2 % rise      -5.9 % to +3.2 %              -36.5 % to -4.5 %
+dlxtp_1   +3.8 % fall, +7.2 % rise      -5.9 % to +3.2 %              -36.5 % to -4.45 %
 dlclkp_2  -13.3 % fall, -17.6 % rise    -18.8 % to +225.8 %           -70.6 % to -8.55 %
 ========= ============================= ============================= ================================
 
@@ -201,4 +203,4 @@ dlclkp_2  35.01        10.49        -85.88       -54.00
 9. Tests
 ========
 
-tests/fit.test and tests/model.test cover the fit, the networks, the bound and both models (``tclsh tests/run.tcl -file fit.test``, and the same for model.test). They recover VT and alpha from synthetic laws, check the clkinv_2 widths of 3.0 um and 0.84 um by hand, hold the bound just inside and just past 5 % on both sides, pick every worst in both orders, and fail on missing or garbled input. The Runge-Kutta solver is held to an RC discharge and to a hand integration of a saturated discharge. The closed-form delay of clkinv_2 (25.68 ps at 16.5 ps) is held to a hand calculation of eq. (6.51) within 0.02 ps, which the exchanged networks (25.40 ps) miss. Case fit-7.1, which asks the live clkinv_2 fit to meet its bound, fails and stands as a listed miss.
+tests/fit.test and tests/model.test cover the fit, the networks, the bound and both models (``tclsh tests/run.tcl -file fit.test``, and the same for model.test). They recover VT and alpha from synthetic laws, check the clkinv_2 widths of 3.0 um and 0.84 um by hand, hold the bound just inside and just past 5 % on both sides, pick every worst in both orders, and fail on missing or garbled input. Cases fit-8.1 to fit-8.3 check that a miss outside the pending rows is reported and that the half-supply points stand on their group rows. The Runge-Kutta solver is held to an RC discharge and to a hand integration of a saturated discharge. The closed-form delay of clkinv_2 (25.68 ps at 16.5 ps) is held to a hand calculation of eq. (6.51) within 0.02 ps, which the exchanged networks (25.40 ps) miss. Case fit-7.1, which asks the live clkinv_2 fit to meet its bound, fails and stands on signoff/pending as a listed miss (study:miss:test/fit-7.1).

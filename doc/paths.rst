@@ -38,7 +38,7 @@ scan_enable  input     with EXALT_SCAN_ENTRY
 2. Mapping
 ==========
 
-The paths stage reads build/lib/tt/cells.tcl and sets a define for every stage whose cells the library holds. Yosys then runs synth/map.tcl on build/lib/tt/exalt_tt.lib: ``read_liberty -lib``, ``synth -flatten``, ``dfflibmap -liberty``, ``splitnets``, ``opt_clean -purge``, ``check -assert`` and ``write_verilog`` into build/sta/shift_register.v. The clock gate, the scan entry, the latch and the inverters are placed by hand, and dfflibmap maps the reset stage and the chain.
+The paths stage reads build/lib/tt/cells.tcl and sets a define for every stage whose cells the library holds. Yosys then runs synth/map.tcl on build/lib/tt/exalt_tt.lib: ``read_liberty -lib``, ``read_verilog`` with the defines, ``hierarchy -check``, ``synth -flatten``, ``dfflibmap -liberty``, ``splitnets -ports``, ``opt_clean -purge``, ``check -assert``, ``stat -liberty`` and ``write_verilog`` into build/sta/shift_register.v. The clock gate, the scan entry, the latch and the inverters are placed by hand, and dfflibmap maps the reset stage and the chain.
 
 ABC cannot map onto this library. It stops with "Library with only 1 cell classes cannot be used" because clkinv_2 is its only combinational cell, and Yosys then warns that the SCL conversion failed. The script therefore calls ``abc -liberty`` only when the library holds at least two combinational cells, and ``select -assert-none t:$*`` fails the mapping if any generic gate is left over. Any line of the Yosys output or log that contains "warning" or "error" fails the stage, whatever the exit status.
 
@@ -129,22 +129,36 @@ A path is named by its type, its launch point and its end point, each with its e
 8. Results
 ==========
 
-The library currently holds clkinv_2 and dfxtp_1, so the register has the dfxtp_1 chain and the two data inverters, and the other four cells drop their stages. OpenSTA times 8 paths, which are 4 distinct paths each reported as min and max, and the SDF read-back moves no arrival. The results of ``EXALT_WORKERS=1 tclsh exalt.tcl paths`` are given in the following table.
+The merged library holds all six cells, so every stage of section 1 is present and no path is dropped. The results below come from ``tclsh exalt.tcl paths clkinv_2 dfxtp_1 dfrtp_4 sdfxtp_1 dlxtp_1 dlclkp_2`` (build/check/paths.csv and build/sta/paths.csv). OpenSTA times 58 paths, which are 29 distinct paths each reported as min and max with the same arrival, and the SDF read-back moves no arrival by more than 0.10 ps. Of the 29, seven run from a data input straight to a check pin and are listed only (section 5). The transistor-level deck holds one transient of 50,053 planned steps. The CI sample run (``make test``), which rebuilds clkinv_2 and dfxtp_1 from ngspice and takes the other cells from their committed files, printed the same figures.
 
-============================== ======== ============ =========
-path                           STA (ps) ngspice (ps) error (%)
-============================== ======== ============ =========
-clock ^ > serial_out v         233.8    231.2        +1.11
-clock ^ > serial_out_n ^       296.9    298.3        -0.49
-clock ^ > serial_out ^         304.8    307.2        -0.79
-clock ^ > serial_out_n v       389.8    394.7        -1.24
-============================== ======== ============ =========
+The 22 distinct compared paths are given in the following table. The chain flip-flops _1_ to _5_ give the same delays on each edge, so they share a row. Each delay is counted from the launch point, so the clock paths include the 171.6 ps of the clock gate from CLK to GCLK, and the falling-clock paths also include the latch gate inverter.
 
-The worst error is -1.24 %. The ngspice delay of each path is the same to 0.1 ps in all five cycles that exercise it.
+================================ ======== ============ ==============
+path                             STA (ps) ngspice (ps) error (%)
+================================ ======== ============ ==============
+clock ^ > scan_entry/D ^         425.6    426.7        -0.26
+clock ^ > scan_entry/D v         489.9    490.5        -0.12
+clock ^ > _0_/D ^                371.8    372.0        -0.05
+clock ^ > _0_/D v                352.1    352.7        -0.18
+clock ^ > _1_/D ^ to _5_/D ^     371.9    372.2        -0.07 to -0.08
+clock ^ > _1_/D v to _5_/D v     352.1    352.7        -0.16 to -0.17
+clock ^ > output_latch/D ^       374.1    374.9        -0.20
+clock ^ > output_latch/D v       353.7    353.8        -0.02
+serial_in v > _6_/D ^            41.2     39.9         +3.34
+serial_in ^ > _6_/D v            31.1     29.9         +3.99
+clock v > serial_out v           404.1    394.5        +2.43
+clock v > serial_out ^           497.2    492.2        +1.01
+clock v > serial_out_n ^         467.3    461.6        +1.23
+clock v > serial_out_n v         582.1    579.7        +0.41
+================================ ======== ============ ==============
 
-The STA delay of clock ^ > serial_out ^ follows by hand from the written dfxtp_1 cell_rise table. The load is the 10 fF port load plus the 4.489 fF rise capacitance of the output inverter input (14.49 fF), and the transition is 0.1 ns. Interpolating between loads 9.002 fF and 23.59 fF gives 290.96 ps at 0.05313 ns and 311.48 ps at 0.1225 ns, and interpolating between these slews gives 304.8 ps, as OpenSTA reports. The same steps on cell_fall with the 4.448 fF fall capacitance give 233.8 ps for clock ^ > serial_out v.
+Every path passes. The worst error is +3.99 % on serial_in ^ > _6_/D v, and the median over the 44 compared paths is 0.17 % in size. The clock paths through the flip-flops agree within 0.3 %. The two input inverter paths and the four latch paths from the falling clock carry the larger errors, and on all six STA is the slower.
+
+The STA delay of serial_in ^ > _6_/D v follows from the cell_fall table of clkinv_2 in build/lib/tt/exalt_tt.lib. The transition is the 0.1 ns input transition, and the load is the fall capacitance of the dfrtp_4 D pin (1.090 fF), which OpenSTA reports as 0.0011 pF. The point lies at u = 0.352 between the slews 0.0878 ns and 0.1225 ns and at v = 0.578 between the loads 0.5 fF and 1.521 fF. Interpolating in load gives 30.01 ps at 0.0878 ns and 33.12 ps at 0.1225 ns, and interpolating between these slews gives 31.11 ps, as OpenSTA reports. The same steps on cell_rise with the 1.090 fF rise capacitance give 41.16 ps for serial_in v > _6_/D ^.
 
 9. Open Points
 ==============
 
-The written dfxtp_1 has no setup or hold groups yet, so OpenSTA has no check at the D pins and times only the paths to the output ports. The input inverter path and the chain paths will be timed once the constraint groups are merged. OpenSTA does not time through the reset arc of dfrtp_4 into the next stage by default, so only the recovery and removal checks on RESET_B are reported for the reset stage. The clock gate, reset stage, scan entry and latch variants have not been run against a written library, because none of their cells has been merged yet.
+The dfrtp_4 RESET_B to Q arc is left out of the written files and stands on signoff/pending, so OpenSTA has no arc from RESET_B to Q. The reset_n input reaches only the recovery and removal checks at RESET_B, whose paths carry no cell arc and are listed but not compared. Only arrivals are compared. The setup, hold, recovery, removal and clock gating checks that OpenSTA reports on these paths are not held against ngspice here.
+
+The variants of section 6 with a cell left out are mapped by Yosys in tests/paths.test (cases paths-6.1 and paths-6.2), and cases paths-1.1 to paths-1.4 check which stages each missing cell drops. None of these variants has been timed by OpenSTA or simulated at transistor level against a written library, because the current build holds every cell.
