@@ -64,7 +64,7 @@ The repository is laid out by stage.
 
 ## 5. Results
 
-The committed report (reports/exalt_report.md) was made from the full build at git d815e09, where `signoff run signoff/exalt.toml` ended with SIGNOFF PASS. Its main figures are given in the following table, as a share of each bound.
+The committed report (reports/exalt_report.md) was made at git 29a6547 from the full build of the six cells. `signoff run signoff/exalt.toml` ended with SIGNOFF PASS on that build's library at git d815e09, and again in a clean-clone CI run at git f2d137a. The report's main figures are given in the following table, as a share of each bound.
 
 | check                                   | bound               | worst  | misses |
 |-----------------------------------------|---------------------|--------|--------|
