@@ -126,16 +126,6 @@ proc check::cells {shorts rows merged} {
 
 # signoff reads only the merged library, so every per-cell and ECSM file is
 # read here by OpenSTA and Yosys, and any warning or error fails.
-proc check::tool_lines {output} {
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp -nocase {warning|error} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
-}
-
 proc check::readable {paths} {
     foreach tool {sta yosys} {
         if {[auto_execok $tool] eq ""} {
@@ -155,13 +145,13 @@ proc check::readable {paths} {
         } elseif {![string match "*read [file tail $path]*" $output]} {
             lappend failures "OpenSTA did not finish reading [file tail $path]"
         }
-        foreach line [tool_lines $output] {
+        foreach line [util::complaints $output] {
             lappend failures "OpenSTA on [file tail $path]: $line"
         }
         if {[catch {exec yosys -q -p "read_liberty -lib $path" 2>@1} output]} {
             lappend failures "Yosys stops on [file tail $path]: [lindex [split $output \n] end]"
         }
-        foreach line [tool_lines $output] {
+        foreach line [util::complaints $output] {
             lappend failures "Yosys on [file tail $path]: $line"
         }
     }

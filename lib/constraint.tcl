@@ -1023,14 +1023,6 @@ proc constraint::time_scale {} {
     return 1e9
 }
 
-proc constraint::scaled {values factor} {
-    set result {}
-    foreach value $values {
-        lappend result [expr {$value * $factor}]
-    }
-    return $result
-}
-
 proc constraint::timing_text {short pin} {
     set data [result $short]
     set scale [time_scale]
@@ -1040,8 +1032,8 @@ proc constraint::timing_text {short pin} {
             continue
         }
         set template [template_name $entry]
-        set first [scaled [dict get $entry related_index] $scale]
-        set second [scaled [dict get $entry constrained_index] $scale]
+        set first [util::scaled [dict get $entry related_index] $scale]
+        set second [util::scaled [dict get $entry constrained_index] $scale]
         set lines [list "            timing () \{"]
         lappend lines "                related_pin : \"[dict get $entry related]\";"
         lappend lines "                timing_type : \"[dict get $entry timing_type]\";"
@@ -1051,7 +1043,7 @@ proc constraint::timing_text {short pin} {
             }
             set rows {}
             foreach row [dict get $entry $table] {
-                lappend rows [scaled $row $scale]
+                lappend rows [util::scaled $row $scale]
             }
             lappend lines [liberty::table_text 16 $table $template $first $second $rows]
         }

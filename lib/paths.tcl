@@ -121,17 +121,6 @@ proc paths::use_abc {available} {
 # Tools
 # ------------------------------------------------------------------------------
 
-# Lines that fail a tool run, whatever its exit status.
-proc paths::complaints {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {warning|error} $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
-}
-
 proc paths::tool {what command environment log} {
     set saved {}
     dict for {name value} $environment {
@@ -154,7 +143,7 @@ proc paths::tool {what command environment log} {
     if {[file exists $log.full]} {
         append text \n [util::slurp $log.full]
     }
-    set found [complaints $text]
+    set found [util::complaints $text]
     if {$status || [llength $found]} {
         set shown [lrange $found 0 9]
         if {[llength $shown] == 0} {

@@ -181,6 +181,17 @@ proc util::spice_number {value} {
 # Messages
 # ------------------------------------------------------------------------------
 
+# Lines of a tool's output that fail the run, whatever its exit status.
+proc util::complaints {output} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp -nocase {warning|error} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
 proc util::say {message} {
     puts stderr "exalt: $message"
     flush stderr

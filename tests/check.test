@@ -108,7 +108,7 @@ test check-2.3 {a missing file fails} -body {
 } -match glob -result {{*no_such.lib is missing}}
 
 test check-2.4 {warning and error lines are picked out, in any case} -body {
-    check::tool_lines "read ok\nWarning: x\nan ERROR here\nfine"
+    util::complaints "read ok\nWarning: x\nan ERROR here\nfine"
 } -result {{Warning: x} {an ERROR here}}
 
 unset ::env(EXALT_BUILD)

@@ -451,7 +451,7 @@ test paths-6.5 {one inverter path against the table by hand} -body {
 } -result {1 1}
 
 test paths-6.6 {tool lines that name a warning or an error are caught} -body {
-    paths::complaints "ok\nABC: Warning: The network is combinational\nError: cannot read file x\nfine"
+    util::complaints "ok\nABC: Warning: The network is combinational\nError: cannot read file x\nfine"
 } -result {{ABC: Warning: The network is combinational} {Error: cannot read file x}}
 
 test paths-6.7 {a missing tool fails} -body {
