@@ -19,6 +19,7 @@ namespace eval pool {
     variable wake     0
     variable counts   {ran 0 cached 0}
     variable spent    0
+    variable busy     0.0
 }
 
 # ------------------------------------------------------------------------------
@@ -166,12 +167,18 @@ proc pool::run {jobs} {
         util::say "pool: [llength $queue] decks to run, [expr {[llength $jobs] - [llength $queue]}] cached, $planned steps planned"
     }
 
+    variable busy
+    set busy 0.0
+    set ran [llength $queue]
     set active {}
     for {set worker 0} {$worker < [workers]} {incr worker} {
         start $worker
     }
     while {[dict size $active] > 0} {
         vwait [namespace current]::wake
+    }
+    if {$ran} {
+        util::say [format "pool: %d decks ran in %.1f worker-seconds" $ran $busy]
     }
 
     if {[llength $failures]} {
@@ -203,7 +210,8 @@ proc pool::start {worker} {
     set script {cd "$1" && shift && exec "$@" deck.sp}
     set channel [open |[list sh -c $script sh $folder {*}$command 2>@1] r]
     fconfigure $channel -blocking 0 -translation auto
-    dict set active $worker [dict create channel $channel index $index key $key job $job text ""]
+    dict set active $worker [dict create channel $channel index $index key $key job $job text "" \
+        started [clock milliseconds]]
     fileevent $channel readable [list [namespace current]::collect $worker]
 }
 
@@ -229,6 +237,8 @@ proc pool::collect {worker} {
             set status 1
         }
     }
+    variable busy
+    set busy [expr {$busy + ([clock milliseconds] - [dict get $state started]) / 1000.0}]
     set text [dict get $state text]
     set job [dict get $state job]
     util::spit [file join [folder $worker] deck.log] $text

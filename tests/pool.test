@@ -142,5 +142,13 @@ test pool-2.6 {a worker count that is no number is refused} -body {
     list $code $message
 } -result {1 {EXALT_WORKERS must be a positive count, not 'two'}}
 
+test pool-2.7 {worker-seconds count the time each deck runs} -constraints ngspice -body {
+    pool::configure -command {sh -c {sleep 0.4; exec ngspice -b "$0"}}
+    set job [pool::job rc5 "$deck* five\n" vout_p0]
+    pool::run [list $job]
+    pool::configure -command {ngspice -b}
+    expr {$pool::busy >= 0.4 && $pool::busy < 10}
+} -result 1
+
 unset ::env(EXALT_BUILD)
 cleanupTests
