@@ -30,7 +30,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - The closed form was applied to one inverter of the flip-flop, to a gate off the GCLK path, and to one finger of each clkinv_2 network.
      - high
      - The fit takes every finger of the stage named in each cell description, and the dlclkp_2 stage is the NAND2 on the GCLK path.
-     - fit.test total-width case; study:fit rows while open
+     - fit.test 2.1 (every finger of the clkinv_2 networks); the fit stage for both CI cells
    * - 3
      - One constraint pass rule had no edge to measure for hold and removal, and a failing trial's missing delay stopped the stage.
      - high
@@ -40,12 +40,12 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - 200 clock edges gave only 100 samples per output edge of a flip-flop.
      - medium
      - 400 clock cycles for flip-flops and the latch.
-     - jitter stage sample count; study:jitter rows while open
+     - jitter.test 5.5 (199 samples fail); the jitter stage for both CI cells
    * - 5
      - Yosys writes only signal pins, so the kit subcircuits could not be called from its netlist.
      - high
      - The path deck is written in Tcl with the node order of the kit's .subckt lines.
-     - study:paths while open
+     - paths.test 2.1 and 2.2; the paths stage in CI
    * - 6
      - A 5 ns window cannot hold a flip-flop's second edge at 1.5 ns slew and maximum load.
      - high
@@ -55,7 +55,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - A cell left out for a listed miss broke the shift-register mapping and so turned CI red.
      - high
      - The register is built from the cells the merged library holds.
-     - study:paths while open
+     - paths.test 1.2, 1.3, 2.3 and 6.2
    * - 8
      - Constraint trials with a 0.01 ns edge cost 2.7 s, and the plain bracket took 26 minutes of CI.
      - high

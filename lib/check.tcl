@@ -57,6 +57,44 @@ proc check::listed_item {rows name} {
 }
 
 # ------------------------------------------------------------------------------
+# Accuracy gates on the pending list
+# ------------------------------------------------------------------------------
+
+# One item name of each kind that the held-out, playback, jitter and path
+# gates write. A left-out arc stands as study:miss:CELL/ARC, which reaches
+# none of them.
+proc check::gate_probes {shorts} {
+    set probes {study:paths study:miss:paths}
+    foreach short $shorts {
+        lappend probes study:playback:$short study:jitter:$short
+        dict for {id arc} [dict get [cells::load $short] arcs] {
+            foreach edge [cells::edges $arc] {
+                foreach tail {delay/1ns/0.01pF slew/1ns/0.01pF x50/1ns/0.01pF order/1ns/0.01pF
+                              1ns/0.01pF samples sigma_ps residual_pct} {
+                    lappend probes study:miss:$short/$id/$edge/$tail
+                }
+            }
+        }
+    }
+    return $probes
+}
+
+# An accuracy gate fails when missed, so a row that would excuse one of its
+# items fails here.
+proc check::gate_rows {rows probes} {
+    set failures {}
+    foreach row [dict keys $rows] {
+        foreach probe $probes {
+            if {[string match $row $probe]} {
+                lappend failures "pending row $row stands for an accuracy gate ($probe)"
+                break
+            }
+        }
+    }
+    return $failures
+}
+
+# ------------------------------------------------------------------------------
 # Held-out tables and crossings
 # ------------------------------------------------------------------------------
 
@@ -174,7 +212,8 @@ proc check::written_files {shorts} {
 proc check::run {shorts} {
     set rows [pending_rows]
     set merged [merged]
-    set failures [cells $shorts $rows $merged]
+    set failures [gate_rows $rows [gate_probes [cells::all]]]
+    lappend failures {*}[cells $shorts $rows $merged]
     lappend failures {*}[readable [written_files $shorts]]
     foreach short $shorts {
         set status [status $short]

@@ -165,6 +165,45 @@ proc report::bounded {name pattern shorts} {
         failed [failed $rows] svg $file]
 }
 
+# Worst share of the bound for each cell and arc, by kind of figure: delay
+# and slew from the NLDM read-back, crossings from the ECSM read-back, and
+# arrivals from playback. Order verdicts carry no error and are left out.
+proc report::arc_worsts {shorts} {
+    set worsts {}
+    foreach short $shorts {
+        foreach pattern {arcs ecsm playback} {
+            set path [util::build check $short.$pattern.csv]
+            if {![file exists $path]} {
+                continue
+            }
+            foreach row [csv_rows $path] {
+                set parts [split [dict get $row item] /]
+                if {[llength $parts] < 4 || [lindex $parts 3] eq "order"} {
+                    continue
+                }
+                set quantity [lindex $parts 3]
+                switch -- $pattern {
+                    arcs     { set kind $quantity }
+                    ecsm     { set kind crossing }
+                    playback { set kind playback }
+                }
+                if {$kind ni {delay slew crossing playback}} {
+                    error "$path: unknown quantity in row [dict get $row item]"
+                }
+                set ratio [lindex [ratios [list $row]] 0]
+                if {$ratio eq ""} {
+                    error "$path: row [dict get $row item] has no error"
+                }
+                set key [list [lindex $parts 0] [lindex $parts 1]]
+                if {![dict exists $worsts $key $kind] || abs($ratio) > abs([dict get $worsts $key $kind])} {
+                    dict set worsts $key $kind $ratio
+                }
+            }
+        }
+    }
+    return $worsts
+}
+
 proc report::model_section {shorts} {
     set closed {}
     set numerical {}
@@ -227,6 +266,21 @@ proc report::run {shorts} {
             [llength [dict get $section failed]] [dict get $section svg]]
     }
     lappend lines "" {*}$notes ""
+
+    set worsts [arc_worsts $shorts]
+    if {[dict size $worsts]} {
+        lappend lines "The worst signed error of each arc is given below as a share of the same bound. A dash marks a figure with no result." ""
+        lappend lines "| cell | arc | delay | slew | crossings | playback |"
+        lappend lines "|------|-----|-------|------|-----------|----------|"
+        dict for {key kinds} $worsts {
+            set cells [list [lindex $key 0] [lindex $key 1]]
+            foreach kind {delay slew crossing playback} {
+                lappend cells [expr {[dict exists $kinds $kind] ? [format %+.2f [dict get $kinds $kind]] : "-"}]
+            }
+            lappend lines "| [join $cells { | }] |"
+        }
+        lappend lines ""
+    }
 
     set median [kit_median]
     lappend lines "## 2. Kit median" ""

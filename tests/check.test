@@ -90,6 +90,34 @@ test check-1.11 {a missing pending list fails} -body {
 } -returnCodes error -match glob -result {missing pending list*}
 
 # ------------------------------------------------------------------------------
+# Accuracy gates on the pending list
+# ------------------------------------------------------------------------------
+
+set probes [check::gate_probes {clkinv_2 dfrtp_4}]
+
+test check-3.1 {a left-out arc, a fit point and a next-release row stand} -body {
+    check::gate_rows [dict create study:miss:dfrtp_4/RESET_B_Q "left out" \
+        study:miss:fit/clkinv_2/p/vds_1.800/vgs_1.275 "-5.10 %" next:jitter:moment-matched "not built"] $probes
+} -result {}
+
+test check-3.2 {a row that reaches a held-out item fails} -body {
+    check::gate_rows [dict create study:miss:clkinv_2/A_Y/fall/* "6 %"] $probes
+} -result {{pending row study:miss:clkinv_2/A_Y/fall/* stands for an accuracy gate (study:miss:clkinv_2/A_Y/fall/delay/1ns/0.01pF)}}
+
+test check-3.3 {jitter, playback and path rows fail} -body {
+    llength [check::gate_rows [dict create study:miss:dfrtp_4/CLK_Q/rise/sigma_ps a \
+        study:playback:clkinv_2 b study:paths c study:miss:dfrtp_4/RESET_B_Q/fall/residual_pct d] $probes]
+} -result 4
+
+test check-3.4 {the bare wildcard stands for every gate} -body {
+    llength [check::gate_rows [dict create study:miss:* wildcard] $probes]
+} -result 1
+
+test check-3.5 {an unknown cell fails} -body {
+    check::gate_probes {nocell}
+} -returnCodes error -match glob -result *nocell*
+
+# ------------------------------------------------------------------------------
 # Tools reading written files
 # ------------------------------------------------------------------------------
 
