@@ -86,7 +86,7 @@ The faults of the specification are planted by signoff in copies of the project,
 fault                   planted in                                    caught by
 ======================= ============================================= ===================================
 ecsm_rise_fall_swapped  the clkinv_2 ECSM file                         read-back order check of A to Y
-ps_as_ns                clkinv_2 delay tables written in ps            signoff's arcs check
+ps_as_ns                clkinv_2 delay tables written in ps            signoff's arcs item of A to Y rise
 alpha_exchanged         the clkinv_2 fit                               fit check of the n network
 dv_sign_flipped         the clkinv_2 jitter sensitivity                residual check of A to Y
 ======================= ============================================= ===================================
@@ -94,6 +94,6 @@ dv_sign_flipped         the clkinv_2 jitter sensitivity                residual 
 11. CI
 ======
 
-CI rebuilds clkinv_2 and dfxtp_1 from ngspice with their constraints, fit, models, jitter and playback, and takes the other cells from their committed files under liberty/. It then runs the unit tests, signoff, the report and prints the pending list. signoff's rebuilt check compares the committed files of the two CI cells with the fresh ones.
+CI rebuilds clkinv_2 and dfxtp_1 from ngspice with their constraints, fit, models, jitter and playback, and takes the other cells from their committed files under liberty/. It then runs the unit tests, signoff, the report and prints the pending list. signoff's rebuilt check compares every committed NLDM and ECSM file with the one in build/. For the two CI cells that is the fresh file, and for the other four it is a copy in CI and a fresh file only in a full build.
 
 The budget is set by counts. Each stage may plan at most 40 million transient steps (``EXALT_STEP_LIMIT``), which at 0.18 ms per flip-flop step is the 60 minutes of CI on two workers. A clean-clone run of ``.ci/run`` with an empty HOME at git f2d137a took 1852 s (30.9 minutes) on this machine, of which the signoff checks, faults included, took 72 s by their own timings.

@@ -36,15 +36,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/exalt.toml` means t
 
 ## 3. Use
 
-The stages run through `tclsh exalt.tcl STAGE CELL...`, and make runs them in order.
+The project is set up and run by two commands.
 
 | command      | result                                                         |
 |--------------|----------------------------------------------------------------|
-| `make test`  | unit tests, the CI sample rebuilt from ngspice, the own accuracy gates, `signoff run`, and the pending list |
-| `make sample`| the CI sample (clkinv_2 and dfxtp_1) and the merged library   |
-| `make all`   | every cell from ngspice, outside CI                            |
+| `make`       | every cell from ngspice, the merged library, the study stages, `signoff run` and the report, outside CI |
+| `make test`  | unit tests, the CI sample (clkinv_2 and dfxtp_1) rebuilt from ngspice, the own accuracy gates, `signoff run`, and the pending list |
 
-The test command is `make test`. CI runs it through `.ci/run` with an empty HOME.
+Make runs the stages in order through `tclsh exalt.tcl STAGE CELL...`, and any stage can be rerun alone that way. CI runs `make test` through `.ci/run` with an empty HOME.
 
 ## 4. Layout
 
