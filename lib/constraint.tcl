@@ -1186,7 +1186,20 @@ proc constraint::refine {axes choices} {
 }
 
 proc constraint::missed {items} {
-    return [util::worst_miss $items {name error bound side}]
+    set worst {}
+    set count 0
+    foreach item $items {
+        if {[dict get $item pass]} {
+            continue
+        }
+        incr count
+        set ratio [expr {abs([dict get $item error]) / [dict get $item bound]}]
+        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
+            set worst [dict create ratio $ratio name [dict get $item name] error [dict get $item error] \
+                bound [dict get $item bound] side [dict get $item side]]
+        }
+    }
+    return [dict create misses $count worst $worst]
 }
 
 # A first bracket for each search from its own case's values on a grid whose

@@ -275,7 +275,21 @@ proc validate::summary {items} {
 
 # Worst in-memory miss of an arc that refinement could not bring inside.
 proc validate::left_out_summary {arc} {
-    return [util::worst_miss [dict get $arc items] {edge quantity slew load error bound}]
+    set worst {}
+    set count 0
+    foreach item [dict get $arc items] {
+        if {[dict get $item pass]} {
+            continue
+        }
+        incr count
+        set ratio [expr {abs([dict get $item error]) / [dict get $item bound]}]
+        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
+            set worst [dict create ratio $ratio edge [dict get $item edge] quantity [dict get $item quantity] \
+                slew [dict get $item slew] load [dict get $item load] error [dict get $item error] \
+                bound [dict get $item bound]]
+        }
+    }
+    return [dict create misses $count worst $worst]
 }
 
 # ------------------------------------------------------------------------------
