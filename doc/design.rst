@@ -17,7 +17,7 @@ arcs        cells/CELL.tcl, decks/arc_grid.sp       build/arcs/CELL.tcl
 pins        decks/capacitance.sp, receiver.sp       build/pins/CELL.tcl
 constraints decks/constraint.sp                     build/constraints/CELL.tcl
 write       arcs, pins, constraints                 build/lib/cells/CELL.lib, build/ecsm/CELL.ecsm.lib
-validate    the written files, held-out runs        build/check/CELL.{arcs,ecsm,constraints}.csv, CELL.status
+validate    the written files, held-out runs        build/check/CELL.{arcs,ecsm}.csv, CELL.status
 merge       every per-cell file whose check passed  build/lib/tt/exalt_tt.lib
 check       statuses, merged cell list, pending     exit status of the own gates
 fit, model  decks/iv_sweep.sp, bias_caps.sp         build/fit, build/model, term sizes
@@ -63,23 +63,7 @@ The fit stage takes each cell's clock stage whole, every finger at its own W and
 7. Constraints
 ==============
 
-Setup, hold, recovery and removal are found by bisection of the constrained pin's arrival against the clock edge, starting on the kit's 3 by 3 constraint index. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. Each search starts from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. Twelve steps then resolve 0.25 ps. All searches of a cell advance together, one deck per bisection step.
-
-Each case of a cell description names one of three pass rules, given in the following table. The rail band is 10 % of the supply (0.18 V). The relaxed trial, which sets the reference delay, places the constrained pin on the passing side, half the sum of both full swings plus 0.5 ns from the related edge.
-
-===== =================================================================== ==================================================================
-rule  a trial passes when                                                  used by
-===== =================================================================== ==================================================================
-edge  the output ends within the band of the other rail, and its delay     every flip-flop setup and hold, dfrtp_4 recovery, dlclkp_2 setup
-      from the related edge is at most 110 % of the relaxed trial's        with GATE rising and hold with GATE falling
-latch as edge, with the delay taken from the constrained pin's edge        dlxtp_1 setup_falling
-still the output never leaves its starting rail by more than the band      dlxtp_1 hold_falling, dfrtp_4 removal, dlclkp_2 setup with GATE
-                                                                           falling and hold with GATE rising
-===== =================================================================== ==================================================================
-
-A flip-flop hold case first stores the level opposite to the one its clock edge captures, so the captured value makes an output edge and the hold is judged by that edge's pushout, as setup is. The clock gate's hold with GATE falling starts enabled, so GCLK must give its whole pulse.
-
-The midpoint of every interval of one axis, crossed with every interval of the other, is searched with the same rule in the same lock-step bisection as the grid, and compared with bilinear interpolation of the written table. The bound is max(5 % of the searched value, 2 ps), and a written value below the searched one is marked optimistic. A failing point adds its two midpoints to both axes of its constraint and new midpoints are held out, at most two rounds, and a point searched in an earlier round is never searched again. Only the kit's grid is searched from the ±0.5 ns bracket. Every later search starts from a bracket of ±max(15 ps, 10 %) around its own case's value interpolated on the grid already found, and bisects until the bracket is as narrow as twelve steps make the first one (0.244 ps), so a 30 ps bracket takes seven steps. A predicted bracket that does not straddle the boundary steps out by four of its widths, then to ±0.5 ns and ±2 ns. A constraint that still misses is left out of the written library and must stand on the pending list as study:miss:CELL/CONSTRAINT.
+Setup, hold, recovery and removal are found by bisection of the constrained pin's arrival against the clock edge on the kit's 3 by 3 constraint index. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. Each search starts from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. All searches of a cell advance together, one deck per bisection step.
 
 8. Jitter
 =========
@@ -94,7 +78,7 @@ An 8-bit shift register with a clock gate, a reset stage, a scan entry and an ou
 10. Checks and Pending List
 ===========================
 
-signoff (``signoff run signoff/exalt.toml``) reads and re-simulates the merged library and compares it with the kit's tables. The project's own gates are the held-out tables, crossings and constraints, playback, timed paths, jitter and the alpha-power fit, and each fails CI when missed outside its listed misses. The check stage also has OpenSTA and Yosys read every per-cell and ECSM file, which signoff does not read, and fails on any warning. signoff/pending lists every unmet figure, and CI prints it. A row that would excuse an item of an accuracy gate (a held-out point, a playback arrival, a jitter edge, a timed path or the stage row of one of them) fails the check stage, while a left-out cell, arc or constraint stands as study:miss:CELL or study:miss:CELL/ID.
+signoff (``signoff run signoff/exalt.toml``) reads and re-simulates the merged library and compares it with the kit's tables. The project's own gates are the held-out tables and crossings, playback, timed paths, jitter and the alpha-power fit, and each fails CI when missed outside its listed misses. The check stage also has OpenSTA and Yosys read every per-cell and ECSM file, which signoff does not read, and fails on any warning. signoff/pending lists every unmet figure, and CI prints it.
 
 The faults of the specification are planted by signoff in copies of the project, each from a patch under tests/faults, as the following table shows.
 

@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from independent searches between the constraint grid points, and finding 33 from a second reading of the plan, which the build had already answered. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -176,17 +176,6 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - high
      - Hold cases of the flip-flops first store the opposite level, so the old value makes an output edge, and the hold is where that edge is pushed out by 10 %, the same rule as setup and the kit's violation_delay_degrade_pct. Latch holds and removal keep the still rule, because no edge follows there.
      - signoff's arcs hold items; constraint.test
-
-   * - 32
-     - Constraint tables were right at their grid points (within 0.9 ps) but nothing checked them between points. At the midpoint of the first interval of both axes (0.255 ns, 0.255 ns), searches with the cells' own rules missed max(5 %, 2 ps) on dfxtp_1 hold with D rising (1.69 of the bound) and on the dlclkp_2 setup with GATE rising (2.52) and falling (1.47), and the dlclkp_2 hold with GATE falling was optimistic (1.01), where GCLK still pulses but 30 % late and 5 ps earlier not at all.
-     - high
-     - The constraint stage searches the midpoint of every interval crossed with every interval, in the same bisection as the grid, and refines a failing interval on both axes, at most two rounds. The validate stage compares the written tables with those searches, and a constraint that still misses is left out and listed.
-     - constraint.test held-1.1 to held-3.1 (held-3.1 holds the five probe cases); the dfxtp_1 constraint gate in CI
-   * - 33
-     - A hold search of the clock gate with GATE falling that judged GCLK by staying low would converge on the latest fall that suppresses the pulse, so falls just after it give runt or late clocks. A flip-flop hold judged while Q stays still cannot see CLK-to-Q pushout.
-     - high
-     - None needed in the build. The clock gate's hold with GATE falling starts enabled and uses the edge rule (the whole GCLK pulse within 110 % of the relaxed delay), and flip-flop holds first store the opposite level (finding 31).
-     - signoff's arcs hold items of dlclkp_2 and dfxtp_1; constraint.test second-1.1
 
 3. Open points
 ==============

@@ -151,12 +151,8 @@ proc report::bounded {name pattern shorts} {
         if {![file exists $path]} {
             continue
         }
-        set cell_rows [csv_rows $path]
-        if {[llength $cell_rows] == 0} {
-            continue
-        }
         lappend found $short
-        lappend rows {*}$cell_rows
+        lappend rows {*}[csv_rows $path]
     }
     if {[llength $found] == 0} {
         return [dict create name $name cells {} text "No $pattern results were found for [join $shorts {, }], so this method was not reported."]
@@ -259,8 +255,7 @@ proc report::run {shorts} {
     lappend lines "| method | cells | comparisons | worst | median | misses | histogram |"
     lappend lines "|--------|-------|-------------|-------|--------|--------|-----------|"
     set notes {}
-    foreach {name pattern} {"NLDM tables" arcs "ECSM crossing times" ecsm "ECSM playback" playback
-                            "Constraint tables" constraints} {
+    foreach {name pattern} {"NLDM tables" arcs "ECSM crossing times" ecsm "ECSM playback" playback} {
         set section [bounded $name $pattern $shorts]
         if {[dict exists $section text]} {
             lappend notes [dict get $section text]

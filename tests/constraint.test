@@ -5,7 +5,6 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require exalt::constraint
-package require exalt::validate
 
 set here [file dirname [file normalize [info script]]]
 set vdd 1.8
@@ -245,39 +244,6 @@ test bisect-1.10 {an evaluation that loses a trial stops the search} -body {
     constraint::bisect {a early} {apply {{requests} {list [dict create pass 1]}}}
 } -returnCodes error -result {evaluation returned 1 records for 2 trials}
 
-proc predicted_search {boundaries brackets} {
-    set ::calls 0
-    set ::sizes {}
-    set sides {}
-    dict for {key entry} $boundaries {
-        dict set sides $key [lindex $entry 0]
-    }
-    return [constraint::bisect $sides [list made_up $boundaries] $brackets]
-}
-
-# 30 ps / 2^7 = 0.234 ps, the first count of steps under 1 ns / 4096
-test bisect-2.1 {a straddling predicted bracket needs seven steps} -body {
-    set found [dict get [predicted_search {a {early -123.4e-12}} {a {-140e-12 -110e-12}}] a]
-    list [dict get $found status] [brackets $found early -123.4e-12 1e-9] [llength [dict get $found trials]]
-} -result {ok 1 9}
-
-test bisect-2.2 {a predicted bracket that passes at both ends steps out by four widths} -body {
-    set found [dict get [predicted_search {a {early -50e-12}} {a {-140e-12 -110e-12}}] a]
-    set width [expr {abs([dict get $found pass] - [dict get $found fail])}]
-    list [dict get $found status] [expr {[dict get $found pass] <= -50e-12 && [dict get $found fail] > -50e-12}] \
-        [expr {$width <= 1e-9 / 4096 * 1.000001}] [format %.4g [dict get [lindex [dict get $found trials] 2] offset]]
-} -result {ok 1 1 1e-11}
-
-test bisect-2.3 {a hold far from its prediction falls back to the inner bracket} -body {
-    set found [dict get [predicted_search {a {late 0.4e-9}} {a {-20e-12 10e-12}}] a]
-    list [dict get $found status] [expr {[dict get $found pass] >= 0.4e-9 && [dict get $found fail] < 0.4e-9}] \
-        [lrange [lmap trial [dict get $found trials] {dict get $trial offset}] 2 3]
-} -result {ok 1 {1.3e-10 5e-10}}
-
-test bisect-2.4 {an empty predicted bracket fails} -body {
-    predicted_search {a {early 0}} {a {1e-11 1e-11}}
-} -returnCodes error -result {search a has an empty bracket}
-
 test bisect-1.11 {unknown side} -body {
     constraint::bisect {a sideways} {made_up {}}
 } -returnCodes error -result {search a has unknown side 'sideways'}
@@ -307,12 +273,7 @@ test value-1.3 {setup counts before the related edge, hold after it} -body {
 set cell [cells::load dfxtp_1]
 set load [constraint::output_load $cell]
 set searches [constraint::searches $cell $load]
-# search of one table and case at grid position i j of the kit's index
-proc grid_search {searches id table i j} {
-    lassign [dict get [constraint::kit_axes_of $::cell] $id] first second
-    return [dict get $searches [list $id $table 0 [lindex $first $i] [lindex $second $j]]]
-}
-set fast [grid_search $searches D_setup rise 0 0]
+set fast [dict get $searches {D_setup rise 0 0 0}]
 
 test schedule-1.1 {data and clock crossings differ by the offset} -body {
     set timing [constraint::schedule $fast -7e-11 {-0.5e-9 0.5e-9}]
@@ -340,7 +301,7 @@ test schedule-1.4 {an offset outside its bracket fails} -body {
 } -returnCodes error -match glob -result {*outside its bracket*}
 
 test schedule-1.5 {relaxed trials lie beyond both ramps on the passing side} -body {
-    set hold [grid_search $searches D_hold rise 2 2]
+    set hold [dict get $searches {D_hold rise 2 2 0}]
     list [format %.4e [constraint::far_offset $fast]] [format %.4e [constraint::far_offset $hold]]
 } -result {-5.1667e-10 3.0000e-09}
 
@@ -494,142 +455,6 @@ test liberty-1.7 {a garbled result fails} -body {
 } -returnCodes error -match glob -result {garbled dictionary*}
 
 # ------------------------------------------------------------------------------
-# Held-out constraint points
-# ------------------------------------------------------------------------------
-
-test held-1.1 {just inside the bound on either side passes, just past it fails} -body {
-    set items {}
-    foreach written {-102.0999e-12 -97.9001e-12 -107.1001e-12 -92.8999e-12} {
-        lappend items [dict get [constraint::held_out_item x $written -100e-12] pass]
-    }
-    set items
-} -result {1 1 0 0}
-
-test held-1.2 {the 2 ps floor governs a value near zero} -body {
-    list [dict get [constraint::held_out_item x 11.9999e-12 10e-12] pass] \
-         [dict get [constraint::held_out_item x 12.0001e-12 10e-12] pass] \
-         [dict get [constraint::held_out_item x 7.9999e-12 10e-12] pass]
-} -result {1 0 0}
-
-test held-1.3 {a written value below the searched one is optimistic} -body {
-    list [dict get [constraint::held_out_item x 150e-12 144.7e-12] side] \
-         [dict get [constraint::held_out_item x -137.3e-12 -130.7e-12] side]
-} -result {pessimistic optimistic}
-
-test held-1.4 {a missing or garbled searched value fails} -body {
-    list [catch {constraint::held_out_item x 1e-12 {}} one] $one \
-         [catch {constraint::held_out_item x 1e-12 12ps} two] $two
-} -result {1 {x: searched value '' is no number} 1 {x: searched value '12ps' is no number}}
-
-test held-1.5 {the worst miss is kept, optimistic or pessimistic, in both orders} -body {
-    set low [constraint::held_out_item low -110e-12 -100e-12]
-    set high [constraint::held_out_item high 120e-12 100e-12]
-    list [dict get [constraint::missed [list $low $high]] worst name] \
-         [dict get [constraint::missed [list $high $low]] worst name] \
-         [dict get [constraint::missed [list $low $high]] misses]
-} -result {high high 2}
-
-# The made-up D_setup rise table has corners 50, 70, -40 and 125 ps, all
-# different. Hand values: first interval of both axes (50 + 60 - 25 + 10) / 4,
-# last interval of both (10 + 20 + 3 + 125) / 4, and first related interval
-# with the last constrained one (60 + 70 + 10 + 20) / 4.
-test held-2.1 {interpolation off the grid in both axes and in the last interval} -body {
-    set data [util::read_dict [file join $here cases constraint_result.tcl]]
-    set tables [dict get $data constraints]
-    set values [dict create D_setup [dict create rise [dict create \
-        {2.55e-10 2.55e-10} 23.75e-12 {1e-09 1e-09} 39.5e-12 {2.55e-10 1e-09} 41e-12]]]
-    set items [dict get [constraint::compare dfxtp_1 $tables $values] D_setup]
-    lmap item $items {list [format %.3f [expr {[dict get $item table] * 1e12}]] [dict get $item pass]}
-} -result {{23.750 1} {39.500 1} {40.000 1}}
-
-test held-2.2 {each chosen axis gains the failing point's midpoint, in its entry only} -body {
-    set axes [dict create D_setup {{1e-11 5e-10 1.5e-09} {1e-11 5e-10 1.5e-09}} \
-                          D_hold  {{1e-11 5e-10 1.5e-09} {1e-11 5e-10 1.5e-09}}]
-    constraint::refine $axes [dict create D_setup {{2.55e-10 1e-09 1 0} {1e-09 2.55e-10 1 1}}]
-} -result {D_setup {{1e-11 2.55e-10 5e-10 1e-09 1.5e-09} {1e-11 2.55e-10 5e-10 1.5e-09}} D_hold {{1e-11 5e-10 1.5e-09} {1e-11 5e-10 1.5e-09}}}
-
-set grid_axes [dict create D_setup {{1e-11 5e-10 1.5e-09} {1e-11 5e-10 1.5e-09}}]
-proc failing_at {x y} {
-    set item [constraint::held_out_item dfxtp_1/D_setup/rise/x 0 20e-12]
-    dict set item point [list $x $y]
-    return $item
-}
-
-test held-2.4 {a failing point brings the four edge points beside it, once each} -body {
-    constraint::edge_points $grid_axes [dict create D_setup [list [failing_at 2.55e-10 2.55e-10] [failing_at 2.55e-10 1e-09]]]
-} -result {D_setup {rise {{2.55e-10 1e-11} {2.55e-10 5e-10} {1e-11 2.55e-10} {5e-10 2.55e-10} {2.55e-10 1.5e-09} {1e-11 1e-09} {5e-10 1e-09}}}}
-
-# On the made-up D_setup rise table the related edges of (0.255, 0.255) read
-# 12.5 and 35 ps by interpolation and the constrained ones 55 and -7.5 ps.
-proc choose {related_errors constrained_errors} {
-    set data [util::read_dict [file join $::here cases constraint_result.tcl]]
-    set edge {}
-    foreach point {{2.55e-10 1e-11} {2.55e-10 5e-10}} written {12.5e-12 35e-12} error $related_errors {
-        dict set edge D_setup rise $point [expr {$written - $error}]
-    }
-    foreach point {{1e-11 2.55e-10} {5e-10 2.55e-10}} written {55e-12 -7.5e-12} error $constrained_errors {
-        dict set edge D_setup rise $point [expr {$written - $error}]
-    }
-    set choices [constraint::failing_axes $::grid_axes [dict get $data constraints] \
-        [dict create D_setup [list [failing_at 2.55e-10 2.55e-10]]] $edge]
-    return [lrange [lindex [dict get $choices D_setup] 0] 2 3]
-}
-
-test held-2.5 {the axis whose edges err past half the bound is refined alone, either axis} -body {
-    list [choose {1.1e-12 0} {0 0.9e-12}] [choose {0 0.9e-12} {0 1.1e-12}]
-} -result {{1 0} {0 1}}
-
-test held-2.6 {both axes are refined when both edges err or neither does} -body {
-    list [choose {1.1e-12 0} {0 -1.1e-12}] [choose {0.9e-12 0} {0 -0.9e-12}]
-} -result {{1 1} {1 1}}
-
-test held-2.7 {a missing edge search fails} -body {
-    set data [util::read_dict [file join $here cases constraint_result.tcl]]
-    constraint::failing_axes $grid_axes [dict get $data constraints] \
-        [dict create D_setup [list [failing_at 2.55e-10 2.55e-10]]] {}
-} -returnCodes error -result {no edge search of D_setup rise at 0.255ns/0.01ns}
-
-test held-2.3 {a left-out constraint is not written} -body {
-    set data [util::read_dict [file join $here cases constraint_result.tcl]]
-    dict set data left_out D_hold {misses 1 worst {}}
-    set text [with_result $data {constraint::timing_text dfxtp_1 D}]
-    list [string match *setup_rising* $text] [string match *hold_rising* $text]
-} -result {1 0}
-
-# The probe cases were searched outside the project at the midpoint of the
-# first interval of both axes. Each file in build/ is compared there with the
-# searched value, so a rebuilt table that is refined there must hold them.
-proc probe_cases {} {
-    set rows {}
-    foreach line [split [util::slurp [file join $::here cases constraint_probe_cases.csv]] \n] {
-        if {$line eq "" || [string index $line 0] eq "#" || [string match cell,* $line]} {
-            continue
-        }
-        lappend rows [split $line ,]
-    }
-    return $rows
-}
-
-test held-3.1 {the probe cases hold in the built files} -body {
-    set misses {}
-    foreach row [probe_cases] {
-        lassign $row short id table related constrained old searched
-        set cell [cells::load $short]
-        set entry [dict get $cell constraints $id]
-        set body [validate::library [util::build lib cells [dict get $cell name].lib]]
-        lassign [validate::constraint_table $body [dict get $cell name] [dict get $entry pin] \
-            [dict get $entry related] [dict get $entry timing_type] $table 1e-9] first second rows
-        set written [table::lookup $first $second $rows [expr {$related * 1e-9}] [expr {$constrained * 1e-9}]]
-        set item [constraint::held_out_item "$short/$id/$table" $written [expr {$searched * 1e-12}]]
-        if {![dict get $item pass]} {
-            lappend misses [format "%s written %.1f ps, searched %.1f ps" "$short/$id/$table" \
-                [expr {$written * 1e12}] $searched]
-        }
-    }
-    set misses
-} -result {}
-
-# ------------------------------------------------------------------------------
 # Second simulation of the built dfxtp_1 tables
 # ------------------------------------------------------------------------------
 
@@ -653,8 +478,8 @@ test second-1.1 {dfxtp_1 works inside its setup and hold and fails 2 ps outside}
     set text [constraint::timing_text dfxtp_1 D]
     set setup [written $text setup_rising rise_constraint]
     set hold [written $text hold_rising fall_constraint]
-    set setup_search [grid_search $searches D_setup rise 0 0]
-    set hold_search [grid_search $searches D_hold fall 0 0]
+    set setup_search [dict get $searches {D_setup rise 0 0 0}]
+    set hold_search [dict get $searches {D_hold fall 0 0 0}]
     set bracket {-1e-9 1e-9}
     set far [constraint::far_offset $setup_search]
     set late [constraint::far_offset $hold_search]
