@@ -63,7 +63,23 @@ The fit stage takes each cell's clock stage whole, every finger at its own W and
 7. Constraints
 ==============
 
-Setup, hold, recovery and removal are found by bisection of the constrained pin's arrival against the clock edge on the kit's 3 by 3 constraint index. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. Each search starts from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. All searches of a cell advance together, one deck per bisection step.
+Setup, hold, recovery and removal are found by bisection of the constrained pin's arrival against the clock edge on the kit's 3 by 3 constraint index. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. Each search starts from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. Twelve steps then resolve 0.25 ps. All searches of a cell advance together, one deck per bisection step.
+
+Each case of a cell description names one of three pass rules, given in the following table. The rail band is 10 % of the supply (0.18 V). The relaxed trial, which sets the reference delay, places the constrained pin on the passing side, half the sum of both full swings plus 0.5 ns from the related edge.
+
+===== =================================================================== ==================================================================
+rule  a trial passes when                                                  used by
+===== =================================================================== ==================================================================
+edge  the output ends within the band of the other rail, and its delay     every flip-flop setup and hold, dfrtp_4 recovery, dlclkp_2 setup
+      from the related edge is at most 110 % of the relaxed trial's        with GATE rising and hold with GATE falling
+latch as edge, with the delay taken from the constrained pin's edge        dlxtp_1 setup_falling
+still the output never leaves its starting rail by more than the band      dlxtp_1 hold_falling, dfrtp_4 removal, dlclkp_2 setup with GATE
+                                                                           falling and hold with GATE rising
+===== =================================================================== ==================================================================
+
+A flip-flop hold case first stores the level opposite to the one its clock edge captures, so the captured value makes an output edge and the hold is judged by that edge's pushout, as setup is. The clock gate's hold with GATE falling starts enabled, so GCLK must give its whole pulse.
+
+The tables are not yet held to a bound between their grid points, and next:constraints:between-points stands on the pending list. The probe points of tests/cases/constraint_probe_cases.csv, searched between the grid points with the cells' own rules, show the size of the gap, and the test that reads them stands on the pending list as a miss.
 
 8. Jitter
 =========
@@ -78,7 +94,7 @@ An 8-bit shift register with a clock gate, a reset stage, a scan entry and an ou
 10. Checks and Pending List
 ===========================
 
-signoff (``signoff run signoff/exalt.toml``) reads and re-simulates the merged library and compares it with the kit's tables. The project's own gates are the held-out tables and crossings, playback, timed paths, jitter and the alpha-power fit, and each fails CI when missed outside its listed misses. The check stage also has OpenSTA and Yosys read every per-cell and ECSM file, which signoff does not read, and fails on any warning. signoff/pending lists every unmet figure, and CI prints it.
+signoff (``signoff run signoff/exalt.toml``) reads and re-simulates the merged library and compares it with the kit's tables. The project's own gates are the held-out tables and crossings, playback, timed paths, jitter and the alpha-power fit, and each fails CI when missed outside its listed misses. The check stage also has OpenSTA and Yosys read every per-cell and ECSM file, which signoff does not read, and fails on any warning. signoff/pending lists every unmet figure, and CI prints it. A row that would excuse an item of an accuracy gate (a held-out point, a playback arrival, a jitter edge, a timed path or the stage row of one of them) fails the check stage, while a left-out cell or arc stands as study:miss:CELL or study:miss:CELL/ARC.
 
 The faults of the specification are planted by signoff in copies of the project, each from a patch under tests/faults, as the following table shows.
 

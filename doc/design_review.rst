@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, and finding 33 from a second reading of the plan, which the build had already answered. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -176,6 +176,17 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - high
      - Hold cases of the flip-flops first store the opposite level, so the old value makes an output edge, and the hold is where that edge is pushed out by 10 %, the same rule as setup and the kit's violation_delay_degrade_pct. Latch holds and removal keep the still rule, because no edge follows there.
      - signoff's arcs hold items; constraint.test
+
+   * - 32
+     - Constraint tables are right at their grid points (within 0.9 ps) but nothing checks them between points. Direct searches with the cells' own rules at interval midpoints off the grid in both axes miss max(5 %, 2 ps) at 12 of 13 probe points of dfxtp_1 and dlclkp_2, worst 3.2 times the bound, and the dlclkp_2 hold with GATE falling is optimistic at 0.255/0.255 ns, where GCLK still pulses but 30 % late and 5 ps earlier not at all.
+     - high
+     - Not built yet. A held-out search at every interval midpoint, with refinement of the failing axis, was tried at git 2cc4ef5 in a separate build. On dfxtp_1 it still missed 14 of 64 points after one round and the second round needed 200 more searches. On dlclkp_2 the two rounds took 1,690 worker-seconds and still missed 2 of 110 points at 0.07125/0.07125 ns, which would have left both GATE constraints out. It was taken back out, because it does not converge in two rounds and its CI share is far past the budget. The row next:constraints:between-points stands on the pending list.
+     - constraint.test probe-1.1, a listed miss
+   * - 33
+     - A hold search of the clock gate with GATE falling that judged GCLK by staying low would converge on the latest fall that suppresses the pulse, so falls just after it give runt or late clocks. A flip-flop hold judged while Q stays still cannot see CLK-to-Q pushout.
+     - high
+     - None needed in the build. The clock gate's hold with GATE falling starts enabled and uses the edge rule (the whole GCLK pulse within 110 % of the relaxed delay), and flip-flop holds first store the opposite level (finding 31).
+     - signoff's arcs hold items of dlclkp_2 and dfxtp_1; constraint.test second-1.1
 
 3. Open points
 ==============

@@ -5,6 +5,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require exalt::constraint
+package require exalt::table
 
 set here [file dirname [file normalize [info script]]]
 set vdd 1.8
@@ -503,5 +504,48 @@ test second-1.1 {dfxtp_1 works inside its setup and hold and fails 2 ps outside}
     }
     set passes
 } -result {1 0 1 0}
+
+# ------------------------------------------------------------------------------
+# Probe points between the grid points
+# ------------------------------------------------------------------------------
+
+# The written table of one constraint, as {related constrained rows} in ns.
+proc written_table {short pin related type table} {
+    set name [dict get [cells::load $short] name]
+    set text [util::slurp [util::build lib cells $name.lib]]
+    set library [lindex [liberty::parse $text] 0]
+    set cell [liberty::group [liberty::body $library] cell $name]
+    set pin_group [liberty::group [liberty::body $cell] pin $pin]
+    foreach timing [liberty::groups [liberty::body $pin_group] timing] {
+        set body [liberty::body $timing]
+        if {[liberty::attr $body related_pin ""] eq $related && [liberty::attr $body timing_type ""] eq $type} {
+            return [liberty::table [liberty::group $body ${table}_constraint]]
+        }
+    }
+    error "no $type ${table}_constraint on $pin of $name"
+}
+
+# Each probe point is compared with the built table by bilinear interpolation
+# against max(5 %, 2 ps), the bound of the delay tables. The misses are the
+# known gap between grid points and stand on the pending list.
+test probe-1.1 {the built constraint tables hold at the probe points} -body {
+    set misses {}
+    foreach line [split [util::slurp [file join $here cases constraint_probe_cases.csv]] \n] {
+        if {$line eq "" || [string index $line 0] eq "#" || [string match cell,* $line]} {
+            continue
+        }
+        lassign [split $line ,] short id table related constrained searched source
+        set entry [dict get [cells::load $short] constraints $id]
+        lassign [written_table $short [dict get $entry pin] [dict get $entry related] \
+            [dict get $entry timing_type] $table] first second rows
+        set written [expr {1e3 * [table::lookup $first $second $rows $related $constrained]}]
+        set bound [expr {max(0.05 * abs($searched), 2.0)}]
+        if {abs($written - $searched) > $bound} {
+            lappend misses [format "%s/%s/%s at %s/%s ns: %.1f ps written, %.1f ps searched, bound %.1f ps" \
+                $short $id $table $related $constrained $written $searched $bound]
+        }
+    }
+    set misses
+} -result {}
 
 cleanupTests
