@@ -180,6 +180,7 @@ proc arcs::fraction_key {value} {
 proc arcs::run_points {cell id arc points} {
     variable reruns
     set results {}
+    set seen {}
     set pending {}
     foreach label [dict keys [dict get $arc variants]] {
         foreach point $points {
@@ -223,18 +224,39 @@ proc arcs::run_points {cell id arc points} {
                     lappend pending [list $label [list $slew $load [expr {2 * $window}]]]
                 } else {
                     set key [list $slew $load]
-                    dict for {edge data} $edges {
-                        if {![dict exists $results $key $edge]
-                            || [dict get $data delay] > [dict get $results $key $edge delay]} {
-                            dict set results $key $edge $data
-                        }
-                    }
+                    set results [slowest $results $key $edges]
+                    dict lappend seen $key $label
                 }
                 incr n
             }
         }
     }
+    complete $seen [dict keys [dict get $arc variants]]
     return $results
+}
+
+# Liberty's arc without a when condition is the slowest side state, so per
+# edge the larger delay is kept.
+proc arcs::slowest {results key edges} {
+    dict for {edge data} $edges {
+        if {![dict exists $results $key $edge]
+            || [dict get $data delay] > [dict get $results $key $edge delay]} {
+            dict set results $key $edge $data
+        }
+    }
+    return $results
+}
+
+# Every point must hold a result of every side state, or the slowest is
+# not known.
+proc arcs::complete {seen labels} {
+    dict for {key found} $seen {
+        foreach label $labels {
+            if {$label ni $found} {
+                error "no result of side state $label at slew [lindex $key 0] load [lindex $key 1]"
+            }
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------

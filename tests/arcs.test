@@ -56,6 +56,18 @@ test arcs-1.5 {a missing input crossing fails} -body {
 # Held-out comparison
 # ------------------------------------------------------------------------------
 
+test arcs-1.6 {the slowest side state is kept per edge, in either order} -body {
+    set sce0 {rise {delay 3.1e-10 slew 1e-10} fall {delay 2.9e-10 slew 9e-11}}
+    set sce1 {rise {delay 3.0e-10 slew 1.1e-10} fall {delay 3.2e-10 slew 8e-11}}
+    set one [arcs::slowest [arcs::slowest {} {1e-10 1e-15} $sce0] {1e-10 1e-15} $sce1]
+    set two [arcs::slowest [arcs::slowest {} {1e-10 1e-15} $sce1] {1e-10 1e-15} $sce0]
+    list [dict get $one {1e-10 1e-15} rise delay] [dict get $one {1e-10 1e-15} fall delay] [expr {$one eq $two}]
+} -result {3.1e-10 3.2e-10 1}
+
+test arcs-1.7 {a point without a result of one side state fails} -body {
+    arcs::complete [dict create {1e-10 1e-15} {sce0 sce1} {5e-10 1e-15} {sce0}] {sce0 sce1}
+} -returnCodes error -result {no result of side state sce1 at slew 5e-10 load 1e-15}
+
 test arcs-2.1 {bound is 5 % or 2 ps, whichever is larger} -body {
     list [format %.3e [arcs::bound 100e-12]] [format %.3e [arcs::bound 20e-12]] [format %.3e [arcs::bound -100e-12]]
 } -result {5.000e-12 2.000e-12 5.000e-12}
