@@ -105,7 +105,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - Charge taken over the input ramp alone gave 1.245 fF for the dfxtp_1 CLK pin, against 1.33 fF from signoff's own charge over swing.
      - low
      - The charge is integrated over the ramp and a 0.5 ns settle time, which gives 1.331 fF.
-     - signoff arcs capacitance items; pins.test 1.1
+     - signoff arcs capacitance items; pins.test 1.1 and 5.1 (a second simulation at a 0.5 ns ramp)
    * - 18
      - The fit bound of 5 % at held-out bias points cannot be met by the law of eq. (6.9), which has no drain-voltage term in saturation. At VDS = Vdd / 2 the kit's devices carry 11 % (n) to 18 % (p) less current than at Vdd, and near threshold up to 39 % less, so every cell misses there. The pfet_01v8_hvt curve at VDS = Vdd also bends away from a power law by up to 7.3 %.
      - high

@@ -5,6 +5,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require exalt::pins
+package require exalt::liberty
 
 set here [file dirname [file normalize [info script]]]
 set pins_cases [file join $here cases]
@@ -283,6 +284,38 @@ test pins-4.2 {C1 of the two edges differ by more than the agreement, so a swap 
 test pins-4.3 {on the falling edge C1 is nearer the linear equivalent than the full-swing figure} -body {
     set data [dict get $::pins_second fall]
     expr {abs([dict get $data c1] - [dict get $data linear]) < abs([dict get $data full] - [dict get $data linear])}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Second simulation of a written pin capacitance
+# ------------------------------------------------------------------------------
+
+# A deck of its own drives clkinv_2 A with a 0.5 ns ramp, five times the pins
+# stage's, and integrates the source current for 1 ns after each ramp. The
+# charge over the full swing does not depend on the ramp, so the mean of both
+# edges must match the written capacitance within 5 %. It reads the per-cell
+# file that the sample build writes.
+test pins-5.1 {clkinv_2 A capacitance agrees with a second simulation at another ramp} -body {
+    set name sky130_fd_sc_hd__clkinv_2
+    set text [util::slurp [util::build lib cells $name.lib]]
+    set library [lindex [liberty::parse $text] 0]
+    set pin [liberty::group [liberty::body [liberty::group [liberty::body $library] cell $name]] pin A]
+    set written [expr {[liberty::attr [liberty::body $pin] capacitance] * 1e-12}]
+
+    set deck [join [list "* clkinv_2 A charge over swing at a 0.5 ns ramp" \
+        ".lib [util::kit_path models] tt" ".temp 25" ".option num_threads=1 reltol=1e-4" \
+        [deck::subckt $name] "vsupply vpwr 0 1.8" "vground vgnd 0 0" \
+        "va a vgnd pwl(0 0 0.2n 0 1.0333n 1.8 2.5n 1.8 3.3333n 0 5n 0)" \
+        [deck::instance xdut $name {}] \
+        ".control" "tran 1p 5n 0 1p" \
+        "meas tran q_rise integ i(va) from=0.2n to=2.0333n" \
+        "meas tran q_fall integ i(va) from=2.5n to=4.3333n" ".endc" ".end"] \n]
+    set run [lindex [pool::run [list [pool::job "clkinv_2 A second simulation" $deck {q_rise q_fall}]]] 0]
+    set charge [expr {(abs([dict get $run values q_rise]) + abs([dict get $run values q_fall])) / 2.0}]
+    set second [expr {$charge / 1.8}]
+    set share [expr {abs($written - $second) / $second}]
+    puts [format "pins-5.1: %.3f fF written, %.3f fF in the second simulation" [expr {$written * 1e15}] [expr {$second * 1e15}]]
+    expr {$share <= 0.05}
 } -result 1
 
 file delete -force [file join [tcltest::temporaryDirectory] pins_scratch]
