@@ -275,7 +275,11 @@ proc report::run {shorts} {
         dict for {key kinds} $worsts {
             set cells [list [lindex $key 0] [lindex $key 1]]
             foreach kind {delay slew crossing playback} {
-                lappend cells [expr {[dict exists $kinds $kind] ? [format %+.2f [dict get $kinds $kind]] : "-"}]
+                if {[dict exists $kinds $kind]} {
+                    lappend cells [format %+.2f [dict get $kinds $kind]]
+                } else {
+                    lappend cells -
+                }
             }
             lappend lines "| [join $cells { | }] |"
         }
