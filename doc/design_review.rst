@@ -180,7 +180,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
    * - 32
      - Constraint tables are right at their grid points (within 0.9 ps) but nothing checks them between points. Direct searches with the cells' own rules at interval midpoints off the grid in both axes miss max(5 %, 2 ps) at 12 of 13 probe points of dfxtp_1 and dlclkp_2, worst 3.2 times the bound, and the dlclkp_2 hold with GATE falling is optimistic at 0.255/0.255 ns, where GCLK still pulses but 30 % late and 5 ps earlier not at all.
      - high
-     - Not built yet. A held-out search at every interval midpoint, with refinement of the failing axis, was tried at git 2cc4ef5 in a separate build. On dfxtp_1 it still missed 14 of 64 points after one round and the second round needed 200 more searches. On dlclkp_2 the two rounds took 1,690 worker-seconds and still missed 2 of 110 points at 0.07125/0.07125 ns, which would have left both GATE constraints out. It was taken back out, because it does not converge in two rounds and its CI share is far past the budget. The row next:constraints:between-points stands on the pending list.
+     - Not built yet. A held-out search at every interval midpoint, with refinement of the failing axis, was tried at git 2cc4ef5 in a separate build. On dfxtp_1 the two rounds took about 3,150 worker-seconds (26 minutes on two workers) and still missed 11 of 156 points, each with one slew at 0.07125 ns, which would have left both D constraints out. On dlclkp_2 they took 1,690 worker-seconds and still missed 2 of 110 points at 0.07125/0.07125 ns, which would have left both GATE constraints out. It was taken back out, because it does not converge in two rounds and its CI share is far past the budget. The row next:constraints:between-points stands on the pending list.
      - constraint.test probe-1.1, a listed miss
    * - 33
      - A hold search of the clock gate with GATE falling that judged GCLK by staying low would converge on the latest fall that suppresses the pulse, so falls just after it give runt or late clocks. A flip-flop hold judged while Q stays still cannot see CLK-to-Q pushout.
