@@ -63,7 +63,7 @@ The repository is laid out by stage.
 
 ## 5. Results
 
-The committed report (reports/exalt_report.md) was made at git 29a6547 from the full build of the six cells. `signoff run signoff/exalt.toml` ended with SIGNOFF PASS on that build's library at git d815e09, and again in a clean-clone CI run at git f2d137a. The report's main figures are given in the following table, as a share of each bound.
+The figures below come from one full build. `make` ran on an empty build folder at git 7cff69e on 2026-12-20 and characterised all six cells from ngspice. It reproduced every committed NLDM and ECSM file (signoff's rebuilt check, 12 of 12, only the run line of each header changed), and `signoff run signoff/exalt.toml` ended with SIGNOFF PASS on its library, with the configuration of git b448155. The committed report (reports/exalt_report.md) was written from that build by git b448155. Its main figures are given in the following table, as a share of each bound.
 
 | check                                   | bound               | worst  | misses |
 |-----------------------------------------|---------------------|--------|--------|
@@ -73,4 +73,22 @@ The committed report (reports/exalt_report.md) was made at git 29a6547 from the 
 | timed paths of the shift register       | 10 %                | 0.40   | 0 of 44 |
 | jitter sigma and residual, six cells    | 95 % interval, 20 % | inside | 0 of 24 |
 
-signoff gives a median error of 12.5 % against the kit's tt tables (25 % allowed for plain netlists). The alpha-power fit misses its 5 % bound at VDS = Vdd / 2 and on part of the pfet_01v8_hvt curve, and the dfrtp_4 RESET_B to Q arc is left out of the written files. Both stand on signoff/pending with their measured errors, so no release is cut.
+The worst signed error of each arc in the same build is given in the following table, as a share of max(5 %, 2 ps).
+
+| cell     | arc      | delay | slew  | crossings | playback |
+|----------|----------|-------|-------|-----------|----------|
+| clkinv_2 | A_Y      | -0.50 | +0.40 | -0.73     | +0.82    |
+| dfxtp_1  | CLK_Q    | -0.44 | +0.09 | -0.46     | -0.20    |
+| dfrtp_4  | CLK_Q    | -0.38 | -0.30 | -0.41     | -0.34    |
+| sdfxtp_1 | CLK_Q    | -0.44 | +0.09 | -0.46     | -0.20    |
+| dlxtp_1  | GATE_Q   | -0.44 | +0.09 | -0.46     | +0.19    |
+| dlxtp_1  | D_Q      | -0.28 | +0.09 | -0.30     | +0.20    |
+| dlclkp_2 | CLK_GCLK | -0.67 | -0.59 | -0.76     | -0.38    |
+
+signoff gives a median error of 12.5 % against the kit's tt tables (25 % allowed for plain netlists). The dfrtp_4 RESET_B to Q arc misses after two rounds of refinement and is left out of the written files. The alpha-power fit misses its 5 % bound at VDS = Vdd / 2 and on part of the pfet_01v8_hvt curve. The constraint tables are not yet held to a bound between their grid points, and direct searches there miss max(5 %, 2 ps) at 12 of 13 probe points of dfxtp_1 and dlclkp_2. Each of these stands on signoff/pending with its measured error, so no release is cut.
+
+### 5.1 Build time
+
+`make FROM_NGSPICE="clkinv_2 dfxtp_1" library` on an empty build folder at git 7cff69e took 425.7 s on two workers (2026-12-20, on this 8-core machine while a second build ran beside it). Its pool ran 41 decks for 769.6 worker-seconds. A deck that loads only sky130.lib.spice takes 3.38 s (mean of five, ngspice's own netlist loading time), so loading the models took about 139 s, or 18 %, of the ngspice time.
+
+The full `make` of the six cells at git 7cff69e took 5,056 s on two workers, while up to three other builds ran beside it on the same machine, and its pool ran 239 decks for 8,425.5 worker-seconds, so loading the models took about 808 s, or 10 %, of the ngspice time. A clean-clone `.ci/run` with an empty HOME at git 322e4df spent 941 s in `make test` on this machine.
