@@ -121,4 +121,44 @@ test validate-4.7 {a time unit other than 1ns is refused} -body {
     validate::units $body ps.lib
 } -returnCodes error -result {ps.lib: time_unit is 1ps}
 
+# ------------------------------------------------------------------------------
+# One recorded point by hand
+# ------------------------------------------------------------------------------
+
+# The ECSM set and the NLDM tables of the CI sample are written from the same
+# ngspice run. At the first grid point the rising set's t(0.80) - t(0.20),
+# over a derate of 1.0, must give rise_transition and t(0.50) cell_rise, to
+# the written digits. It reads the files that the sample build writes.
+proc crossing {crossings fraction} {
+    dict for {key value} $crossings {
+        if {abs($key - $fraction) < 1e-9} {
+            return $value
+        }
+    }
+    error "no crossing at $fraction"
+}
+
+test validate-5.1 {clkinv_2 rise slew and delay from its recorded crossings} -body {
+    set name sky130_fd_sc_hd__clkinv_2
+    set nldm [validate::timing_group [validate::library [util::build lib cells $name.lib]] $name A Y]
+    set ecsm [validate::timing_group [validate::library [util::build ecsm $name.ecsm.lib]] $name A Y]
+    lassign [validate::nldm $nldm rise slew 1e-9 1e-12] slews loads slew_rows
+    lassign [validate::nldm $nldm rise delay 1e-9 1e-12] slews loads delay_rows
+    set sets [validate::ecsm_sets $ecsm rise 1e-9 1e-12]
+    set point [list [lindex $slews 0] [lindex $loads 0]]
+    set crossings {}
+    dict for {key value} $sets {
+        if {abs([lindex $key 0] - [lindex $point 0]) <= 1e-6 * [lindex $point 0]
+            && abs([lindex $key 1] - [lindex $point 1]) <= 1e-6 * [lindex $point 1]} {
+            set crossings $value
+        }
+    }
+    set slew [expr {[crossing $crossings 0.8] - [crossing $crossings 0.2]}]
+    set delay [crossing $crossings 0.5]
+    puts [format "validate-5.1: slew %.3f ps from the crossings, %.3f ps written; delay %.3f ps, %.3f ps written" \
+        [expr {$slew * 1e12}] [expr {[lindex $slew_rows 0 0] * 1e12}] \
+        [expr {$delay * 1e12}] [expr {[lindex $delay_rows 0 0] * 1e12}]]
+    list [expr {abs($slew - [lindex $slew_rows 0 0]) < 0.01e-12}] [expr {abs($delay - [lindex $delay_rows 0 0]) < 0.01e-12}]
+} -result {1 1}
+
 cleanupTests
