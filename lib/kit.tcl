@@ -77,6 +77,19 @@ proc kit::header_from {text} {
             error "kit header: $name is missing"
         }
     }
+    foreach name {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+                  output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+                  slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library
+                  nom_process nom_voltage nom_temperature default_max_transition} {
+        if {![util::is_number [dict get $header $name]]} {
+            error "kit header: $name is garbled ('[dict get $header $name]')"
+        }
+    }
+    foreach name {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
+        if {![regexp {^[0-9.]+[a-zA-Z]+$} [dict get $header $name]]} {
+            error "kit header: $name is garbled ('[dict get $header $name]')"
+        }
+    }
     return $header
 }
 
