@@ -5,26 +5,33 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require exalt::table
+package require exalt::util
 
 # ------------------------------------------------------------------------------
 # Lookup on a table whose corners all differ
 # ------------------------------------------------------------------------------
 
-# z = 1 + 2x + 3y + 5xy on a 3 by 3 grid with uneven spacing, so bilinear
-# interpolation is exact and every corner differs.
+# The case table holds z = 1 + 2x + 3y + 5xy on uneven axes, so bilinear
+# interpolation is exact and each expected value is the plane by hand.
 proc plane {x y} {
     return [expr {1.0 + 2.0 * $x + 3.0 * $y + 5.0 * $x * $y}]
 }
-set first  {0.0 1.0 4.0}
-set second {0.0 2.0 3.0}
-set rows {}
-foreach x $first {
-    set row {}
-    foreach y $second {
-        lappend row [plane $x $y]
+set plane_case [util::read_dict [file join [file dirname [file normalize [info script]]] cases table_plane.tcl]]
+set first  [dict get $plane_case first]
+set second [dict get $plane_case second]
+set rows   [dict get $plane_case rows]
+
+test table-1.0 {the case table is the plane at every grid point} -body {
+    set differences {}
+    foreach x $first row $rows {
+        foreach y $second value $row {
+            if {$value != [plane $x $y]} {
+                lappend differences "$x $y"
+            }
+        }
     }
-    lappend rows $row
-}
+    set differences
+} -result {}
 
 test table-1.1 {on a grid point} -body {
     table::lookup $first $second $rows 1.0 2.0
