@@ -464,15 +464,22 @@ test liberty-1.7 {a garbled result fails} -body {
 # windows come from a fixed 2 ns bracket, so the cache never serves it. The
 # cell must work just inside each value and fail just outside it. It needs
 # build/constraints/dfxtp_1.tcl from the constraints stage.
-proc written {text type table} {
-    set pin [lindex [liberty::parse "pin (D) \{\n$text\n\}"] 0]
-    foreach timing [liberty::groups [liberty::body $pin] timing] {
-        if {[liberty::attr [liberty::body $timing] timing_type] eq $type} {
-            set rows [lindex [liberty::table [liberty::group [liberty::body $timing] $table]] 2]
-            return [expr {[lindex $rows 0 0] * 1e-9}]
+# The table of one constraint in a pin group's body, as {related constrained
+# rows} in ns.
+proc constraint_table {pin_body related type table} {
+    foreach timing [liberty::groups $pin_body timing] {
+        set body [liberty::body $timing]
+        if {[liberty::attr $body related_pin ""] eq $related && [liberty::attr $body timing_type ""] eq $type} {
+            return [liberty::table [liberty::group $body $table]]
         }
     }
-    error "no $type $table in the written text"
+    error "no $type $table from $related"
+}
+
+proc written {text type table} {
+    set pin [lindex [liberty::parse "pin (D) \{\n$text\n\}"] 0]
+    set rows [lindex [constraint_table [liberty::body $pin] CLK $type $table] 2]
+    return [expr {[lindex $rows 0 0] * 1e-9}]
 }
 
 test second-1.1 {dfxtp_1 works inside its setup and hold and fails 2 ps outside} -body {
@@ -509,20 +516,13 @@ test second-1.1 {dfxtp_1 works inside its setup and hold and fails 2 ps outside}
 # Probe points between the grid points
 # ------------------------------------------------------------------------------
 
-# The written table of one constraint, as {related constrained rows} in ns.
+# The written table of one constraint in the built per-cell file.
 proc written_table {short pin related type table} {
     set name [dict get [cells::load $short] name]
-    set text [util::slurp [util::build lib cells $name.lib]]
-    set library [lindex [liberty::parse $text] 0]
+    set library [lindex [liberty::parse [util::slurp [util::build lib cells $name.lib]]] 0]
     set cell [liberty::group [liberty::body $library] cell $name]
     set pin_group [liberty::group [liberty::body $cell] pin $pin]
-    foreach timing [liberty::groups [liberty::body $pin_group] timing] {
-        set body [liberty::body $timing]
-        if {[liberty::attr $body related_pin ""] eq $related && [liberty::attr $body timing_type ""] eq $type} {
-            return [liberty::table [liberty::group $body ${table}_constraint]]
-        }
-    }
-    error "no $type ${table}_constraint on $pin of $name"
+    return [constraint_table [liberty::body $pin_group] $related $type ${table}_constraint]
 }
 
 # Each probe point is compared with the built table by bilinear interpolation

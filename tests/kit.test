@@ -8,14 +8,14 @@ package require exalt::kit
 
 # header_from cuts the header from the whole text, so each case edits the
 # first occurrence of an attribute, which is the header's own
-set header_text [kit::liberty_text]
+set kit_text [kit::liberty_text]
 
 # ------------------------------------------------------------------------------
 # Header
 # ------------------------------------------------------------------------------
 
 test kit-1.1 {the tt header gives its units, thresholds and conditions} -body {
-    set header [kit::header_from $header_text]
+    set header [kit::header_from $kit_text]
     list [dict get $header time_unit] [dict get $header current_unit] [dict get $header capacitive_load_unit] \
         [expr {[dict get $header input_threshold_pct_rise] + 0}] [expr {[dict get $header slew_lower_threshold_pct_fall] + 0}] \
         [expr {[dict get $header slew_upper_threshold_pct_rise] + 0}] [expr {[dict get $header slew_derate_from_library] + 0}] \
@@ -24,19 +24,19 @@ test kit-1.1 {the tt header gives its units, thresholds and conditions} -body {
 } -result {1ns 1mA {1.0000000000 pf} 50.0 20.0 80.0 1.0 tt_025C_1v80 1.8 1.5}
 
 test kit-1.2 {a missing attribute fails by name} -body {
-    kit::header_from [regsub -line {^\s*slew_upper_threshold_pct_fall\s*:.*$} $header_text ""]
+    kit::header_from [regsub -line {^\s*slew_upper_threshold_pct_fall\s*:.*$} $kit_text ""]
 } -returnCodes error -result {kit header: slew_upper_threshold_pct_fall is missing}
 
 test kit-1.3 {a garbled threshold fails by name} -body {
-    kit::header_from [regsub -line {(input_threshold_pct_rise\s*:\s*)[^;]*;} $header_text {\1 fifty;}]
+    kit::header_from [regsub -line {(input_threshold_pct_rise\s*:\s*)[^;]*;} $kit_text {\1 fifty;}]
 } -returnCodes error -result {kit header: input_threshold_pct_rise is garbled ('fifty')}
 
 test kit-1.4 {a garbled unit fails by name} -body {
-    kit::header_from [regsub {(time_unit\s*:\s*)"1ns"} $header_text {\1"ns"}]
+    kit::header_from [regsub {(time_unit\s*:\s*)"1ns"} $kit_text {\1"ns"}]
 } -returnCodes error -result {kit header: time_unit is garbled ('ns')}
 
 test kit-1.5 {thresholds as fractions} -body {
-    set shares [kit::thresholds [kit::header_from $header_text]]
+    set shares [kit::thresholds [kit::header_from $kit_text]]
     list [dict get $shares input_threshold_pct_fall] [dict get $shares slew_lower_threshold_pct_rise] \
         [dict get $shares slew_upper_threshold_pct_fall]
 } -result {0.5 0.2 0.8}

@@ -302,17 +302,18 @@ test pins-5.1 {clkinv_2 A capacitance agrees with a second simulation at another
     set pin [liberty::group [liberty::body [liberty::group [liberty::body $library] cell $name]] pin A]
     set written [expr {[liberty::attr [liberty::body $pin] capacitance] * 1e-12}]
 
+    set vdd $deck::vdd
     set deck [join [list "* clkinv_2 A charge over swing at a 0.5 ns ramp" \
-        ".lib [util::kit_path models] tt" ".temp 25" ".option num_threads=1 reltol=1e-4" \
-        [deck::subckt $name] "vsupply vpwr 0 1.8" "vground vgnd 0 0" \
-        "va a vgnd pwl(0 0 0.2n 0 1.0333n 1.8 2.5n 1.8 3.3333n 0 5n 0)" \
+        ".lib [util::kit_path models] tt" ".temp $deck::temp" ".option num_threads=1 reltol=1e-4" \
+        [deck::subckt $name] "vsupply vpwr 0 $vdd" "vground vgnd 0 0" \
+        "va a vgnd pwl(0 0 0.2n 0 1.0333n $vdd 2.5n $vdd 3.3333n 0 5n 0)" \
         [deck::instance xdut $name {}] \
         ".control" "tran 1p 5n 0 1p" \
         "meas tran q_rise integ i(va) from=0.2n to=2.0333n" \
         "meas tran q_fall integ i(va) from=2.5n to=4.3333n" ".endc" ".end"] \n]
     set run [lindex [pool::run [list [pool::job "clkinv_2 A second simulation" $deck {q_rise q_fall}]]] 0]
     set charge [expr {(abs([dict get $run values q_rise]) + abs([dict get $run values q_fall])) / 2.0}]
-    set second [expr {$charge / 1.8}]
+    set second [expr {$charge / $vdd}]
     set share [expr {abs($written - $second) / $second}]
     puts [format "pins-5.1: %.3f fF written, %.3f fF in the second simulation" [expr {$written * 1e15}] [expr {$second * 1e15}]]
     expr {$share <= 0.05}
