@@ -63,7 +63,7 @@ The fit stage takes each cell's clock stage whole, every finger at its own W and
 7. Constraints
 ==============
 
-Setup, hold, recovery and removal are found by bisection of the constrained pin's arrival against the clock edge on the kit's 3 by 3 constraint index. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. Each search starts from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. Twelve steps then resolve 0.25 ps. All searches of a cell advance together, one deck per bisection step.
+Setup, hold, recovery and removal are found by bisection of the constrained pin's arrival against the clock edge. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. A search on the start grid begins from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. Twelve steps then resolve 0.25 ps. Every later search begins from a bracket of ±max(15 ps, 10 %) around the value interpolated from the grid found before it. When that bracket does not straddle the boundary, it steps out by four of its widths and then to the ±0.5 ns and ±2 ns ends, and it is bisected to the same 0.25 ps. All searches of a cell advance together, one deck per step. Trials take a largest time step of 2 ps at every slew, because the pass rule compares delays at a 10 % pushout, and at that step a trial costs about a third of one at the delay decks' step, while its delays move by less than 0.1 ps (constraint.test step-1.1).
 
 Each case of a cell description names one of three pass rules, given in the following table. The rail band is 10 % of the supply (0.18 V). The relaxed trial, which sets the reference delay, places the constrained pin on the passing side, half the sum of both full swings plus 0.5 ns from the related edge.
 
@@ -79,7 +79,11 @@ still the output never leaves its starting rail by more than the band      dlxtp
 
 A flip-flop hold case first stores the level opposite to the one its clock edge captures, so the captured value makes an output edge and the hold is judged by that edge's pushout, as setup is. The clock gate's hold with GATE falling starts enabled, so GCLK must give its whole pulse.
 
-The tables are not yet held to a bound between their grid points, and next:constraints:between-points stands on the pending list. The probe points of tests/cases/constraint_probe_cases.csv, searched between the grid points with the cells' own rules, show the size of the gap, and the test that reads them stands on the pending list as a miss.
+The grid starts on the kit's constraint index with the first interval of each axis halved and its first half halved again, because the sky130 tables bend sharply below about 0.13 ns of either slew (0.01, 0.1325, 0.255, 0.5 and 1.5 ns, 5 by 5 points). A kit index that does not rise strictly fails. The midpoint of every interval of one axis, crossed with every interval of the other, is searched directly and compared with bilinear interpolation of the written table, as OpenSTA reads it. The bound is max(5 % of the searched value, 2 ps), and a written value below the searched one is optimistic, since it lets the constrained pin move closer to the clock edge than the cell allows. Every point searched in an earlier round that is still off the grid in one axis or both is compared again, because a refinement of one axis leaves a held-out point on a grid line but still between grid points. For each failing point off the grid in both axes, the four edge points beside it (its midpoint on one axis at the two grid values of the other) are searched too. An axis whose edge points err by more than half the bound gains the failing point's midpoint, and both axes do when neither or both of them err. A failing point on a grid line gains its midpoint on the other axis. At most two rounds of refinement are run. A constraint that still misses is left out of both written files and must stand on the pending list as study:miss:CELL/ID with its worst error. The validate stage reads the tables back from the written file and writes each comparison to build/check/CELL.constraints.csv, and the check stage fails on any miss of a written table.
+
+The following table gives the constraints stage of each cell as run in separate builds at the committed method.
+
+RESULTS_TABLE
 
 8. Jitter
 =========

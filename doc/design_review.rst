@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, and finding 33 from a second reading of the plan, which the build had already answered. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -178,15 +178,61 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - signoff's arcs hold items; constraint.test
 
    * - 32
-     - Constraint tables are right at their grid points (within 0.9 ps) but nothing checks them between points. Direct searches with the cells' own rules at interval midpoints off the grid in both axes miss max(5 %, 2 ps) at 12 of 13 probe points of dfxtp_1 and dlclkp_2, worst 3.2 times the bound, and the dlclkp_2 hold with GATE falling is optimistic at 0.255/0.255 ns, where GCLK still pulses but 30 % late and 5 ps earlier not at all.
+     - Constraint tables are right at their grid points (within 0.9 ps) but nothing checked them between points (finding 12 of the plan's review). Direct searches with the cells' own rules at interval midpoints off the grid in both axes miss max(5 %, 2 ps) at 12 of 13 probe points of dfxtp_1 and dlclkp_2, worst 3.2 times the bound, and the dlclkp_2 hold with GATE falling is optimistic at 0.255/0.255 ns, where GCLK still pulses but 30 % late and 5 ps earlier not at all.
      - high
-     - Not built yet. A held-out search at every interval midpoint, with refinement of the failing axis, was tried at git 2cc4ef5 in a separate build. On dfxtp_1 the two rounds took about 3,150 worker-seconds (26 minutes on two workers) and still missed 11 of 156 points, each with one slew at 0.07125 ns, which would have left both D constraints out. On dlclkp_2 they took 1,690 worker-seconds and still missed 2 of 110 points at 0.07125/0.07125 ns, which would have left both GATE constraints out. It was taken back out, because it does not converge in two rounds and its CI share is far past the budget. The row next:constraints:between-points stands on the pending list.
-     - constraint.test probe-1.1, a listed miss
+     - Every interval midpoint of every constraint table is searched and compared with the written table, and a failing interval gains its midpoint on the failing axis, at most two rounds (Exalt Design, section 7). A constraint that still misses is left out and listed.
+     - the check stage on build/check/CELL.constraints.csv, in CI on dfxtp_1; constraint.test held-1.x, held-2.x, second-1.2 and probe-1.2; probe-1.1 keeps the kit-grid result as a listed miss
    * - 33
      - A hold search of the clock gate with GATE falling that judged GCLK by staying low would converge on the latest fall that suppresses the pulse, so falls just after it give runt or late clocks. A flip-flop hold judged while Q stays still cannot see CLK-to-Q pushout.
      - high
      - None needed in the build. The clock gate's hold with GATE falling starts enabled and uses the edge rule (the whole GCLK pulse within 110 % of the relaxed delay), and flip-flop holds first store the opposite level (finding 31).
      - signoff's arcs hold items of dlclkp_2 and dfxtp_1; constraint.test second-1.1
+   * - 34
+     - Started on the kit's 3 by 3 grid, two rounds did not reach the bend of the tables. At git 2cc4ef5 dfxtp_1 still missed 11 of 156 held-out points and dlclkp_2 2 of 110, each with one slew at 0.07125 ns, so both flip-flop D constraints and both GATE constraints would have been left out. A third round left 2 of 210 dfxtp_1 points about 2.1 ps off. The two dfxtp_1 rounds cost about 3,150 worker-seconds at the delay decks' step (at most 1 ps, and a fiftieth of a 0.01 ns ramp's swing).
+     - high
+     - The start grid halves the kit's first interval of each axis and halves its first half again (0.01, 0.1325, 0.255, 0.5 and 1.5 ns on sky130), and constraint trials take a 2 ps largest step, which costs about a third of the time per trial and moves trial delays by less than 0.1 ps. The held-out bound, the two-round limit and the 0.25 ps resolution are unchanged.
+     - constraint.test held-2.8, held-2.9 and step-1.1; the constraints stage of all five cells (Exalt Design, section 7)
+
+   * - 35
+     - A searched point that one refinement puts on a grid line was never compared again, though the table still interpolates there along the other axis. In the first run of the 5 by 5 start the dlclkp_2 setup with GATE rising at 0.07125/1.0 ns was written 9.44 ps off its searched value against a 9.32 ps bound, with no item for it.
+     - high
+     - Every searched point off the final grid in at least one axis (held out or beside a failing point, in any round) is compared in each round and again by the validate stage. A failing point on a grid line gains its midpoint on the other axis without edge searches.
+     - constraint.test held-2.10 to held-2.13; the constraints stage of all five cells
+   * - 36
+     - Midpoint checks cannot see a kink near a grid point. A made-up table that is a V along the related slew, its kink 0.055 ns past the 0.5 ns grid point at 34 ps per ns, is within 1.87 ps at every midpoint and 3.53 ps off at the kink. The dfxtp_1 setup values along the clock slew bend this way.
+     - medium
+     - None in this build. The bound is checked at every interval midpoint and at every earlier searched point, and the built tables were not probed between them.
+     - constraint.test held-5.1, a listed miss
+   * - 37
+     - The start rule suits the sky130 index, whose bend lies inside the first interval. On a made-up 4-point index of 0.01, 0.03, 1.0 and 1.5 ns it halves the narrow first interval, and a bend near 0.14 ns still misses after two rounds.
+     - medium
+     - The rule is stated as a sky130 finding. The SG13G2 cells of the next release must measure where their tables bend before the rule is used there.
+     - constraint.test held-2.8; next:sg13g2 rows on the pending list
+   * - 38
+     - The start rule accepted a falling or repeating kit index and halved the wrong interval.
+     - low
+     - A kit index that does not rise strictly fails by name.
+     - constraint.test held-2.9
+   * - 39
+     - One failed held-out or edge search stops the whole constraints stage of its cell, where leaving out one constraint would keep the rest.
+     - low
+     - None needed. The stage fails by name with the search and its reason, as for a failed grid search, so no table is written from a cell with a failed search.
+     - constraint.test held-2.14
+   * - 40
+     - Each compared value is the passing end of its 0.25 ps bracket, so a compared error carries up to 0.25 ps, about 12 % of the 2 ps floor.
+     - low
+     - None. The bound applies to values found at the 0.25 ps resolution that the gate sets for searches, and the error column of build/check/CELL.constraints.csv shows how near each item stands.
+     - the constraints stage of all five cells
+   * - 41
+     - A constraint listed as left out was not checked to be absent from the written file.
+     - low
+     - The validate stage fails when a left-out constraint still has a timing group in the written file.
+     - constraint.test held-4.5
+   * - 42
+     - A coarser step could clip the largest departure that the still rule judges.
+     - low
+     - The 2 ps step is compared with the delay decks' step on a dlxtp_1 hold boundary as well as on delays.
+     - constraint.test step-1.2
 
 3. Open points
 ==============

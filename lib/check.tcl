@@ -67,7 +67,13 @@ proc check::gate_probes {shorts} {
     set probes {study:paths study:miss:paths}
     foreach short $shorts {
         lappend probes study:playback:$short study:jitter:$short
-        dict for {id arc} [dict get [cells::load $short] arcs] {
+        set cell [cells::load $short]
+        dict for {id entry} [dict get $cell constraints] {
+            foreach table {rise fall} {
+                lappend probes study:miss:$short/$id/$table/1ns/1ns
+            }
+        }
+        dict for {id arc} [dict get $cell arcs] {
             foreach edge [cells::edges $arc] {
                 foreach tail {delay/1ns/0.01pF slew/1ns/0.01pF x50/1ns/0.01pF order/1ns/0.01pF
                               1ns/0.01pF samples sigma_ps residual_pct} {
@@ -103,7 +109,13 @@ proc check::status {short} {
     if {![file exists $path]} {
         error "$short has no read-back status; run the validate stage"
     }
-    return [util::read_dict $path]
+    set status [util::read_dict $path]
+    foreach key {pass nldm ecsm constraints} {
+        if {![dict exists $status $key]} {
+            error "the read-back status of $short has no $key part"
+        }
+    }
+    return $status
 }
 
 proc check::merged {} {
@@ -146,7 +158,8 @@ proc check::cells {shorts rows merged} {
             }
             continue
         }
-        set missed [concat [dict get $status nldm failed] [dict get $status ecsm failed]]
+        set missed [concat [dict get $status nldm failed] [dict get $status ecsm failed] \
+            [dict get $status constraints failed]]
         if {$in_library} {
             lappend failures "$short misses [llength $missed] read-back items but is in the library: [grouped $missed]"
             continue
@@ -217,9 +230,9 @@ proc check::run {shorts} {
     lappend failures {*}[readable [written_files $shorts]]
     foreach short $shorts {
         set status [status $short]
-        foreach part {nldm ecsm} {
+        foreach part {nldm ecsm constraints} {
             set summary [dict get $status $part]
-            util::say [format "%-9s %-4s %5d items, worst %.2f of the bound (%s)" $short $part \
+            util::say [format "%-9s %-11s %5d items, worst %.2f of the bound (%s)" $short $part \
                 [dict get $summary items] [dict get $summary worst_ratio] [dict get $summary worst]]
         }
     }

@@ -9,6 +9,7 @@ package require exalt::deck
 package require exalt::liberty
 package require exalt::cells
 package require exalt::kit
+package require exalt::table
 package provide exalt::constraint 1.0
 
 namespace eval constraint {
@@ -21,6 +22,16 @@ namespace eval constraint {
     variable tail     0.6e-9
     variable least    18
     variable rules    {edge still latch}
+    variable rounds   2
+    variable predict_abs 15e-12
+    variable predict_pct 10.0
+    variable bound_pct 5.0
+    variable bound_abs 2e-12
+
+    # Trials take a 2 ps largest step at every slew, not the delay decks'
+    # 1 ps or a fiftieth of a fast ramp, because the pass rule only compares
+    # delays at a 10 % pushout. Each trial then costs about a third as much.
+    variable largest  2e-12
 
     # ngspice 45 can abort with "timestep too small" at a PWL corner whose
     # distance from the previous corner is a round number of maximum steps
@@ -189,8 +200,62 @@ proc constraint::case_prepare {entry case} {
     return [dict get $entry prepare]
 }
 
-# One search per table, grid point and case. Keys are "id table i j case".
-proc constraint::searches {cell load} {
+# Every grid point crossed with every other, along the two index axes.
+proc constraint::grid_points {first second} {
+    set points {}
+    foreach x $first {
+        foreach y $second {
+            lappend points [list $x $y]
+        }
+    }
+    return $points
+}
+
+# The midpoint of every interval of one axis crossed with every interval of
+# the other, so each lies off the grid in both axes.
+proc constraint::held_out_points {first second} {
+    return [grid_points [table::midpoints $first] [table::midpoints $second]]
+}
+
+# The sky130 tables bend sharply below about 0.13 ns of either slew, inside
+# the kit's first interval, so that interval starts halved and its first
+# half halved again. Two rounds of refinement then reach the bend.
+proc constraint::start_axis {index} {
+    if {[llength $index] < 2} {
+        error "constraint index '$index' has fewer than two values"
+    }
+    set last {}
+    foreach value $index {
+        if {![util::is_number $value]} {
+            error "constraint index '$index' holds '$value', which is no number"
+        }
+        if {$last ne "" && $value <= $last} {
+            error "constraint index '$index' does not rise"
+        }
+        set last $value
+    }
+    lassign $index low high
+    set middle [expr {($low + $high) / 2.0}]
+    set quarter [expr {($low + $middle) / 2.0}]
+    return [lsort -real [concat [list [lindex $index 0] $quarter $middle] [lrange $index 1 end]]]
+}
+
+# The start grid of each entry: id -> {related constrained}.
+proc constraint::start_axes {cell} {
+    set name [dict get $cell name]
+    set axes {}
+    dict for {id entry} [dict get $cell constraints] {
+        set index [kit::constraint_index $name [dict get $entry pin] [dict get $entry related] \
+            [dict get $entry timing_type]]
+        dict set axes $id [list [start_axis [lindex $index 0]] [start_axis [lindex $index 1]]]
+    }
+    return $axes
+}
+
+# One search per table, case and point. points: id -> list of {related
+# constrained} slews, by default the kit's grid. Keys are "id table case
+# related constrained", so a point searched in one round serves the next.
+proc constraint::searches {cell load {points {}}} {
     variable types
     set name [dict get $cell name]
     set searches {}
@@ -200,25 +265,24 @@ proc constraint::searches {cell load} {
         set related [dict get $entry related]
         set type [dict get $entry timing_type]
         kit_axes $name $pin $related $type
-        lassign [kit::constraint_index $name $pin $related $type] first second
+        if {[dict exists $points $id]} {
+            set list [dict get $points $id]
+        } else {
+            set list [grid_points {*}[kit::constraint_index $name $pin $related $type]]
+        }
         lassign [dict get $types $type] side edge
         foreach table $tables {
             set k 0
             foreach case [dict get $entry $table] {
-                set i 0
-                foreach related_slew $first {
-                    set j 0
-                    foreach constrained_slew $second {
-                        dict set searches [list $id $table $i $j $k] [dict create \
-                            id $id pin $pin related $related timing_type $type table $table \
-                            i $i j $j case $k related_slew $related_slew \
-                            constrained_slew $constrained_slew side $side edge $edge \
-                            initial [dict get $case initial] start [dict get $case start] \
-                            rule [dict get $case rule] prepare [case_prepare $entry $case] \
-                            output [dict get $entry output] load $load]
-                        incr j
-                    }
-                    incr i
+                foreach point $list {
+                    lassign $point related_slew constrained_slew
+                    dict set searches [list $id $table $k $related_slew $constrained_slew] [dict create \
+                        id $id pin $pin related $related timing_type $type table $table \
+                        case $k related_slew $related_slew \
+                        constrained_slew $constrained_slew side $side edge $edge \
+                        initial [dict get $case initial] start [dict get $case start] \
+                        rule [dict get $case rule] prepare [case_prepare $entry $case] \
+                        output [dict get $entry output] load $load]
                 }
                 incr k
             }
@@ -237,6 +301,7 @@ proc constraint::searches {cell load} {
 # after the last ramp the bracket allows, so windows shrink with the bracket.
 proc constraint::schedule {search offset bracket {attempt 0}} {
     variable tail
+    variable largest
     variable factors
     lassign $bracket early late
     if {$offset < $early - 1e-15 || $offset > $late + 1e-15} {
@@ -262,8 +327,7 @@ proc constraint::schedule {search offset bracket {attempt 0}} {
         [expr {$data + $half_data}] [expr {[dict get $search table] eq "rise"}]]
 
     set stop [expr {$clock + max($half_clock, $late + $half_data) + $tail}]
-    set step [deck::max_step [expr {min([dict get $search related_slew], [dict get $search constrained_slew])}]]
-    set step [expr {$step * [lindex $factors $attempt]}]
+    set step [expr {$largest * [lindex $factors $attempt]}]
     set end [deck::stop_time $stop $step]
     return [dict create ready $ready clock $clock data $data stop $stop end $end step $step \
         changes $changes]
@@ -425,7 +489,7 @@ proc constraint::job {cell trials label {attempt 0}} {
         if {$n == 0} {
             set defaults $params
         }
-        lappend control "* trial $n: [dict get $search id] [dict get $search table] point [dict get $search i] [dict get $search j] case [dict get $search case], offset [util::spice_number $offset]"
+        lappend control "* trial $n: [dict get $search id] [dict get $search table] at [nanoseconds [dict get $search related_slew]] and [nanoseconds [dict get $search constrained_slew]] case [dict get $search case], offset [util::spice_number $offset]"
         lappend control {*}[deck::alter_lines $params]
         lassign [trial_lines $search $timing $n] lines names maybe values
         lappend control {*}$lines
@@ -568,51 +632,62 @@ proc constraint::nanoseconds {value} {
 # or late. evaluate is a command prefix that takes a list of {key offset
 # bracket} and returns one record per request, each a dict with pass. Every
 # search advances on the same call, so each call is one step of decks.
+# brackets: key -> {low high}, a first bracket predicted for that search;
+# others start from the inner bracket. A predicted bracket that does not
+# straddle the boundary steps out by four of its widths, then to the inner
+# and outer brackets. Bisection then runs until the bracket is as narrow as
+# twelve steps make the inner one, and never more than twelve steps.
 # Returns key -> {status ok|failed reason pass fail trials}.
-proc constraint::bisect {sides evaluate} {
+proc constraint::bisect {sides evaluate {brackets {}}} {
     variable steps
     variable inner
     variable outer
+    set resolution [expr {2.0 * $inner / (1 << $steps)}]
     set state {}
     dict for {key side} $sides {
         if {$side ni {early late}} {
             error "search $key has unknown side '$side'"
         }
-        dict set state $key [dict create status open side $side trials {}]
+        set search [dict create status open side $side trials {} bracket [list -$inner $inner] predicted 0]
+        if {[dict exists $brackets $key]} {
+            lassign [lsort -real [dict get $brackets $key]] low high
+            if {!($high > $low)} {
+                error "search $key has an empty bracket"
+            }
+            dict set search bracket [list $low $high]
+            dict set search predicted 1
+        }
+        dict set state $key $search
     }
 
     # bracket ends
     set requests {}
-    dict for {key side} $sides {
-        lappend requests [list $key -$inner [list -$inner $inner]] [list $key $inner [list -$inner $inner]]
+    dict for {key search} $state {
+        lassign [dict get $search bracket] low high
+        lappend requests [list $key $low [list $low $high]] [list $key $high [list $low $high]]
     }
     set state [record $state $requests [{*}$evaluate $requests]]
-    set requests {}
     dict for {key search} $state {
-        lassign [dict get $search trials] early late
-        set passes [list [dict get $early pass] [dict get $late pass]]
-        if {[dict get $search side] eq "late"} {
-            set passes [lreverse $passes]
+        lassign [dict get $search trials] first second
+        lassign [dict get $search bracket] low high
+        # the end on the passing side first
+        if {[dict get $search side] eq "early"} {
+            lassign [list $low $high [dict get $first pass] [dict get $second pass]] near far near_pass far_pass
+        } else {
+            lassign [list $high $low [dict get $second pass] [dict get $first pass]] near far near_pass far_pass
         }
-        # passes now reads {near side, far side} as seen from the passing side
-        set near [expr {[dict get $search side] eq "early" ? -$inner : $inner}]
-        set far [expr {-$near}]
-        switch -- $passes {
+        switch -- "$near_pass $far_pass" {
             {1 0} {
                 dict set state $key pass $near
                 dict set state $key fail $far
             }
             {1 1} {
                 dict set state $key pass $far
-                set wide [expr {$far > 0 ? $outer : -$outer}]
-                dict set state $key wide $wide
-                lappend requests [list $key $wide [lsort -real [list $far $wide]]]
+                dict set state $key origin $far
             }
             {0 0} {
                 dict set state $key fail $near
-                set wide [expr {$near > 0 ? $outer : -$outer}]
-                dict set state $key wide $wide
-                lappend requests [list $key $wide [lsort -real [list $near $wide]]]
+                dict set state $key origin $near
             }
             {0 1} {
                 dict set state $key status failed
@@ -621,35 +696,58 @@ proc constraint::bisect {sides evaluate} {
         }
     }
 
-    # one widening
-    if {[llength $requests]} {
+    # widening until each open search holds a pass and a fail
+    while 1 {
+        set requests {}
+        dict for {key search} $state {
+            if {[dict get $search status] ne "open" || ([dict exists $search pass] && [dict exists $search fail])} {
+                continue
+            }
+            set early [expr {[dict get $search side] eq "early"}]
+            if {[dict exists $search pass]} {
+                set known [dict get $search pass]
+                set direction [expr {$early ? 1 : -1}]
+                set words passes
+            } else {
+                set known [dict get $search fail]
+                set direction [expr {$early ? -1 : 1}]
+                set words fails
+            }
+            set next [widened $search $known $direction]
+            if {$next eq ""} {
+                dict set state $key status failed
+                dict set state $key reason "$words at both ends of the widened bracket ([nanoseconds [dict get $search origin]] and [nanoseconds $known])"
+                continue
+            }
+            lappend requests [list $key $next [lsort -real [list $known $next]]]
+        }
+        if {[llength $requests] == 0} {
+            break
+        }
         set state [record $state $requests [{*}$evaluate $requests]]
         foreach request $requests {
-            set key [lindex $request 0]
-            set wide [dict get $state $key wide]
-            set last [lindex [dict get $state $key trials] end]
-            if {[dict exists $state $key pass]} {
-                if {[dict get $last pass]} {
-                    dict set state $key status failed
-                    dict set state $key reason "passes at both ends of the widened bracket ([nanoseconds [dict get $state $key pass]] and [nanoseconds $wide])"
-                } else {
-                    dict set state $key fail $wide
-                }
+            lassign $request key next
+            if {[dict get [lindex [dict get $state $key trials] end] pass]} {
+                dict set state $key pass $next
             } else {
-                if {[dict get $last pass]} {
-                    dict set state $key pass $wide
-                } else {
-                    dict set state $key status failed
-                    dict set state $key reason "fails at both ends of the widened bracket ([nanoseconds [dict get $state $key fail]] and [nanoseconds $wide])"
-                }
+                dict set state $key fail $next
             }
         }
     }
 
-    for {set step 0} {$step < $steps} {incr step} {
+    # bisection
+    dict for {key search} $state {
+        if {[dict get $search status] ne "open"} {
+            continue
+        }
+        set width [expr {abs([dict get $search pass] - [dict get $search fail])}]
+        set needed [expr {int(ceil(log($width / $resolution) / log(2.0) - 1e-9))}]
+        dict set state $key left [expr {min($steps, max(0, $needed))}]
+    }
+    while 1 {
         set requests {}
         dict for {key search} $state {
-            if {[dict get $search status] ne "open"} {
+            if {[dict get $search status] ne "open" || [dict get $search left] == 0} {
                 continue
             }
             set pass [dict get $search pass]
@@ -668,6 +766,7 @@ proc constraint::bisect {sides evaluate} {
             } else {
                 dict set state $key fail $middle
             }
+            dict set state $key left [expr {[dict get $state $key left] - 1}]
         }
     }
 
@@ -676,10 +775,37 @@ proc constraint::bisect {sides evaluate} {
         if {[dict get $search status] eq "open"} {
             dict set search status ok
         }
-        dict unset search wide
+        foreach field {bracket predicted origin left} {
+            dict unset search $field
+        }
         dict set result $key $search
     }
     return $result
+}
+
+# The next offset to try beyond known in the given direction: a predicted
+# bracket first steps out by four of its widths, then every search tries the
+# inner and the outer bracket's end.
+proc constraint::widened {search known direction} {
+    variable inner
+    variable outer
+    set candidates {}
+    if {[dict get $search predicted]} {
+        lassign [dict get $search bracket] low high
+        lappend candidates [expr {[dict get $search origin] + $direction * 4.0 * ($high - $low)}]
+    }
+    lappend candidates [expr {$direction * $inner}] [expr {$direction * $outer}]
+    set beyond {}
+    foreach candidate $candidates {
+        if {$direction * ($candidate - $known) > 1e-15} {
+            lappend beyond $candidate
+        }
+    }
+    if {[llength $beyond] == 0} {
+        return {}
+    }
+    set ordered [lsort -real $beyond]
+    return [expr {$direction > 0 ? [lindex $ordered 0] : [lindex $ordered end]}]
 }
 
 proc constraint::record {state requests records} {
@@ -850,56 +976,56 @@ proc constraint::describe {search} {
 # Tables
 # ------------------------------------------------------------------------------
 
-# Collects each entry's tables from the finished searches. A grid point with a
-# failed case has no value, and its table is left out with the reason.
-proc constraint::tables {cell searches outcome} {
-    set name [dict get $cell name]
+# The value of one table at one point: the most demanding of its cases, or
+# the reasons of the cases whose search failed.
+proc constraint::point_value {entry_cases id table x y found} {
+    set candidates {}
+    set reasons {}
+    for {set k 0} {$k < $entry_cases} {incr k} {
+        set key [list $id $table $k $x $y]
+        if {![dict exists $found $key]} {
+            error "no search of $id $table case $k at [nanoseconds $x] and [nanoseconds $y]"
+        }
+        set search [dict get $found $key]
+        if {[dict get $search status] ne "ok"} {
+            lappend reasons [dict get $search reason]
+            continue
+        }
+        lappend candidates [value [dict get $search side] [dict get $search pass]]
+    }
+    if {[llength $reasons]} {
+        return [list {} $reasons]
+    }
+    return [list [worst $candidates] {}]
+}
+
+# Collects each entry's tables on its current axes from the finished
+# searches. A grid point with a failed case has no value, and its table is
+# left out with the reason.
+proc constraint::tables {cell axes searches found} {
     set result {}
     set failures {}
     dict for {id entry} [dict get $cell constraints] {
-        set pin [dict get $entry pin]
-        set related [dict get $entry related]
-        set type [dict get $entry timing_type]
-        lassign [kit::constraint_index $name $pin $related $type] first second
-        set data [dict create pin $pin related $related timing_type $type \
-            related_index $first constrained_index $second searches {}]
+        lassign [dict get $axes $id] first second
+        set data [dict create pin [dict get $entry pin] related [dict get $entry related] \
+            timing_type [dict get $entry timing_type] related_index $first constrained_index $second]
         foreach table {rise fall} {
             if {![dict exists $entry $table]} {
                 continue
             }
+            set cases [llength [dict get $entry $table]]
             set rows {}
             set complete 1
-            for {set i 0} {$i < [llength $first]} {incr i} {
+            foreach x $first {
                 set row {}
-                for {set j 0} {$j < [llength $second]} {incr j} {
-                    set candidates {}
-                    for {set k 0} {$k < [llength [dict get $entry $table]]} {incr k} {
-                        set key [list $id $table $i $j $k]
-                        set search [dict get $searches $key]
-                        set found [dict get $outcome $key]
-                        set summary [dict create related_slew [dict get $search related_slew] \
-                            constrained_slew [dict get $search constrained_slew] \
-                            rule [dict get $search rule] side [dict get $search side] \
-                            status [dict get $found status] trials [dict get $found trials]]
-                        if {[dict exists $found relaxed]} {
-                            dict set summary relaxed [dict get $found relaxed]
-                        }
-                        if {[dict get $found status] eq "ok"} {
-                            set value [value [dict get $search side] [dict get $found pass]]
-                            dict set summary value $value
-                            dict set summary pass [dict get $found pass]
-                            dict set summary fail [dict get $found fail]
-                            lappend candidates $value
-                        } else {
-                            dict set summary reason [dict get $found reason]
-                            lappend failures "$pin $type ${table}_constraint: [describe $search] [dict get $found reason]"
-                            set complete 0
-                        }
-                        dict set data searches [list $table $i $j $k] $summary
+                foreach y $second {
+                    lassign [point_value $cases $id $table $x $y $found] value reasons
+                    foreach reason $reasons {
+                        set search [dict get $searches [list $id $table 0 $x $y]]
+                        lappend failures "[dict get $entry pin] [dict get $entry timing_type] ${table}_constraint: [describe $search] $reason"
+                        set complete 0
                     }
-                    if {[llength $candidates] == [llength [dict get $entry $table]]} {
-                        lappend row [worst $candidates]
-                    }
+                    lappend row $value
                 }
                 lappend rows $row
             }
@@ -910,6 +1036,311 @@ proc constraint::tables {cell searches outcome} {
         dict set result $id $data
     }
     return [list $result $failures]
+}
+
+# ------------------------------------------------------------------------------
+# Held-out points and refinement
+# ------------------------------------------------------------------------------
+
+proc constraint::bound {searched} {
+    variable bound_pct
+    variable bound_abs
+    return [expr {max($bound_pct / 100.0 * abs($searched), $bound_abs)}]
+}
+
+# A setup, recovery, hold or removal written below the searched value lets
+# the constrained pin move closer to the clock edge than the cell allows.
+proc constraint::held_out_item {name written searched} {
+    foreach {what value} [list written $written searched $searched] {
+        if {![util::is_number $value]} {
+            error "$name: $what value '$value' is no number"
+        }
+    }
+    set error [expr {$written - $searched}]
+    set limit [bound $searched]
+    return [dict create name $name table $written direct $searched error $error bound $limit \
+        side [expr {$error < 0 ? "optimistic" : "pessimistic"}] pass [expr {abs($error) <= $limit}]]
+}
+
+proc constraint::point_name {x y} {
+    return [format "%.4gns/%.4gns" [expr {$x * 1e9}] [expr {$y * 1e9}]]
+}
+
+# Searched values at the given points: id -> table -> {{x y} value ...}.
+# points: id -> table -> list of {x y}.
+proc constraint::values_at {cell found points} {
+    set values {}
+    dict for {id tableset} $points {
+        set entry [dict get $cell constraints $id]
+        dict for {table list} $tableset {
+            set cases [llength [dict get $entry $table]]
+            foreach point $list {
+                lassign $point x y
+                lassign [point_value $cases $id $table $x $y $found] value reasons
+                if {[llength $reasons]} {
+                    error "search of [dict get $entry pin] [dict get $entry timing_type] $table at [point_name $x $y] failed: [join $reasons {; }]"
+                }
+                dict set values $id $table [list $x $y] $value
+            }
+        }
+    }
+    return $values
+}
+
+proc constraint::on_axis {axis value} {
+    foreach grid $axis {
+        if {abs($grid - $value) <= 1e-9 * abs($grid)} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Every searched point that lies off the current grid in at least one axis,
+# as id -> table -> list of {x y}. Besides this round's held-out points these
+# are earlier held-out and edge points, which a refinement of one axis leaves
+# on a grid line but still between grid points.
+proc constraint::off_grid_sets {axes found} {
+    set points {}
+    foreach key [dict keys $found] {
+        lassign $key id table k x y
+        if {$k != 0} {
+            continue
+        }
+        if {![dict exists $axes $id]} {
+            error "search $key belongs to no constraint entry"
+        }
+        lassign [dict get $axes $id] first second
+        if {[on_axis $first $x] && [on_axis $second $y]} {
+            continue
+        }
+        set list [expr {[dict exists $points $id $table] ? [dict get $points $id $table] : {}}]
+        dict set points $id $table [concat $list [list [list $x $y]]]
+    }
+    dict for {id tableset} $points {
+        dict for {table list} $tableset {
+            dict set points $id $table [lsort -real -index 0 [lsort -real -index 1 $list]]
+        }
+    }
+    return $points
+}
+
+# The failing items as a list of {id item}.
+proc constraint::failing {items} {
+    set list {}
+    dict for {id entries} $items {
+        foreach item $entries {
+            if {![dict get $item pass]} {
+                lappend list [list $id $item]
+            }
+        }
+    }
+    return $list
+}
+
+# A failing point on a grid line of one axis is the midpoint of an interval
+# of the other, so that axis gains it without edge searches. Returns
+# {crossed choices}: the failing items off the grid in both axes, and id ->
+# list of {x y related constrained} for the rest.
+proc constraint::line_choices {axes items} {
+    set crossed {}
+    set choices {}
+    foreach pair [failing $items] {
+        lassign $pair id item
+        lassign [dict get $axes $id] first second
+        lassign [dict get $item point] x y
+        set related [expr {![on_axis $first $x]}]
+        set constrained [expr {![on_axis $second $y]}]
+        if {$related && $constrained} {
+            dict lappend crossed $id $item
+        } elseif {$related || $constrained} {
+            dict lappend choices $id [list $x $y $related $constrained]
+        } else {
+            error "held-out point [dict get $item name] lies on the grid"
+        }
+    }
+    return [list $crossed $choices]
+}
+
+# Compares the tables with the held-out values by bilinear interpolation, as
+# OpenSTA reads them. Returns id -> list of items.
+proc constraint::compare {short tables values} {
+    set items {}
+    dict for {id tableset} $values {
+        set data [dict get $tables $id]
+        dict for {table points} $tableset {
+            set rows [dict get $data ${table}_constraint]
+            dict for {point searched} $points {
+                lassign $point x y
+                set written [table::lookup [dict get $data related_index] [dict get $data constrained_index] $rows $x $y]
+                set item [held_out_item "$short/$id/$table/[point_name $x $y]" $written $searched]
+                dict set item point $point
+                dict lappend items $id $item
+            }
+        }
+    }
+    return $items
+}
+
+# Beside each failing held-out point lie four edge points, each the middle of
+# one interval at a grid value of the other axis: two along the related axis
+# and two along the constrained one. Returns id -> table -> list of {x y}.
+proc constraint::edge_points {axes items} {
+    set edges {}
+    foreach pair [failing $items] {
+        lassign $pair id item
+        lassign [dict get $axes $id] first second
+        lassign [dict get $item point] x y
+        set table [lindex [split [dict get $item name] /] 2]
+        set i [table::midpoint_interval $first $x]
+        set j [table::midpoint_interval $second $y]
+        if {$i < 0 || $j < 0} {
+            error "held-out point [dict get $item name] is no interval midpoint"
+        }
+        set known [expr {[dict exists $edges $id $table] ? [dict get $edges $id $table] : {}}]
+        foreach point [list [list $x [lindex $second $j]] [list $x [lindex $second $j+1]] \
+                           [list [lindex $first $i] $y] [list [lindex $first $i+1] $y]] {
+            if {$point ni $known} {
+                lappend known $point
+            }
+        }
+        dict set edges $id $table $known
+    }
+    return $edges
+}
+
+# The error at an edge point is interpolation along one axis alone. A
+# failing point refines each axis whose edges err by more than half the
+# bound, and both axes where neither does, because then the error lies in
+# the cross term. Returns id -> list of {x y related constrained}.
+proc constraint::failing_axes {axes tables items edge_values} {
+    set choices {}
+    dict for {id list} $items {
+        lassign [dict get $axes $id] first second
+        set data [dict get $tables $id]
+        foreach item $list {
+            if {[dict get $item pass]} {
+                continue
+            }
+            lassign [dict get $item point] x y
+            set table [lindex [split [dict get $item name] /] 2]
+            set rows [dict get $data ${table}_constraint]
+            set i [table::midpoint_interval $first $x]
+            set j [table::midpoint_interval $second $y]
+            set ratios {}
+            foreach {axis points} [list related [list [list $x [lindex $second $j]] [list $x [lindex $second $j+1]]] \
+                                      constrained [list [list [lindex $first $i] $y] [list [lindex $first $i+1] $y]]] {
+                set worst 0.0
+                foreach point $points {
+                    if {![dict exists $edge_values $id $table $point]} {
+                        error "no edge search of $id $table at [point_name {*}$point]"
+                    }
+                    set searched [dict get $edge_values $id $table $point]
+                    set written [table::lookup $first $second $rows {*}$point]
+                    set worst [expr {max($worst, abs($written - $searched) / [bound $searched])}]
+                }
+                dict set ratios $axis $worst
+            }
+            set related [expr {[dict get $ratios related] > 0.5}]
+            set constrained [expr {[dict get $ratios constrained] > 0.5}]
+            if {!$related && !$constrained} {
+                set related 1
+                set constrained 1
+            }
+            dict lappend choices $id [list $x $y $related $constrained]
+        }
+    }
+    return $choices
+}
+
+# Each chosen axis of a failing point gains that point's midpoint.
+proc constraint::refine {axes choices} {
+    dict for {id list} $choices {
+        lassign [dict get $axes $id] first second
+        foreach choice $list {
+            lassign $choice x y related constrained
+            if {$related} {
+                lappend first $x
+            }
+            if {$constrained} {
+                lappend second $y
+            }
+        }
+        dict set axes $id [list [lsort -unique -real $first] [lsort -unique -real $second]]
+    }
+    return $axes
+}
+
+proc constraint::missed {items} {
+    return [util::worst_miss $items {name error bound side}]
+}
+
+# A first bracket for each search from its own case's values on a grid whose
+# every point is found, interpolated as the table would be. A search with no
+# such grid gets none.
+proc constraint::predicted {axes found searches keys} {
+    variable predict_abs
+    variable predict_pct
+    set brackets {}
+    foreach key $keys {
+        lassign $key id table k x y
+        if {![dict exists $axes $id]} {
+            continue
+        }
+        lassign [dict get $axes $id] first second
+        set rows {}
+        set complete 1
+        foreach row_slew $first {
+            set row {}
+            foreach column_slew $second {
+                set grid_key [list $id $table $k $row_slew $column_slew]
+                if {![dict exists $found $grid_key] || [dict get $found $grid_key status] ne "ok"} {
+                    set complete 0
+                    break
+                }
+                set point [dict get $found $grid_key]
+                lappend row [value [dict get $point side] [dict get $point pass]]
+            }
+            lappend rows $row
+        }
+        if {!$complete} {
+            continue
+        }
+        set expected [table::lookup $first $second $rows $x $y]
+        set offset [expr {[dict get $searches $key side] eq "early" ? -$expected : $expected}]
+        set half [expr {max($predict_abs, $predict_pct / 100.0 * abs($expected))}]
+        dict set brackets $key [list [expr {$offset - $half}] [expr {$offset + $half}]]
+    }
+    return $brackets
+}
+
+# Every point of every table of an entry, as id -> list of {x y}.
+proc constraint::edge_union {edges} {
+    set union {}
+    dict for {id tableset} $edges {
+        set list {}
+        foreach points [dict values $tableset] {
+            foreach point $points {
+                if {$point ni $list} {
+                    lappend list $point
+                }
+            }
+        }
+        dict set union $id $list
+    }
+    return $union
+}
+
+# Keys of the searches whose point is in points (id -> list of {x y}).
+proc constraint::keys_at {searches points} {
+    set keys {}
+    foreach key [dict keys $searches] {
+        lassign $key id table k x y
+        if {[dict exists $points $id] && [list $x $y] in [dict get $points $id]} {
+            lappend keys $key
+        }
+    }
+    return $keys
 }
 
 # ------------------------------------------------------------------------------
@@ -928,10 +1359,16 @@ proc constraint::output_load {cell} {
     return [util::minimum $loads]
 }
 
+# The kit's grid is searched first from the inner bracket. Every later search,
+# held out or added by refinement, starts from a bracket predicted by the grid
+# found before it, at the same resolution. A point searched in an earlier
+# round is not searched again, so a held-out midpoint that a refinement puts
+# on the grid keeps its value.
 proc constraint::run {short} {
     variable relaxed
     variable round
     variable count
+    variable rounds
     set cell [cells::load $short]
     deck::configure [kit::header]
     set name [dict get $cell name]
@@ -943,6 +1380,8 @@ proc constraint::run {short} {
         dict set result status complete
         dict set result trials 0
         dict set result constraints {}
+        dict set result held_out {}
+        dict set result left_out {}
         util::write_dict $path $result
         util::say "$short has no constraint pins"
         return $result
@@ -952,29 +1391,124 @@ proc constraint::run {short} {
         check_entry $cell $id $entry
     }
     set load [output_load $cell]
-    set searches [searches $cell $load]
-    set sides {}
-    dict for {key search} $searches {
-        dict set sides $key [dict get $search side]
-    }
+    set axes [start_axes $cell]
+    set found {}
     set relaxed {}
     set round 0
     set count 0
-    util::say "$short: [dict size $searches] constraint searches"
-    set outcome [bisect $sides [list [namespace current]::evaluate $cell $searches]]
-    dict for {key found} $outcome {
-        if {[dict exists $relaxed $key]} {
-            dict set outcome $key relaxed [dict get $relaxed $key]
+    set failures {}
+    set previous {}
+    for {set pass 0} {1} {incr pass} {
+        set grid {}
+        set points {}
+        dict for {id axis} $axes {
+            dict set grid $id [grid_points {*}$axis]
+            dict set points $id [concat [dict get $grid $id] [held_out_points {*}$axis]]
         }
+        set searches [searches $cell $load $points]
+        set phases [list [keys_at $searches $points]]
+        if {$previous eq ""} {
+            set phases [list [keys_at $searches $grid] [keys_at $searches $points]]
+        }
+        foreach keys $phases {
+            set sides {}
+            foreach key $keys {
+                if {![dict exists $found $key]} {
+                    dict set sides $key [dict get $searches $key side]
+                }
+            }
+            set brackets {}
+            if {$previous ne ""} {
+                set brackets [predicted $previous $found $searches [dict keys $sides]]
+            }
+            util::say "$short round $pass: [dict size $sides] constraint searches, [dict size $brackets] from predicted brackets"
+            if {[dict size $sides]} {
+                set outcome [bisect $sides [list [namespace current]::evaluate $cell $searches] $brackets]
+                dict for {key search} $outcome {
+                    if {[dict exists $relaxed $key]} {
+                        dict set search relaxed [dict get $relaxed $key]
+                    }
+                    dict set found $key $search
+                }
+            }
+            if {$previous eq ""} {
+                set previous $axes
+            }
+        }
+        lassign [tables $cell $axes $searches $found] constraints failures
+        if {[llength $failures]} {
+            break
+        }
+        set values [values_at $cell $found [off_grid_sets $axes $found]]
+        set items [compare $short $constraints $values]
+        set missed 0
+        dict for {id list} $items {
+            foreach item $list {
+                if {![dict get $item pass]} {
+                    incr missed
+                    util::say [format "  %s written %.1f ps, searched %.1f ps, %s" [dict get $item name] \
+                        [expr {[dict get $item table] * 1e12}] [expr {[dict get $item direct] * 1e12}] [dict get $item side]]
+                }
+            }
+        }
+        util::say "$short round $pass: $missed of [llength [concat {*}[dict values $items]]] held-out constraint comparisons miss"
+        if {$missed == 0 || $pass == $rounds} {
+            break
+        }
+        lassign [line_choices $axes $items] crossed lined
+        set edges [edge_points $axes $crossed]
+        set edge_searches [searches $cell $load [edge_union $edges]]
+        set keys {}
+        foreach key [dict keys $edge_searches] {
+            lassign $key id table k x y
+            if {[dict exists $edges $id $table] && [list $x $y] in [dict get $edges $id $table]
+                && ![dict exists $found $key]} {
+                lappend keys $key
+            }
+        }
+        set brackets [predicted $axes $found $edge_searches $keys]
+        util::say "$short round $pass: [llength $keys] edge searches to choose the failing axes"
+        if {[llength $keys]} {
+            set sides {}
+            foreach key $keys {
+                dict set sides $key [dict get $edge_searches $key side]
+            }
+            set outcome [bisect $sides [list [namespace current]::evaluate $cell $edge_searches] $brackets]
+            dict for {key search} $outcome {
+                if {[dict exists $relaxed $key]} {
+                    dict set search relaxed [dict get $relaxed $key]
+                }
+                dict set found $key $search
+            }
+        }
+        set choices [failing_axes $axes $constraints $crossed [values_at $cell $found $edges]]
+        dict for {id list} $lined {
+            dict lappend choices $id {*}$list
+        }
+        set previous $axes
+        set axes [refine $axes $choices]
     }
-    lassign [tables $cell $searches $outcome] constraints failures
 
+    set left_out {}
+    if {![llength $failures]} {
+        dict for {id list} $items {
+            set summary [missed $list]
+            if {[dict get $summary misses]} {
+                dict set left_out $id $summary
+                util::say "$short $id is left out: [dict get $summary misses] held-out misses after $pass rounds"
+            }
+        }
+        dict set result held_out $values
+    }
     dict set result load $load
     dict set result trials $count
     dict set result decks $round
+    dict set result rounds $pass
     dict set result status [expr {[llength $failures] ? "failed" : "complete"}]
     dict set result failures $failures
     dict set result constraints $constraints
+    dict set result left_out $left_out
+    dict set result searches $found
     util::write_dict $path $result
     util::say "$short: $count constraint trials in $round steps"
     if {[llength $failures]} {
@@ -989,7 +1523,7 @@ proc constraint::run {short} {
 
 proc constraint::result {short} {
     set data [util::read_dict [util::build constraints $short.tcl]]
-    foreach key {cell status constraints} {
+    foreach key {cell status constraints held_out left_out} {
         if {![dict exists $data $key]} {
             error "constraints of $short have no $key"
         }
@@ -1000,13 +1534,26 @@ proc constraint::result {short} {
     return $data
 }
 
+# The entries that are written: a constraint still missing its held-out
+# bound after refinement is left out of the library.
+proc constraint::written {short} {
+    set data [result $short]
+    set kept {}
+    dict for {id entry} [dict get $data constraints] {
+        if {![dict exists $data left_out $id]} {
+            dict set kept $id $entry
+        }
+    }
+    return $kept
+}
+
 proc constraint::template_name {entry} {
     return "exalt_constraint_[llength [dict get $entry related_index]]x[llength [dict get $entry constrained_index]]"
 }
 
 proc constraint::templates {short} {
     set templates {}
-    dict for {id entry} [dict get [result $short] constraints] {
+    dict for {id entry} [written $short] {
         dict set templates [template_name $entry] [dict create \
             variable_1 related_pin_transition variable_2 constrained_pin_transition \
             rows [llength [dict get $entry related_index]] \
@@ -1024,10 +1571,9 @@ proc constraint::time_scale {} {
 }
 
 proc constraint::timing_text {short pin} {
-    set data [result $short]
     set scale [time_scale]
     set groups {}
-    dict for {id entry} [dict get $data constraints] {
+    dict for {id entry} [written $short] {
         if {[dict get $entry pin] ne $pin} {
             continue
         }

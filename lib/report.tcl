@@ -151,8 +151,12 @@ proc report::bounded {name pattern shorts} {
         if {![file exists $path]} {
             continue
         }
+        set cell_rows [csv_rows $path]
+        if {[llength $cell_rows] == 0} {
+            continue
+        }
         lappend found $short
-        lappend rows {*}[csv_rows $path]
+        lappend rows {*}$cell_rows
     }
     if {[llength $found] == 0} {
         return [dict create name $name cells {} text "No $pattern results were found for [join $shorts {, }], so this method was not reported."]
@@ -255,7 +259,8 @@ proc report::run {shorts} {
     lappend lines "| method | cells | comparisons | worst | median | misses | histogram |"
     lappend lines "|--------|-------|-------------|-------|--------|--------|-----------|"
     set notes {}
-    foreach {name pattern} {"NLDM tables" arcs "ECSM crossing times" ecsm "ECSM playback" playback} {
+    foreach {name pattern} {"NLDM tables" arcs "ECSM crossing times" ecsm "ECSM playback" playback
+                            "Constraint tables" constraints} {
         set section [bounded $name $pattern $shorts]
         if {[dict exists $section text]} {
             lappend notes [dict get $section text]

@@ -196,3 +196,24 @@ proc util::say {message} {
     puts stderr "exalt: $message"
     flush stderr
 }
+
+# Count of the failed items and the worst of them by share of its bound,
+# keeping the named fields of that item.
+proc util::worst_miss {items fields} {
+    set worst {}
+    set count 0
+    foreach item $items {
+        if {[dict get $item pass]} {
+            continue
+        }
+        incr count
+        set ratio [expr {abs([dict get $item error]) / [dict get $item bound]}]
+        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
+            set worst [dict create ratio $ratio]
+            foreach field $fields {
+                dict set worst $field [dict get $item $field]
+            }
+        }
+    }
+    return [dict create misses $count worst $worst]
+}

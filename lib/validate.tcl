@@ -9,6 +9,7 @@ package require exalt::table
 package require exalt::cells
 package require exalt::kit
 package require exalt::deck
+package require exalt::constraint
 package provide exalt::validate 1.0
 
 namespace eval validate {
@@ -274,21 +275,85 @@ proc validate::summary {items} {
 
 # Worst in-memory miss of an arc that refinement could not bring inside.
 proc validate::left_out_summary {arc} {
-    set worst {}
-    set count 0
-    foreach item [dict get $arc items] {
-        if {[dict get $item pass]} {
-            continue
-        }
-        incr count
-        set ratio [expr {abs([dict get $item error]) / [dict get $item bound]}]
-        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
-            set worst [dict create ratio $ratio edge [dict get $item edge] quantity [dict get $item quantity] \
-                slew [dict get $item slew] load [dict get $item load] error [dict get $item error] \
-                bound [dict get $item bound]]
+    return [util::worst_miss [dict get $arc items] {edge quantity slew load error bound}]
+}
+
+# ------------------------------------------------------------------------------
+# Constraint tables
+# ------------------------------------------------------------------------------
+
+# Bodies of the timing groups of one constraint in the written cell.
+proc validate::constraint_groups {body cell pin related type} {
+    set pin_group [liberty::group [liberty::body [liberty::group $body cell $cell]] pin $pin]
+    set found {}
+    foreach timing [liberty::groups [liberty::body $pin_group] timing] {
+        set timing_body [liberty::body $timing]
+        if {[liberty::attr $timing_body related_pin ""] eq $related
+            && [liberty::attr $timing_body timing_type ""] eq $type} {
+            lappend found $timing_body
         }
     }
-    return [dict create misses $count worst $worst]
+    return $found
+}
+
+# One written constraint table, in seconds, as {related constrained rows}.
+proc validate::constraint_table {body cell pin related type table time} {
+    set found [constraint_groups $body $cell $pin $related $type]
+    if {[llength $found] != 1} {
+        error "[llength $found] $type groups from $related on $pin of $cell"
+    }
+    lassign [liberty::table [liberty::group [lindex $found 0] ${table}_constraint]] first second rows
+    set scaled_rows {}
+    foreach row $rows {
+        lappend scaled_rows [util::scaled $row $time]
+    }
+    return [list [util::scaled $first $time] [util::scaled $second $time] $scaled_rows]
+}
+
+# The written tables of every constraint that was not left out, against the
+# held-out searches of the constraints stage.
+proc validate::constraint_items {cell body time} {
+    set short [cells::short [dict get $cell name]]
+    if {[dict size [dict get $cell constraints]] == 0} {
+        return {}
+    }
+    set data [constraint::result $short]
+    set items {}
+    dict for {id entry} [dict get $cell constraints] {
+        if {[dict exists $data left_out $id]} {
+            if {[llength [constraint_groups $body [dict get $cell name] [dict get $entry pin] \
+                    [dict get $entry related] [dict get $entry timing_type]]]} {
+                error "constraint $id of $short is left out but still written"
+            }
+            continue
+        }
+        if {![dict exists $data held_out $id]} {
+            error "constraint $id of $short has no held-out searches"
+        }
+        dict for {table points} [dict get $data held_out $id] {
+            lassign [constraint_table $body [dict get $cell name] [dict get $entry pin] \
+                [dict get $entry related] [dict get $entry timing_type] $table $time] first second rows
+            dict for {point searched} $points {
+                lassign $point x y
+                set written [table::lookup $first $second $rows $x $y]
+                lappend items [constraint::held_out_item "$short/$id/$table/[constraint::point_name $x $y]" \
+                    $written $searched]
+            }
+        }
+    }
+    return $items
+}
+
+proc validate::constraint_csv {items} {
+    set lines [list "item,table_ps,searched_ps,error_ps,bound_ps,side,pass"]
+    foreach item $items {
+        set values {}
+        foreach key {table direct error bound} {
+            lappend values [format %.4f [expr {[dict get $item $key] * 1e12}]]
+        }
+        lappend lines "[dict get $item name],[join $values ,],[dict get $item side],[dict get $item pass]"
+    }
+    return "[join $lines \n]\n"
 }
 
 # ------------------------------------------------------------------------------
@@ -319,15 +384,25 @@ proc validate::run {short} {
         lappend nldm_items {*}$nldm
         lappend ecsm_items {*}$ecsm
     }
+    set constraint_items [constraint_items $cell $nldm_body $time]
+    if {[dict size [dict get $cell constraints]]} {
+        dict for {id summary} [dict get [constraint::result $short] left_out] {
+            dict set left_out $id $summary
+        }
+    }
     util::spit [util::build check $short.arcs.csv] [csv $nldm_items]
     util::spit [util::build check $short.ecsm.csv] [csv $ecsm_items]
+    util::spit [util::build check $short.constraints.csv] [constraint_csv $constraint_items]
 
     set nldm_summary [summary $nldm_items]
     set ecsm_summary [summary $ecsm_items]
-    set failed [concat [dict get $nldm_summary failed] [dict get $ecsm_summary failed]]
+    set constraint_summary [summary $constraint_items]
+    set failed [concat [dict get $nldm_summary failed] [dict get $ecsm_summary failed] \
+        [dict get $constraint_summary failed]]
     set status [dict create generated "tclsh exalt.tcl validate $short" cell $name \
-        pass [expr {[llength $failed] == 0}] nldm $nldm_summary ecsm $ecsm_summary left_out $left_out]
+        pass [expr {[llength $failed] == 0}] nldm $nldm_summary ecsm $ecsm_summary \
+        constraints $constraint_summary left_out $left_out]
     util::write_dict [util::build check $short.status] $status
-    util::say "$short: [dict get $nldm_summary items] table and [dict get $ecsm_summary items] crossing comparisons, [llength $failed] miss"
+    util::say "$short: [dict get $nldm_summary items] table, [dict get $ecsm_summary items] crossing and [dict get $constraint_summary items] constraint comparisons, [llength $failed] miss"
     return $status
 }

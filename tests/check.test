@@ -12,7 +12,8 @@ set ::env(EXALT_BUILD) $scratch
 proc put_status {short pass failed} {
     util::write_dict [util::build check $short.status] [dict create cell $short pass $pass \
         nldm [dict create items 10 failed $failed worst_ratio 1.2 worst x] \
-        ecsm [dict create items 10 failed {} worst_ratio 0.5 worst y]]
+        ecsm [dict create items 10 failed {} worst_ratio 0.5 worst y] \
+        constraints [dict create items 4 failed {} worst_ratio 0.3 worst z]]
 }
 
 set rows [dict create study:miss:* wildcard "study:miss:dfxtp_1/CLK_Q/fall/delay" "6.1 % at 1.5 ns" \
@@ -80,6 +81,21 @@ test check-1.9 {a garbled status fails} -body {
     check::cells sdfxtp_1 $rows {included {} left_out {}}
 } -returnCodes error -match glob -result {garbled dictionary*}
 
+test check-1.14 {a status without its constraint part fails} -body {
+    put_status dlxtp_1 1 {}
+    set status [util::read_dict [util::build check dlxtp_1.status]]
+    util::write_dict [util::build check dlxtp_1.status] [dict remove $status constraints]
+    check::status dlxtp_1
+} -returnCodes error -result {the read-back status of dlxtp_1 has no constraints part}
+
+test check-1.15 {a constraint miss keeps a cell in the library from passing} -body {
+    put_status dfxtp_1 0 {}
+    set status [util::read_dict [util::build check dfxtp_1.status]]
+    dict set status constraints failed {dfxtp_1/D_hold/rise/0.255ns/0.255ns}
+    util::write_dict [util::build check dfxtp_1.status] $status
+    check::cells dfxtp_1 $rows {included dfxtp_1 left_out {}}
+} -result {{dfxtp_1 misses 1 read-back items but is in the library: dfxtp_1/D_hold/rise/0.255ns (1 points)}}
+
 test check-1.10 {the pending list is read by key, comments and blanks skipped} -body {
     set path [makeFile "# key reason\n\nstudy:pool   not built yet\nexalt:faults:*  a fault\n" pending]
     dict keys [check::pending_rows $path]
@@ -112,6 +128,12 @@ test check-3.3 {jitter, playback and path rows fail} -body {
 test check-3.4 {the bare wildcard stands for every gate} -body {
     llength [check::gate_rows [dict create study:miss:* wildcard] $probes]
 } -result 1
+
+test check-3.6 {a left-out constraint stands, a row reaching its held-out items fails} -body {
+    set probes [check::gate_probes {dfxtp_1}]
+    list [check::gate_rows [dict create study:miss:dfxtp_1/D_hold "left out"] $probes] \
+        [llength [check::gate_rows [dict create study:miss:dfxtp_1/D_hold/rise/* "6 %"] $probes]]
+} -result {{} 1}
 
 test check-3.5 {an unknown cell fails} -body {
     check::gate_probes {nocell}
