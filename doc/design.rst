@@ -81,9 +81,22 @@ A flip-flop hold case first stores the level opposite to the one its clock edge 
 
 The grid starts on the kit's constraint index with the first interval of each axis halved and its first half halved again, because the sky130 tables bend sharply below about 0.13 ns of either slew (0.01, 0.1325, 0.255, 0.5 and 1.5 ns, 5 by 5 points). A kit index that does not rise strictly fails. The midpoint of every interval of one axis, crossed with every interval of the other, is searched directly and compared with bilinear interpolation of the written table, as OpenSTA reads it. The bound is max(5 % of the searched value, 2 ps), and a written value below the searched one is optimistic, since it lets the constrained pin move closer to the clock edge than the cell allows. Every point searched in an earlier round that is still off the grid in one axis or both is compared again, because a refinement of one axis leaves a held-out point on a grid line but still between grid points. For each failing point off the grid in both axes, the four edge points beside it (its midpoint on one axis at the two grid values of the other) are searched too. An axis whose edge points err by more than half the bound gains the failing point's midpoint, and both axes do when neither or both of them err. A failing point on a grid line gains its midpoint on the other axis. At most two rounds of refinement are run. A constraint that still misses is left out of both written files and must stand on the pending list as study:miss:CELL/ID with its worst error. The validate stage reads the tables back from the written file and writes each comparison to build/check/CELL.constraints.csv, and the check stage fails on any miss of a written table.
 
-The following table gives the constraints stage of each cell as run in separate builds at the committed method.
+The following table gives the constraints stage of each cell, run on 2026-12-20 in separate builds with the committed method, the sdfxtp_1 stage on four workers and the others on two. The worst is the largest error at a compared point of a written table, as a share of its bound.
 
-RESULTS_TABLE
+========= ====================================== =========== ====== ============ ====== ===== ======================================
+cell      final grids, related by constrained    comparisons misses worst        trials steps left out
+========= ====================================== =========== ====== ============ ====== ===== ======================================
+dfxtp_1   D_setup 9x7, D_hold 8x7                275         0      0.879        5,759  60    none
+dfrtp_4   D_setup 8x7, D_hold 8x7, RESET_B       344         0      0.967        7,532  62    none
+          recovery 10x7, removal 5x5
+sdfxtp_1  D 8x7 and 10x7, SCD 7x5 and 6x6,       613         1      0.990        18,455 62    SCE_hold, +3.46 ps against 3.04 ps
+          SCE 6x5 and 8x8 (setup, hold)                                                       at 0.875/0.04063 ns
+dlxtp_1   D_setup 8x8, D_hold 8x9                302         1      0.908        6,003  57    D_setup, -2.52 ps against 2.00 ps
+                                                                                              at 0.75/0.75 ns
+dlclkp_2  GATE_setup 8x7, GATE_hold 8x7          238         0      0.996        5,042  59    none
+========= ====================================== =========== ====== ============ ====== ===== ======================================
+
+The dfxtp_1 stage, which CI runs, spent 2,060 worker-seconds in ngspice while other runs shared the machine. The 13 probe points of tests/cases/constraint_probe_cases.csv, where the kit-grid tables missed at 12, are within the bound in the written dfxtp_1 and dlclkp_2 tables (constraint.test probe-1.2).
 
 8. Jitter
 =========

@@ -63,14 +63,15 @@ The repository is laid out by stage.
 
 ## 5. Results
 
-The figures below come from one full build. `make` ran on an empty build folder at git 7cff69e on 2026-12-20 and characterised all six cells from ngspice. It reproduced every committed NLDM and ECSM file (signoff's rebuilt check, 12 of 12, only the run line of each header changed), and `signoff run signoff/exalt.toml` ended with SIGNOFF PASS on its library, with the configuration of git b448155. The committed report (reports/exalt_report.md) was written from that build by git b448155. Its main figures are given in the following table, as a share of each bound.
+The figures below come from one full build. `make` ran at git 45a1042 on 2026-12-20 in a clone whose deck cache held the decks of the full build at git 7cff69e and of separate runs of the constraints stage of the five sequential cells, so every deck was served from the cache. The constraints stages of dfxtp_1, dfrtp_4, dlxtp_1 and dlclkp_2 ran again from the cache at git 45a1042, while the sdfxtp_1 constraint result was copied in from its separate run on four workers (the two-worker deck split was never run). The committed NLDM, ECSM and status files and the report (reports/exalt_report.md) were then copied from that build, and `signoff run signoff/exalt.toml` ended with SIGNOFF PASS (rebuilt 12 of 12). Its main figures are given in the following table, as a share of each bound.
 
 | check                                   | bound               | worst  | misses |
 |-----------------------------------------|---------------------|--------|--------|
 | NLDM delay and slew at held-out points  | max(5 %, 2 ps)      | 0.67   | 0 of 1536 |
 | ECSM crossing times at held-out points  | max(5 %, 2 ps)      | 0.76   | 0 of 8448 |
 | ECSM playback into a clkinv_2           | max(5 %, 2 ps)      | 0.82   | 0 of 504 |
-| timed paths of the shift register       | 10 %                | 0.40   | 0 of 44 |
+| constraint tables between grid points   | max(5 %, 2 ps)      | 0.996  | 0 of 1479 |
+| timed paths of the shift register       | 10 %                | 0.40   | 0 of 42 |
 | jitter sigma and residual, six cells    | 95 % interval, 20 % | inside | 0 of 24 |
 
 The worst signed error of each arc in the same build is given in the following table, as a share of max(5 %, 2 ps).
@@ -85,10 +86,12 @@ The worst signed error of each arc in the same build is given in the following t
 | dlxtp_1  | D_Q      | -0.28 | +0.09 | -0.30     | +0.20    |
 | dlclkp_2 | CLK_GCLK | -0.67 | -0.59 | -0.76     | -0.38    |
 
-signoff gives a median error of 12.5 % against the kit's tt tables (25 % allowed for plain netlists). The dfrtp_4 RESET_B to Q arc misses after two rounds of refinement and is left out of the written files. The alpha-power fit misses its 5 % bound at VDS = Vdd / 2 and on part of the pfet_01v8_hvt curve. The constraint tables are not yet held to a bound between their grid points, and direct searches there miss max(5 %, 2 ps) at 12 of 13 probe points of dfxtp_1 and dlclkp_2. Each of these stands on signoff/pending with its measured error, so no release is cut.
+signoff gives a median error of 12.5 % against the kit's tt tables (25 % allowed for plain netlists). The dfrtp_4 RESET_B to Q arc misses after two rounds of refinement and is left out of the written files. The alpha-power fit misses its 5 % bound at VDS = Vdd / 2 and on part of the pfet_01v8_hvt curve. Two constraints still miss after two rounds and are left out of the written files: the dlxtp_1 setup (setup_falling), -2.52 ps against 2.00 ps at 0.75/0.75 ns, and the sdfxtp_1 SCE hold, +3.46 ps against 3.04 ps at 0.875/0.04063 ns. Because the latch has no setup arc, the two max paths into the output latch's D are no longer timed, so 42 paths are compared where the build at 7cff69e compared 44. The worst constraint comparison of a written table is the dlclkp_2 hold with GATE falling at 0.75/0.04063 ns, -1.99 ps against 2.00 ps (optimistic), and the worst of dfxtp_1 is its hold with D falling at 0.3775/0.04063 ns, -1.76 ps against 2.00 ps. Each miss stands on signoff/pending with its measured error, so no release is cut.
 
 ### 5.1 Build time
 
 `make FROM_NGSPICE="clkinv_2 dfxtp_1" library` on an empty build folder at git 7cff69e took 425.7 s on two workers (2026-12-20, on this 8-core machine while a second build ran beside it). Its pool ran 41 decks for 769.6 worker-seconds. A deck that loads only sky130.lib.spice takes 3.38 s (mean of five, ngspice's own netlist loading time), so loading the models took about 139 s, or 18 %, of the ngspice time.
+
+The constraints stages were run alone, one cell per clone, with up to three clones beside each other on this machine. The dfxtp_1 stage ran 5,759 trials in 60 steps for 2,060 worker-seconds (1,141 s on two workers), which is the constraint share of CI. The other stages took 6,003 trials (dlxtp_1), 5,042 (dlclkp_2), 7,532 (dfrtp_4) and 18,455 (sdfxtp_1, whose last run took 2,181 s on four workers after an interrupted run had filled the cache for its first steps).
 
 The full `make` of the six cells at git 7cff69e took 5,056 s on two workers, while up to three other builds ran beside it on the same machine, and its pool ran 239 decks for 8,425.5 worker-seconds, so loading the models took about 808 s, or 10 %, of the ngspice time. A clean-clone `.ci/run` with an empty HOME at git 322e4df spent 941 s in `make test` on this machine.
