@@ -129,4 +129,4 @@ dv_sign_flipped         the clkinv_2 jitter sensitivity                residual 
 
 CI rebuilds clkinv_2 and dfxtp_1 from ngspice with their constraints, fit, models, jitter and playback, and takes the other cells from their committed files under liberty/. It then runs the unit tests, signoff, the report and prints the pending list. signoff's rebuilt check compares every committed NLDM and ECSM file with the one in build/. For the two CI cells that is the fresh file, and for the other four it is a copy in CI and a fresh file only in a full build.
 
-The budget is set by counts. Each stage may plan at most 40 million transient steps (``EXALT_STEP_LIMIT``), which at 0.18 ms per flip-flop step is the 60 minutes of CI on two workers. A clean-clone run of ``.ci/run`` with an empty HOME at git 322e4df spent 941 s (15.7 minutes) in ``make test`` on this 8-core machine, of which the unit tests took 77 s. An earlier run at git f2d137a took 1852 s on a busier machine.
+The budget is set by counts. Each stage may plan at most 40 million transient steps (``EXALT_STEP_LIMIT``), which at 0.18 ms per flip-flop step is the 60 minutes of CI on two workers. A clean-clone run of ``.ci/run`` with an empty HOME at git 4225f1a spent 2,047 s (34.1 minutes) in ``make test`` on this 8-core machine, while a four-worker probe shared the machine for most of the dfxtp_1 constraints stage, which spent 2,491.7 worker-seconds there. Before the constraint held-out check, a run at git 322e4df spent 941 s.

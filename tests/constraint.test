@@ -964,4 +964,26 @@ test probe-1.2 {the built constraint tables hold at the probe points} -body {
     probe_misses built_value
 } -result {}
 
+# The quarter points of tests/cases/constraint_quarter_cases.csv against the
+# built dfxtp_1 tables. The point at 0.0253/0.01 ns misses by 2.11 ps against
+# 2 ps (pessimistic) between two held-out midpoints, and stands on the
+# pending list.
+test probe-1.3 {the built dfxtp_1 tables hold at the quarter-point probes} -body {
+    set misses {}
+    foreach line [split [util::slurp [file join $here cases constraint_quarter_cases.csv]] \n] {
+        if {$line eq "" || [string index $line 0] eq "#" || [string match cell,* $line]} {
+            continue
+        }
+        set row [split $line ,]
+        lassign $row short id table related constrained searched
+        set written [built_value $row]
+        set item [constraint::held_out_item "$short/$id/$table" [expr {$written * 1e-12}] [expr {$searched * 1e-12}]]
+        if {![dict get $item pass]} {
+            lappend misses [format "%s at %s/%s ns: %.2f ps written, %.2f ps searched, %s" \
+                "$short/$id/$table" $related $constrained $written $searched [dict get $item side]]
+        }
+    }
+    set misses
+} -result {}
+
 cleanupTests

@@ -94,4 +94,4 @@ signoff gives a median error of 12.5 % against the kit's tt tables (25 % allowed
 
 The constraints stages were run alone, one cell per clone, with up to three clones beside each other on this machine. The dfxtp_1 stage ran 5,759 trials in 60 steps for 2,060 worker-seconds (1,141 s on two workers), which is the constraint share of CI. The other stages took 6,003 trials (dlxtp_1), 5,042 (dlclkp_2), 7,532 (dfrtp_4) and 18,455 (sdfxtp_1, whose last run took 2,181 s on four workers after an interrupted run had filled the cache for its first steps).
 
-The full `make` of the six cells at git 7cff69e took 5,056 s on two workers, while up to three other builds ran beside it on the same machine, and its pool ran 239 decks for 8,425.5 worker-seconds, so loading the models took about 808 s, or 10 %, of the ngspice time. A clean-clone `.ci/run` with an empty HOME at git 322e4df spent 941 s in `make test` on this machine.
+The full `make` of the six cells at git 7cff69e took 5,056 s on two workers, while up to three other builds ran beside it on the same machine, and its pool ran 239 decks for 8,425.5 worker-seconds, so loading the models took about 808 s, or 10 %, of the ngspice time. A clean-clone `.ci/run` with an empty HOME at git 4225f1a spent 2,047 s in `make test` on this machine, while a four-worker probe ran beside it, and printed the dfxtp_1 constraint held-out worst as 0.88 of the bound over 275 items.
