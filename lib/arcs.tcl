@@ -15,8 +15,6 @@ namespace eval arcs {
     variable rounds     2
     variable axis_limit 16
     variable reruns     2
-    variable bound_pct  5.0
-    variable bound_abs  2e-12
 }
 
 # ------------------------------------------------------------------------------
@@ -303,12 +301,6 @@ proc arcs::window {corners slews loads slew load} {
 # Comparison of a table against held-out points
 # ------------------------------------------------------------------------------
 
-proc arcs::bound {direct} {
-    variable bound_pct
-    variable bound_abs
-    return [expr {max($bound_pct / 100.0 * abs($direct), $bound_abs)}]
-}
-
 proc arcs::quantities {} {
     set names {delay slew}
     foreach fraction $deck::fractions {
@@ -349,7 +341,7 @@ proc arcs::compare {tables slews loads heldout} {
                 set rows [dict get $tables $edge $quantity]
                 set interpolated [table::lookup $slews $loads $rows $slew $load]
                 set error [expr {$interpolated - $direct}]
-                set limit [bound $direct]
+                set limit [util::bound $direct]
                 lappend items [dict create edge $edge quantity $quantity slew $slew load $load \
                     table $interpolated direct $direct error $error bound $limit \
                     pass [expr {abs($error) <= $limit}]]

@@ -25,8 +25,6 @@ namespace eval constraint {
     variable rounds   2
     variable predict_abs 15e-12
     variable predict_pct 10.0
-    variable bound_pct 5.0
-    variable bound_abs 2e-12
 
     # Trials take a 2 ps largest step at every slew, not the delay decks'
     # 1 ps or a fiftieth of a fast ramp, because the pass rule only compares
@@ -1042,12 +1040,6 @@ proc constraint::tables {cell axes searches found} {
 # Held-out points and refinement
 # ------------------------------------------------------------------------------
 
-proc constraint::bound {searched} {
-    variable bound_pct
-    variable bound_abs
-    return [expr {max($bound_pct / 100.0 * abs($searched), $bound_abs)}]
-}
-
 # A setup, recovery, hold or removal written below the searched value lets
 # the constrained pin move closer to the clock edge than the cell allows.
 proc constraint::held_out_item {name written searched} {
@@ -1057,7 +1049,7 @@ proc constraint::held_out_item {name written searched} {
         }
     }
     set error [expr {$written - $searched}]
-    set limit [bound $searched]
+    set limit [util::bound $searched]
     return [dict create name $name table $written direct $searched error $error bound $limit \
         side [expr {$error < 0 ? "optimistic" : "pessimistic"}] pass [expr {abs($error) <= $limit}]]
 }
@@ -1215,40 +1207,35 @@ proc constraint::edge_points {axes items} {
 # the cross term. Returns id -> list of {x y related constrained}.
 proc constraint::failing_axes {axes tables items edge_values} {
     set choices {}
-    dict for {id list} $items {
+    foreach pair [failing $items] {
+        lassign $pair id item
         lassign [dict get $axes $id] first second
-        set data [dict get $tables $id]
-        foreach item $list {
-            if {[dict get $item pass]} {
-                continue
-            }
-            lassign [dict get $item point] x y
-            set table [lindex [split [dict get $item name] /] 2]
-            set rows [dict get $data ${table}_constraint]
-            set i [table::midpoint_interval $first $x]
-            set j [table::midpoint_interval $second $y]
-            set ratios {}
-            foreach {axis points} [list related [list [list $x [lindex $second $j]] [list $x [lindex $second $j+1]]] \
-                                      constrained [list [list [lindex $first $i] $y] [list [lindex $first $i+1] $y]]] {
-                set worst 0.0
-                foreach point $points {
-                    if {![dict exists $edge_values $id $table $point]} {
-                        error "no edge search of $id $table at [point_name {*}$point]"
-                    }
-                    set searched [dict get $edge_values $id $table $point]
-                    set written [table::lookup $first $second $rows {*}$point]
-                    set worst [expr {max($worst, abs($written - $searched) / [bound $searched])}]
+        lassign [dict get $item point] x y
+        set table [lindex [split [dict get $item name] /] 2]
+        set rows [dict get $tables $id ${table}_constraint]
+        set i [table::midpoint_interval $first $x]
+        set j [table::midpoint_interval $second $y]
+        set ratios {}
+        foreach {axis points} [list related [list [list $x [lindex $second $j]] [list $x [lindex $second $j+1]]] \
+                                  constrained [list [list [lindex $first $i] $y] [list [lindex $first $i+1] $y]]] {
+            set worst 0.0
+            foreach point $points {
+                if {![dict exists $edge_values $id $table $point]} {
+                    error "no edge search of $id $table at [point_name {*}$point]"
                 }
-                dict set ratios $axis $worst
+                set searched [dict get $edge_values $id $table $point]
+                set written [table::lookup $first $second $rows {*}$point]
+                set worst [expr {max($worst, abs($written - $searched) / [util::bound $searched])}]
             }
-            set related [expr {[dict get $ratios related] > 0.5}]
-            set constrained [expr {[dict get $ratios constrained] > 0.5}]
-            if {!$related && !$constrained} {
-                set related 1
-                set constrained 1
-            }
-            dict lappend choices $id [list $x $y $related $constrained]
+            dict set ratios $axis $worst
         }
+        set related [expr {[dict get $ratios related] > 0.5}]
+        set constrained [expr {[dict get $ratios constrained] > 0.5}]
+        if {!$related && !$constrained} {
+            set related 1
+            set constrained 1
+        }
+        dict lappend choices $id [list $x $y $related $constrained]
     }
     return $choices
 }
@@ -1359,7 +1346,21 @@ proc constraint::output_load {cell} {
     return [util::minimum $loads]
 }
 
-# The kit's grid is searched first from the inner bracket. Every later search,
+# Runs the given searches and adds their outcomes, each with its relaxed
+# trial, to found.
+proc constraint::search_into {found cell searches sides brackets} {
+    variable relaxed
+    set outcome [bisect $sides [list [namespace current]::evaluate $cell $searches] $brackets]
+    dict for {key search} $outcome {
+        if {[dict exists $relaxed $key]} {
+            dict set search relaxed [dict get $relaxed $key]
+        }
+        dict set found $key $search
+    }
+    return $found
+}
+
+# The start grid is searched first from the inner bracket. Every later search,
 # held out or added by refinement, starts from a bracket predicted by the grid
 # found before it, at the same resolution. A point searched in an earlier
 # round is not searched again, so a held-out midpoint that a refinement puts
@@ -1423,13 +1424,7 @@ proc constraint::run {short} {
             }
             util::say "$short round $pass: [dict size $sides] constraint searches, [dict size $brackets] from predicted brackets"
             if {[dict size $sides]} {
-                set outcome [bisect $sides [list [namespace current]::evaluate $cell $searches] $brackets]
-                dict for {key search} $outcome {
-                    if {[dict exists $relaxed $key]} {
-                        dict set search relaxed [dict get $relaxed $key]
-                    }
-                    dict set found $key $search
-                }
+                set found [search_into $found $cell $searches $sides $brackets]
             }
             if {$previous eq ""} {
                 set previous $axes
@@ -1441,15 +1436,11 @@ proc constraint::run {short} {
         }
         set values [values_at $cell $found [off_grid_sets $axes $found]]
         set items [compare $short $constraints $values]
-        set missed 0
-        dict for {id list} $items {
-            foreach item $list {
-                if {![dict get $item pass]} {
-                    incr missed
-                    util::say [format "  %s written %.1f ps, searched %.1f ps, %s" [dict get $item name] \
-                        [expr {[dict get $item table] * 1e12}] [expr {[dict get $item direct] * 1e12}] [dict get $item side]]
-                }
-            }
+        set missed [llength [failing $items]]
+        foreach pair [failing $items] {
+            set item [lindex $pair 1]
+            util::say [format "  %s written %.1f ps, searched %.1f ps, %s" [dict get $item name] \
+                [expr {[dict get $item table] * 1e12}] [expr {[dict get $item direct] * 1e12}] [dict get $item side]]
         }
         util::say "$short round $pass: $missed of [llength [concat {*}[dict values $items]]] held-out constraint comparisons miss"
         if {$missed == 0 || $pass == $rounds} {
@@ -1473,13 +1464,7 @@ proc constraint::run {short} {
             foreach key $keys {
                 dict set sides $key [dict get $edge_searches $key side]
             }
-            set outcome [bisect $sides [list [namespace current]::evaluate $cell $edge_searches] $brackets]
-            dict for {key search} $outcome {
-                if {[dict exists $relaxed $key]} {
-                    dict set search relaxed [dict get $relaxed $key]
-                }
-                dict set found $key $search
-            }
+            set found [search_into $found $cell $edge_searches $sides $brackets]
         }
         set choices [failing_axes $axes $constraints $crossed [values_at $cell $found $edges]]
         dict for {id list} $lined {

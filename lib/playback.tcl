@@ -37,7 +37,7 @@ namespace eval playback {
 # Extra fields (lookup load, driver crossing error) are reported, not judged.
 proc playback::item {name playback direct {extra {}}} {
     set error [expr {$playback - $direct}]
-    set limit [validate::bound $direct]
+    set limit [util::bound $direct]
     return [dict merge $extra [dict create name $name kind arrival playback $playback direct $direct \
         error $error bound $limit pass [expr {abs($error) <= $limit}]]]
 }

@@ -6,7 +6,9 @@ package require Tcl 8.6
 package provide exalt::util 1.0
 
 namespace eval util {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable root      [file normalize [file join [file dirname [info script]] ..]]
+    variable bound_pct 5.0
+    variable bound_abs 2e-12
 }
 
 # ------------------------------------------------------------------------------
@@ -216,4 +218,11 @@ proc util::worst_miss {items fields} {
         }
     }
     return [dict create misses $count worst $worst]
+}
+
+# Bound of a held-out comparison: max(5 % of the direct value, 2 ps).
+proc util::bound {direct} {
+    variable bound_pct
+    variable bound_abs
+    return [expr {max($bound_pct / 100.0 * abs($direct), $bound_abs)}]
 }

@@ -12,24 +12,15 @@ package require exalt::deck
 package require exalt::constraint
 package provide exalt::validate 1.0
 
-namespace eval validate {
-    variable bound_pct 5.0
-    variable bound_abs 2e-12
-}
+namespace eval validate {}
 
 # ------------------------------------------------------------------------------
-# Bound
+# Items
 # ------------------------------------------------------------------------------
-
-proc validate::bound {direct} {
-    variable bound_pct
-    variable bound_abs
-    return [expr {max($bound_pct / 100.0 * abs($direct), $bound_abs)}]
-}
 
 proc validate::item {name table direct} {
     set error [expr {$table - $direct}]
-    set limit [bound $direct]
+    set limit [util::bound $direct]
     return [dict create name $name table $table direct $direct error $error bound $limit \
         pass [expr {abs($error) <= $limit}]]
 }

@@ -69,7 +69,7 @@ test arcs-1.7 {a point without a result of one side state fails} -body {
 } -returnCodes error -result {no result of side state sce1 at slew 5e-10 load 1e-15}
 
 test arcs-2.1 {bound is 5 % or 2 ps, whichever is larger} -body {
-    list [format %.3e [arcs::bound 100e-12]] [format %.3e [arcs::bound 20e-12]] [format %.3e [arcs::bound -100e-12]]
+    list [format %.3e [util::bound 100e-12]] [format %.3e [util::bound 20e-12]] [format %.3e [util::bound -100e-12]]
 } -result {5.000e-12 2.000e-12 5.000e-12}
 
 # ------------------------------------------------------------------------------

@@ -751,6 +751,12 @@ test held-5.1 {a table that holds at every midpoint holds at a kink between them
 # Read-back of the written tables
 # ------------------------------------------------------------------------------
 
+# Library body around the D pin text of dfxtp_1.
+proc pin_library {text} {
+    set library "library (x) \{\ncell (sky130_fd_sc_hd__dfxtp_1) \{\npin (D) \{\n$text\n\}\n\}\n\}\n"
+    return [liberty::body [lindex [liberty::parse $library] 0]]
+}
+
 # The made-up result with held-out values at two points of the D_setup rise
 # table: the first interval of both axes, where the table gives 23.75 ps, and
 # the last, where it gives 39.5 ps against 30 ps searched. The D_hold tables
@@ -771,9 +777,7 @@ proc read_back {changes} {
     }
     set cell [cells::load dfxtp_1]
     return [with_result $data {
-        set text "library (x) \{\ncell ([dict get $cell name]) \{\npin (D) \{\n[constraint::timing_text dfxtp_1 D]\n\}\n\}\n\}\n"
-        set body [liberty::body [lindex [liberty::parse $text] 0]]
-        validate::constraint_items $cell $body 1e-9
+        validate::constraint_items $cell [pin_library [constraint::timing_text dfxtp_1 D]] 1e-9
     }]
 }
 
@@ -793,8 +797,7 @@ test held-4.5 {a left-out constraint still in the written file fails} -body {
     set text [with_result $data {constraint::timing_text dfxtp_1 D}]
     dict set data left_out D_setup {misses 1 worst {}}
     with_result $data {
-        set library "library (x) \{\ncell (sky130_fd_sc_hd__dfxtp_1) \{\npin (D) \{\n$text\n\}\n\}\n\}\n"
-        validate::constraint_items [cells::load dfxtp_1] [liberty::body [lindex [liberty::parse $library] 0]] 1e-9
+        validate::constraint_items [cells::load dfxtp_1] [pin_library $text] 1e-9
     }
 } -returnCodes error -result {constraint D_setup of dfxtp_1 is left out but still written}
 
@@ -803,10 +806,7 @@ test held-4.3 {a written constraint without held-out searches fails} -body {
 } -returnCodes error -result {constraint D_hold of dfxtp_1 has no held-out searches}
 
 test held-4.4 {a table missing from the written file fails} -body {
-    set data [util::read_dict [file join $here cases constraint_result.tcl]]
-    set text "library (x) \{\ncell (sky130_fd_sc_hd__dfxtp_1) \{\npin (D) \{\n\}\n\}\n\}\n"
-    validate::constraint_table [liberty::body [lindex [liberty::parse $text] 0]] sky130_fd_sc_hd__dfxtp_1 D CLK \
-        setup_rising rise 1e-9
+    validate::constraint_table [pin_library ""] sky130_fd_sc_hd__dfxtp_1 D CLK setup_rising rise 1e-9
 } -returnCodes error -result {0 setup_rising groups from CLK on D of sky130_fd_sc_hd__dfxtp_1}
 
 # ------------------------------------------------------------------------------
@@ -818,28 +818,17 @@ test held-4.4 {a table missing from the written file fails} -body {
 # windows come from a fixed 2 ns bracket, so the cache never serves it. The
 # cell must work just inside each value and fail just outside it. It needs
 # build/constraints/dfxtp_1.tcl from the constraints stage.
-# The table of one constraint in a pin group's body, as {related constrained
-# rows} in ns.
-proc constraint_table {pin_body related type table} {
-    foreach timing [liberty::groups $pin_body timing] {
-        set body [liberty::body $timing]
-        if {[liberty::attr $body related_pin ""] eq $related && [liberty::attr $body timing_type ""] eq $type} {
-            return [liberty::table [liberty::group $body $table]]
-        }
-    }
-    error "no $type $table from $related"
-}
-
+# The first value of one written dfxtp_1 table, in seconds.
 proc written {text type table} {
-    set pin [lindex [liberty::parse "pin (D) \{\n$text\n\}"] 0]
-    set rows [lindex [constraint_table [liberty::body $pin] CLK $type $table] 2]
-    return [expr {[lindex $rows 0 0] * 1e-9}]
+    set rows [lindex [validate::constraint_table [pin_library $text] sky130_fd_sc_hd__dfxtp_1 D CLK \
+        $type $table 1e-9] 2]
+    return [lindex $rows 0 0]
 }
 
 test second-1.1 {dfxtp_1 works inside its setup and hold and fails 2 ps outside} -body {
     set text [constraint::timing_text dfxtp_1 D]
-    set setup [written $text setup_rising rise_constraint]
-    set hold [written $text hold_rising fall_constraint]
+    set setup [written $text setup_rising rise]
+    set hold [written $text hold_rising fall]
     set setup_search [grid_search $searches D_setup rise 0 0]
     set hold_search [grid_search $searches D_hold fall 0 0]
     set bracket {-1e-9 1e-9}
@@ -907,13 +896,11 @@ test second-1.2 {dfxtp_1 works inside a held-out searched value and fails 2 ps o
 # Probe points between the grid points
 # ------------------------------------------------------------------------------
 
-# The written table of one constraint in the built per-cell file.
+# The written table of one constraint in the built per-cell file, in seconds.
 proc written_table {short pin related type table} {
     set name [dict get [cells::load $short] name]
-    set library [lindex [liberty::parse [util::slurp [util::build lib cells $name.lib]]] 0]
-    set cell [liberty::group [liberty::body $library] cell $name]
-    set pin_group [liberty::group [liberty::body $cell] pin $pin]
-    return [constraint_table [liberty::body $pin_group] $related $type ${table}_constraint]
+    return [validate::constraint_table [validate::library [util::build lib cells $name.lib]] $name \
+        $pin $related $type $table 1e-9]
 }
 
 proc probe_cases {} {
@@ -950,7 +937,7 @@ proc built_value {row} {
     set entry [dict get [cells::load $short] constraints $id]
     lassign [written_table $short [dict get $entry pin] [dict get $entry related] \
         [dict get $entry timing_type] $table] first second rows
-    return [expr {1e3 * [table::lookup $first $second $rows $related $constrained]}]
+    return [expr {1e12 * [table::lookup $first $second $rows [expr {$related * 1e-9}] [expr {$constrained * 1e-9}]]}]
 }
 
 # Each probe point is compared by bilinear interpolation against max(5 %,
