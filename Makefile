@@ -92,7 +92,9 @@ build/check/%.playback.csv: build/lib/cells/$(KIT)%.lib build/pins/clkinv_2.tcl 
 build/check/paths.csv: $(LIBRARY) synth/shift_register.v synth/map.tcl sta/time_shift_register.tcl lib/paths.tcl decks/path.sp
 	$(EXALT) paths $(PRESENT)
 
-build/check/%.jitter.csv: cells/%.tcl build/kit/header.tcl decks/static_shift.sp decks/noise.sp lib/jitter.tcl
+# the closed-form column reads the cell's fit through the model
+build/check/%.jitter.csv: cells/%.tcl build/kit/header.tcl build/fit/%.tcl decks/static_shift.sp decks/noise.sp \
+                          lib/jitter.tcl lib/model.tcl
 	$(EXALT) jitter $*
 
 study: $(patsubst %,build/model/%.csv,$(STUDY)) $(patsubst %,build/check/%.playback.csv,$(STUDY)) \

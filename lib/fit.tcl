@@ -18,7 +18,6 @@ namespace eval fit {
     variable step       0.05
     variable margin     0.1
     variable bound_pct  5.0
-    variable rounds     20
     variable scan       400
     variable golden     120
     variable samples    10
@@ -380,98 +379,89 @@ proc fit::log_fit {vgs ids vt} {
     return [line $xs $ys]
 }
 
-# VT and alpha by least squares on the logarithm over VGS from VT + margin to
-# the supply. The range moves with VT, so the fit repeats until the set of
-# points stops changing, at most rounds times. vgs and ids hold the fitting
-# steps only.
+# VT and alpha by least squares on the logarithm over a VGS range fixed once,
+# from the tangent threshold plus margin up to the supply. A range that
+# followed the fitted VT ratcheted upward on a stacked pull-down, whose
+# current flattens at high VGS. vgs and ids hold the fitting steps only.
 proc fit::alpha_power {vgs ids vdd} {
     variable margin
-    variable rounds
     variable scan
     variable golden
     if {[llength $vgs] != [llength $ids] || [llength $vgs] < 4} {
         error "alpha-power fit needs four or more points, got [llength $vgs] VGS and [llength $ids] currents"
     }
+    # a current that is not positive anywhere would bend the tangent too
     foreach v $vgs i $ids {
         if {![string is double -strict $v] || ![string is double -strict $i]} {
             error "alpha-power fit: garbled point '$v' '$i'"
         }
+        if {$i <= 0} {
+            error "alpha-power fit: current $i at VGS $v is not positive"
+        }
     }
-    set vt [start $vgs $ids]
-    set chosen {}
-    for {set round 0} {$round < $rounds} {incr round} {
-        set xs {}
-        set ys {}
-        foreach v $vgs i $ids {
-            if {$v >= $vt + $margin - 1e-9 && $v <= $vdd + 1e-9} {
-                if {$i <= 0} {
-                    error "alpha-power fit: current $i at VGS $v is not positive"
-                }
-                lappend xs $v
-                lappend ys $i
-            }
+    set tangent [tangent $vgs $ids]
+    set from [expr {$tangent + $margin}]
+    set xs {}
+    set ys {}
+    foreach v $vgs i $ids {
+        if {$v >= $from - 1e-9 && $v <= $vdd + 1e-9} {
+            lappend xs $v
+            lappend ys $i
         }
-        if {[llength $xs] < 4} {
-            error "alpha-power fit: only [llength $xs] points above VT + $margin V"
-        }
-        if {$xs eq $chosen} {
-            break
-        }
-        set chosen $xs
+    }
+    if {[llength $xs] < 4} {
+        error "alpha-power fit: only [llength $xs] points from VGS [format %.3f $from] V to the supply"
+    }
 
-        # coarse scan, then golden section around the best cell
-        set top [expr {[lindex $xs 0] - 1e-6}]
-        set best_vt 0.0
-        set best_sse Inf
-        set cell [expr {$top / $scan}]
-        for {set k 0} {$k <= $scan} {incr k} {
-            set trial [expr {$k * $cell}]
-            set sse [lindex [log_fit $xs $ys $trial] 2]
-            if {$sse < $best_sse} {
-                set best_sse $sse
-                set best_vt $trial
-            }
+    # coarse scan of VT below the range, then golden section around the best cell
+    set top [expr {[lindex $xs 0] - 1e-6}]
+    set best_vt 0.0
+    set best_sse Inf
+    set cell [expr {$top / $scan}]
+    for {set k 0} {$k <= $scan} {incr k} {
+        set trial [expr {$k * $cell}]
+        set sse [lindex [log_fit $xs $ys $trial] 2]
+        if {$sse < $best_sse} {
+            set best_sse $sse
+            set best_vt $trial
         }
-        set low [expr {max(0.0, $best_vt - $cell)}]
-        set high [expr {min($top, $best_vt + $cell)}]
-        set ratio [expr {(sqrt(5.0) - 1) / 2}]
-        for {set k 0} {$k < $golden} {incr k} {
-            set a [expr {$high - $ratio * ($high - $low)}]
-            set b [expr {$low + $ratio * ($high - $low)}]
-            if {[lindex [log_fit $xs $ys $a] 2] < [lindex [log_fit $xs $ys $b] 2]} {
-                set high $b
-            } else {
-                set low $a
-            }
+    }
+    set low [expr {max(0.0, $best_vt - $cell)}]
+    set high [expr {min($top, $best_vt + $cell)}]
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    for {set k 0} {$k < $golden} {incr k} {
+        set a [expr {$high - $ratio * ($high - $low)}]
+        set b [expr {$low + $ratio * ($high - $low)}]
+        if {[lindex [log_fit $xs $ys $a] 2] < [lindex [log_fit $xs $ys $b] 2]} {
+            set high $b
+        } else {
+            set low $a
         }
-        set vt [expr {($low + $high) / 2.0}]
     }
-    if {$round == $rounds} {
-        error "alpha-power fit: the range did not settle in $rounds rounds"
-    }
-    lassign [log_fit $chosen $ys $vt] intercept alpha sse
+    set vt [expr {($low + $high) / 2.0}]
+    lassign [log_fit $xs $ys $vt] intercept alpha sse
     return [dict create vt $vt alpha $alpha scale [expr {exp($intercept)}] \
-        sse $sse points [llength $chosen] first [lindex $chosen 0]]
+        sse $sse points [llength $xs] first [lindex $xs 0] tangent $tangent]
 }
 
-# First VT from the tangent at the largest transconductance. It lies above the
-# alpha-power VT, so the first range starts in strong inversion and the
-# subthreshold tail never enters the fit.
-proc fit::start {vgs ids} {
+# Threshold from the tangent at the largest transconductance, by central
+# differences. A range that starts a margin above it stays clear of the
+# subthreshold tail.
+proc fit::tangent {vgs ids} {
     set best_gm 0.0
-    set start {}
+    set threshold {}
     for {set k 1} {$k < [llength $vgs] - 1} {incr k} {
         set gm [expr {([lindex $ids $k+1] - [lindex $ids $k-1])
                       / ([lindex $vgs $k+1] - [lindex $vgs $k-1])}]
         if {$gm > $best_gm} {
             set best_gm $gm
-            set start [expr {[lindex $vgs $k] - [lindex $ids $k] / $gm}]
+            set threshold [expr {[lindex $vgs $k] - [lindex $ids $k] / $gm}]
         }
     }
-    if {$start eq ""} {
+    if {$threshold eq ""} {
         error "alpha-power fit: the current never rises with VGS"
     }
-    return [expr {max(0.0, $start)}]
+    return [expr {max(0.0, $threshold)}]
 }
 
 # Mean of samples over an evenly spaced axis, by the trapezoid rule.
@@ -552,7 +542,8 @@ proc fit::constants {type shape data vdd} {
     set kr [expr {$idr / ($vdr * $overdrive ** ($alpha / 2.0))}]
     set signed [expr {$type eq "n" ? $vt : -$vt}]
     return [dict create vt $signed alpha $alpha ks $ks kt $kt kr $kr vd0 $vd0 \
-        id0 $id0 idr $idr vdr $vdr first_vgs [dict get $shape first]]
+        id0 $id0 idr $idr vdr $vdr first_vgs [dict get $shape first] \
+        tangent_vt [dict get $shape tangent]]
 }
 
 # ------------------------------------------------------------------------------
@@ -940,6 +931,8 @@ proc fit::run {short} {
 
     set outcome [lindex [pool::run [list [iv_job $name $networks $stage]]] 0]
     set data [iv_data [dict get $outcome values] $vdd]
+    util::write_dict [util::build fit $short.iv.tcl] [dict create cell $name \
+        generated "tclsh exalt.tcl fit $short" networks $data]
 
     # shapes of both networks first, constants from them after
     set shapes {}

@@ -23,17 +23,20 @@ namespace eval model {
     variable noise_share 0.1
     variable categories  {cm cdbn cdbp cl1 cl2 ct}
     variable parameters  {vt alpha ks kt kr vd0}
-    # shares the dissertation gives for its 0.35 um inverter
+    # figures the dissertation gives for its 0.35 um inverter
     variable reference {
         eq6.22_dv   "neglected without a figure"
         eq6.22_dg   "neglected without a figure"
-        eq6.40_k2   "<< 1"
-        eq6.59_2    "< 0.5 %"
-        eq6.59_3    "< 1 %"
-        eq6.59_4    "< 0.3 %"
-        eq6.61_2    "<< (1)"
-        eq6.61_3    "< 1 %"
-        eq6.65_2    "<< (1)"
+        eq6.24_2    "much smaller than the first term"
+        eq6.25_2    "much smaller than the first term"
+        eq6.40_k2   "much less than 1"
+        eq6.58_V2   "not given"
+        eq6.59_2    "below 0.5 %"
+        eq6.59_3    "below 1 %"
+        eq6.59_4    "below 0.3 %"
+        eq6.61_2    "much smaller than (1)"
+        eq6.61_3    "below 1 %"
+        eq6.65_2    "much smaller than (1)"
         eq6.65_3    "insignificant"
     }
 }
@@ -188,6 +191,21 @@ proc model::crossing {pieces level edge} {
         }
     }
     error "closed form never crosses $level V on the $edge edge"
+}
+
+# Region of a half-supply crossing that lies delay after the input's 50 %
+# point: 1 before the switching device turns on, 2 until the ramp ends, 3
+# after it.
+proc model::region {setup delay} {
+    set tau [value $setup tau]
+    set time [expr {$tau / 2.0 + $delay}]
+    if {$time <= [dict get [coefficients $setup 0.0 0.0] on]} {
+        return 1
+    }
+    if {$time <= $tau} {
+        return 2
+    }
+    return 3
 }
 
 # Delay and slew from the closed-form waveform, with the region of the delay.
@@ -387,34 +405,58 @@ proc model::sampled_crossing {times values level edge} {
 # Term sizes
 # ------------------------------------------------------------------------------
 
-# Every term the dissertation neglects, as a share of term (1) in percent, with
-# noise at its largest, |dV| and |dG| = 0.1 Vdd. The coupling terms of eq.
-# (6.22) are taken as the voltage a full noise step couples onto the output,
-# and the term (1) of eq. (6.59) as the sum its text marks. eq. (6.59) is
-# written for LH only, and its HL mirror swaps n and p. k2 tau is a plain
-# share, not a ratio to term (1). Returns term -> {share form}.
-proc model::terms {setup} {
-    variable noise_share
+# Every term the dissertation neglects, at one rail corner. Eq. (6.59) is
+# written for LH only, and its HL mirror swaps n and p. The coupling terms of
+# eq. (6.22) are the voltage a rail shift couples onto the output through the
+# worst region, as a share of term (1) of eq. (6.61) or (6.65). The term that
+# eq. (6.26) drops from eqs. (6.24) and (6.25) is taken at t = tn or tp, where
+# the overshoot is largest, as a ratio to the term kept. Returns term ->
+# {value form}.
+proc model::term_values {setup dv dg} {
     set vdd [value $setup vdd]
     set tau [value $setup tau]
-    set noise [expr {$noise_share * $vdd}]
     set cm1 [value $setup regions 1 share]
     set cm2 [value $setup regions 2 share]
+    set ct1 [value $setup regions 1 ct]
     set ct2 [value $setup regions 2 ct]
-    set main [expr {$vdd * (0.5 + $cm2)}]
     set fall [expr {[value $setup edge] eq "fall"}]
-    set reverse_key [expr {$fall ? "k2p" : "k2n"}]
-
-    # switching network s, opposing network r, both threshold magnitudes
+    set vtn [value $setup n vt]
+    set vtp [value $setup p vt]
     set s [value $setup [expr {$fall ? "n" : "p"}]]
     set r [value $setup [expr {$fall ? "p" : "n"}]]
-    set vts [expr {abs([dict get $s vt])}]
-    set vtr [expr {abs([dict get $r vt])}]
     set as [dict get $s alpha]
     set ar [dict get $r alpha]
-    set on [expr {$vts / $vdd * $tau}]
-    set overdrive [expr {$vdd - $vts}]
+    set coefficients [coefficients $setup $dv $dg]
+    set on [dict get $coefficients on]
+    set reverse_key [expr {$fall ? "k2p" : "k2n"}]
+    set k2 [dict get $coefficients $reverse_key]
+    set k2_nominal [dict get [coefficients $setup 0.0 0.0] $reverse_key]
+    set main [expr {$vdd * (0.5 + $cm2)}]
+    set first [expr {$vdd / 2.0 + $cm2 * $vdd * ($tau - $on) / $tau}]
 
+    # switching threshold with its rail shift, the rail that moves it, and
+    # the noise combinations of eqs. (6.56) and (6.57)
+    if {$fall} {
+        set threshold [expr {$vtn + $dg}]
+        set overdrive [expr {$vdd - $vtn}]
+        set own_shift $dg
+        set v2 [expr {$vdd / 2.0 - (0.5 - $cm1) * ($vtn + $dg) + $dv + $vtp}]
+        set v2_nominal [expr {$vdd / 2.0 - (0.5 - $cm1) * $vtn + $vtp}]
+        set combined [expr {$dv - (0.5 - $cm1) * $dg}]
+        set reverse_base [expr {$vdd + $dv - (1 - $cm1) * ($vtn + $dg) + $vtp}]
+        set stochastic [expr {[dict get $s ks] * $tau / $ct2 * $dg / $vdd * ($overdrive / 2.0) ** $as}]
+    } else {
+        set threshold [expr {abs($vtp + $dv)}]
+        set overdrive [expr {$vdd + $vtp}]
+        set own_shift $dv
+        set v2 [expr {$vdd / 2.0 + (0.5 - $cm1) * ($vtp + $dv) - $dg - $vtn}]
+        set v2_nominal [expr {$vdd / 2.0 + (0.5 - $cm1) * $vtp - $vtn}]
+        set combined [expr {(0.5 - $cm1) * $dv - $dg}]
+        set reverse_base [expr {$vdd + (1 - $cm1) * ($vtp + $dv) - $dg - $vtn}]
+        set stochastic [expr {-[dict get $s ks] * $tau / $ct2 * $dv / $vdd * ($overdrive / 2.0) ** $as}]
+    }
+
+    # eq. (6.22) coupling, largest over the three regions
     set couple_supply 0.0
     set couple_ground 0.0
     foreach region {1 2 3} {
@@ -422,46 +464,102 @@ proc model::terms {setup} {
         set couple_supply [expr {max($couple_supply, abs([dict get $caps cl1] + [dict get $caps cdbp]) / [dict get $caps ct])}]
         set couple_ground [expr {max($couple_ground, abs([dict get $caps cl2] + [dict get $caps cdbn]) / [dict get $caps ct])}]
     }
-    set shares {}
-    dict set shares eq6.22_dv [list [expr {100.0 * $couple_supply * $noise / $main}] written]
-    dict set shares eq6.22_dg [list [expr {100.0 * $couple_ground * $noise / $main}] written]
+    set values {}
+    dict set values eq6.22_dv [list [expr {100.0 * $couple_supply * $dv / $main}] written]
+    dict set values eq6.22_dg [list [expr {100.0 * $couple_ground * $dg / $main}] written]
 
-    # k2 of the reverse device at nominal rails and at the four noise corners
-    set nominal [dict get [coefficients $setup 0.0 0.0] $reverse_key]
-    set largest 0.0
-    set change 0.0
-    foreach dv [list -$noise $noise] {
-        foreach dg [list -$noise $noise] {
-            set rate [dict get [coefficients $setup $dv $dg] $reverse_key]
-            set largest [expr {max($largest, $rate)}]
-            set change [expr {max($change, abs($rate - $nominal))}]
-        }
-    }
-    dict set shares eq6.40_k2 [list [expr {100.0 * $largest * $tau}] written]
+    # region 1 term dropped by eq. (6.26); cm1 cancels in the ratio
+    set dropped [expr {[dict get $r kr] * $tau * [power $reverse_base [expr {$ar / 2.0}]] * $threshold / ($ct1 * $vdd)}]
+    dict set values [expr {$fall ? "eq6.24_2" : "eq6.25_2"}] [list $dropped written]
 
-    set first [expr {$vdd / 2.0 + $cm2 * $vdd * ($tau - $on) / $tau}]
-    set second [expr {[dict get $s ks] / $ct2 * ($overdrive / 2.0) ** $as * ($tau - $on) * $as * $noise / $overdrive}]
-    set lead [expr {abs($cm1) * ($vts + $noise)}]
-    set third [expr {$lead * $nominal * ($tau - $on)}]
-    # eq. (6.56) and (6.57) expand k2 about V2, which is undefined when V2 is
-    # below zero, so the exact change of k2 over the noise range stands in
-    set knee [expr {$vdd / 2.0 - (0.5 - $cm1) * $vts - $vtr}]
-    if {$knee > 0} {
-        set fourth [expr {$lead * [dict get $r kr] * $knee ** ($ar / 2.0 - 1) * ($tau - $on) * $ar / (2.0 * $ct2)
-                          * $noise * (1 + abs(0.5 - $cm1))}]
+    dict set values eq6.40_k2 [list [expr {$k2 * $tau}] written]
+    dict set values eq6.58_V2 [list $v2 written]
+
+    # eq. (6.59)
+    set lead [expr {$cm1 * $threshold}]
+    set second [expr {[dict get $s ks] / $ct2 * ($overdrive / 2.0) ** $as * ($tau - $on) * $as * $own_shift / $overdrive}]
+    set third [expr {$lead * $k2_nominal * ($tau - $on)}]
+    # the expansion of eqs. (6.56) and (6.57) about V2 is undefined when V2 is
+    # not above zero, so the exact change of k2 stands in
+    if {$v2_nominal > 0} {
+        set fourth [expr {$lead * [dict get $r kr] * $v2_nominal ** ($ar / 2.0 - 1) * ($tau - $on) * $ar / (2.0 * $ct2) * $combined}]
         set form written
     } else {
-        set fourth [expr {$lead * $change * ($tau - $on)}]
+        set fourth [expr {$lead * ($k2 - $k2_nominal) * ($tau - $on)}]
         set form exact
     }
-    dict set shares eq6.59_2 [list [expr {100.0 * $second / $first}] written]
-    dict set shares eq6.59_3 [list [expr {100.0 * $third / $first}] written]
-    dict set shares eq6.59_4 [list [expr {100.0 * $fourth / $first}] $form]
+    dict set values eq6.59_2 [list [expr {100.0 * $second / $first}] written]
+    dict set values eq6.59_3 [list [expr {100.0 * $third / $first}] written]
+    dict set values eq6.59_4 [list [expr {100.0 * $fourth / $first}] $form]
 
+    # eq. (6.61) or (6.65); term (2) carries the signed threshold
     set equation [expr {$fall ? "eq6.61" : "eq6.65"}]
-    dict set shares ${equation}_2 [list [expr {100.0 * abs($cm1 - $cm2) * ($vts + $noise) / $main}] written]
-    dict set shares ${equation}_3 [list [expr {100.0 * [dict get $s ks] * $tau / $ct2 * $noise / $vdd * ($overdrive / 2.0) ** $as / $main}] written]
-    return $shares
+    set signed [expr {$fall ? $vtn + $dg : $vtp + $dv}]
+    dict set values ${equation}_2 [list [expr {100.0 * $signed * ($cm1 - $cm2) / $main}] written]
+    dict set values ${equation}_3 [list [expr {100.0 * $stochastic / $main}] written]
+    return $values
+}
+
+# What each term's value is, and its unit.
+proc model::term_quantity {term edge} {
+    set main [expr {$edge eq "fall" ? "(6.61)" : "(6.65)"}]
+    switch -glob -- $term {
+        eq6.22_*  { return [list "share of term (1) of eq. $main" %] }
+        eq6.24_2 - eq6.25_2 { return [list "ratio to the kept term cm1 dVin/dt at the end of region 1" ratio] }
+        eq6.40_k2 { return [list "[expr {$edge eq "fall" ? "k2p" : "k2n"}] tau of the reverse network" 1] }
+        eq6.58_V2 { return [list "[expr {$edge eq "fall" ? "V2p" : "V2n"}] (the reverse network is off in region 2 below 0 V)" V] }
+        eq6.59_*  { return [list "share of term (1) of eq. (6.59)" %] }
+        eq6.6[15]_* { return [list "share of term (1) of eq. $main" %] }
+    }
+    error "unknown term $term"
+}
+
+# The entry of largest magnitude, the first of equal ones. entries holds
+# {corner value} pairs.
+proc model::largest {entries} {
+    set best {}
+    foreach entry $entries {
+        lassign $entry corner value
+        if {![string is double -strict $value]} {
+            error "term value '$value' at corner $corner is not a number"
+        }
+        if {$best eq "" || abs($value) > abs([lindex $best 1])} {
+            set best $entry
+        }
+    }
+    if {$best eq ""} {
+        error "no corner to pick a largest term from"
+    }
+    return $best
+}
+
+# Each term at nominal rails and at the rail corner, of the four with dV and
+# dG at 0.1 Vdd in size, where it is largest. Returns a list of rows.
+proc model::terms {setup} {
+    variable noise_share
+    variable reference
+    set noise [expr {$noise_share * [value $setup vdd]}]
+    set edge [value $setup edge]
+    set nominal [term_values $setup 0.0 0.0]
+    set corners {}
+    foreach dv [list -$noise $noise] {
+        foreach dg [list -$noise $noise] {
+            dict set corners [format %+.2f/%+.2f $dv $dg] [term_values $setup $dv $dg]
+        }
+    }
+    set rows {}
+    foreach term [lsort [dict keys $nominal]] {
+        set entries {}
+        dict for {corner values} $corners {
+            lappend entries [list $corner [lindex [dict get $values $term] 0]]
+        }
+        lassign [largest $entries] corner at_corner
+        lassign [term_quantity $term $edge] quantity unit
+        lappend rows [dict create term $term quantity $quantity unit $unit \
+            nominal [lindex [dict get $nominal $term] 0] corner $corner at_corner $at_corner \
+            form [lindex [dict get $corners $corner $term] 1] reference [dict get $reference $term]]
+    }
+    return $rows
 }
 
 # ------------------------------------------------------------------------------
@@ -577,7 +675,7 @@ proc model::worst {rows key} {
 
 proc model::columns {} {
     return {
-        edge slew_ps %.3f tau_ps %.3f spice_delay_ps %.3f closed_delay_ps %.3f closed_delay_error_pct %.2f
+        edge slew_ps %.3f tau_ps %.3f spice_delay_ps %.3f region %d closed_delay_ps %.3f closed_delay_error_pct %.2f
         closed_region %d numerical_delay_ps %.3f numerical_delay_error_pct %.2f
         simplified_delay_ps %.3f simplified_delay_error_pct %.2f
         spice_slew_ps %.3f closed_slew_ps %.3f closed_slew_error_pct %.2f
@@ -604,7 +702,6 @@ proc model::csv {short rows} {
 }
 
 proc model::terms_csv {} {
-    variable reference
     set cells {}
     set lines {}
     foreach short [cells::all] {
@@ -615,16 +712,25 @@ proc model::terms_csv {} {
         lappend cells $short
         set data [util::read_dict $path]
         foreach row [dict get $data rows] {
-            dict with row {}
-            dict for {term entry} $shares {
-                lassign $entry share form
-                lappend lines [format "%s,%s,%.3f,%s,%.4g,%s,%s" $short $edge [expr {$slew * 1e12}] \
-                    $term $share $form [dict get $reference $term]]
+            if {![dict exists $row terms] || [llength [dict get $row terms]] == 0} {
+                error "$path has a row without terms"
+            }
+            foreach entry [dict get $row terms] {
+                foreach key {term quantity unit nominal corner at_corner form reference} {
+                    if {![dict exists $entry $key]} {
+                        error "$path has a term without $key"
+                    }
+                }
+                dict with entry {}
+                lappend lines [format "%s,%s,%.3f,%s,%s,%s,%.4g,%s,%.4g,%s,%s" $short [dict get $row edge] \
+                    [expr {[dict get $row slew] * 1e12}] $term $quantity $unit [expr {$nominal + 0.0}] $corner \
+                    [expr {$at_corner + 0.0}] \
+                    $form $reference]
             }
         }
     }
     set header [list "# terms.csv : generated by \"tclsh exalt.tcl model\" for [join $cells]" \
-        "cell,edge,slew_ps,term,share_pct,form,dissertation_0.35um"]
+        "cell,edge,slew_ps,term,quantity,unit,nominal,corner_dv_dg_v,at_corner,form,dissertation_0.35um"]
     return "[join [concat $header $lines] \n]\n"
 }
 
@@ -658,6 +764,7 @@ proc model::run {short} {
             set row [dict create edge $edge slew_ps [expr {$slew * 1e12}] \
                 tau_ps [expr {[value $setup tau] * 1e12}] \
                 spice_delay_ps [expr {[dict get $spice delay] * 1e12}] \
+                region [region $setup [dict get $spice delay]] \
                 closed_delay_ps [expr {[dict get $closed delay] * 1e12}] \
                 closed_delay_error_pct [error_pct [dict get $closed delay] [dict get $spice delay]] \
                 closed_region [dict get $closed region] \
@@ -671,7 +778,7 @@ proc model::run {short} {
                 numerical_slew_ps [expr {[dict get $numerical slew] * 1e12}] \
                 numerical_slew_error_pct [error_pct [dict get $numerical slew] [dict get $spice slew]]]
             lappend rows $row
-            lappend term_rows [dict create edge $edge slew $slew shares [terms $setup]]
+            lappend term_rows [dict create edge $edge slew $slew terms [terms $setup]]
         }
     }
 

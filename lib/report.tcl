@@ -208,9 +208,33 @@ proc report::arc_worsts {shorts} {
     return $worsts
 }
 
+# Signed worst, median magnitude and count of one model's delay errors over
+# the given rows, the worst named by cell, edge and slew.
+proc report::model_figures {rows key} {
+    if {[llength $rows] == 0} {
+        return [dict create count 0]
+    }
+    set worst {}
+    set values {}
+    foreach row $rows {
+        set value [dict get $row $key]
+        if {![util::is_number $value]} {
+            error "model row of [dict get $row cell] has no number for $key"
+        }
+        lappend values $value
+        if {$worst eq "" || abs($value) > abs([dict get $worst $key])} {
+            set worst $row
+        }
+    }
+    lassign [figure $values] largest median
+    return [dict create count [llength $values] median $median worst [dict get $worst $key] \
+        cell [dict get $worst cell] edge [dict get $worst edge] slew_ps [dict get $worst slew_ps] values $values]
+}
+
+# Delay errors of the three models over every point and over the points whose
+# ngspice output crosses half supply in region 3, after the input ramp.
 proc report::model_section {shorts} {
-    set closed {}
-    set numerical {}
+    set rows {}
     set found {}
     foreach short $shorts {
         set path [util::build model $short.csv]
@@ -219,20 +243,46 @@ proc report::model_section {shorts} {
         }
         lappend found $short
         foreach row [csv_rows $path] {
-            lappend closed [dict get $row closed_delay_error_pct]
-            lappend numerical [dict get $row numerical_delay_error_pct]
+            foreach key {region closed_region} {
+                if {![dict exists $row $key] || [dict get $row $key] ni {1 2 3}} {
+                    error "$path: a row has no $key of 1, 2 or 3"
+                }
+            }
+            lappend rows [dict set row cell $short]
         }
     }
     set result [dict create cells $found]
     if {[llength $found] == 0} {
         return $result
     }
-    foreach {key values} [list closed $closed numerical $numerical] {
-        lassign [figure $values] worst median
-        dict set result $key [dict create worst $worst median $median count [llength $values]]
-        util::spit [util::build report model_$key.svg] [svg "$key delay error" $values -50 50 "error in %"]
+    set late {}
+    set differ 0
+    foreach row $rows {
+        if {[dict get $row region] == 3} {
+            lappend late $row
+        }
+        if {[dict get $row region] != [dict get $row closed_region]} {
+            incr differ
+        }
+    }
+    dict set result differ $differ
+    foreach key {closed simplified numerical} {
+        set all [model_figures $rows ${key}_delay_error_pct]
+        dict set result $key all $all
+        dict set result $key region3 [model_figures $late ${key}_delay_error_pct]
+        util::spit [util::build report model_$key.svg] [svg "$key delay error" [dict get $all values] -50 50 "error in %"]
     }
     return $result
+}
+
+# One table line of model figures.
+proc report::model_line {label entry svg} {
+    if {[dict get $entry count] == 0} {
+        return "| $label | 0 | no point | | | $svg |"
+    }
+    return [format "| %s | %d | %+.1f %% | %s %s %.1f ps | %.1f %% | %s |" $label [dict get $entry count] \
+        [dict get $entry worst] [dict get $entry cell] [dict get $entry edge] [dict get $entry slew_ps] \
+        [dict get $entry median] $svg]
 }
 
 proc report::kit_median {} {
@@ -304,13 +354,12 @@ proc report::run {shorts} {
     if {[llength [dict get $model cells]] == 0} {
         lappend lines "No model results were found." ""
     } else {
-        lappend lines "The clock stage delay of each model is compared with ngspice at the stage's own output node ([join [dict get $model cells] {, }])." ""
-        lappend lines "| model | points | worst error | median error | histogram |"
-        lappend lines "|-------|--------|-------------|--------------|-----------|"
-        foreach key {closed numerical} {
-            set entry [dict get $model $key]
-            lappend lines [format "| %s | %d | %.1f %% | %.1f %% | model_%s.svg |" $key [dict get $entry count] \
-                [dict get $entry worst] [dict get $entry median] $key]
+        lappend lines "The clock stage delay of each model is compared with ngspice at the stage's own output node ([join [dict get $model cells] {, }]). A point is in region 3 when the ngspice output crosses half supply after the input ramp ends, where eqs. (6.51), (6.52) and (6.62) to (6.68) hold. Region 2 points are scored from the region 2 solution, eqs. (6.35) to (6.44). The closed form crosses in another region than ngspice at [dict get $model differ] points. The worst error is signed, and the median is that of the magnitudes." ""
+        lappend lines "| model | points | worst error | worst at | median error | histogram |"
+        lappend lines "|-------|--------|-------------|----------|--------------|-----------|"
+        foreach key {closed simplified numerical} {
+            lappend lines [model_line "$key, all points" [dict get $model $key all] model_$key.svg]
+            lappend lines [model_line "$key, region 3" [dict get $model $key region3] -]
         }
         lappend lines ""
     }
@@ -318,9 +367,9 @@ proc report::run {shorts} {
     lappend lines "## 4. Term sizes" ""
     set terms [util::build model terms.csv]
     if {[file exists $terms]} {
-        lappend lines "The terms that the dissertation neglects are given as a share of term (1), at each cell's fastest held-out slew, beside the dissertation's 0.35 um figure." ""
-        lappend lines "| cell | edge | term | share on sky130 | dissertation |"
-        lappend lines "|------|------|------|-----------------|--------------|"
+        lappend lines "Every term that the dissertation neglects is given below at each cell's fastest held-out slew, at nominal rails and at the rail corner (dV and dG, each 0.1 Vdd in size) where it is largest, beside the dissertation's 0.35 um figure. The quantity column says what each value is." ""
+        lappend lines "| cell | edge | term | quantity | nominal | corner dV/dG (V) | at corner | dissertation |"
+        lappend lines "|------|------|------|----------|---------|------------------|-----------|--------------|"
         set fastest {}
         foreach row [csv_rows $terms] {
             set key [list [dict get $row cell] [dict get $row edge]]
@@ -333,8 +382,11 @@ proc report::run {shorts} {
             if {[dict get $row slew_ps] != [dict get $fastest $key]} {
                 continue
             }
-            lappend lines [format "| %s | %s | %s | %s %% | %s |" [dict get $row cell] [dict get $row edge] \
-                [dict get $row term] [dict get $row share_pct] [dict get $row dissertation_0.35um]]
+            set unit [dict get $row unit]
+            set suffix [expr {$unit in {% V} ? " $unit" : ""}]
+            lappend lines [format "| %s | %s | %s | %s | %s%s | %s | %s%s | %s |" [dict get $row cell] [dict get $row edge] \
+                [dict get $row term] [dict get $row quantity] [dict get $row nominal] $suffix \
+                [dict get $row corner_dv_dg_v] [dict get $row at_corner] $suffix [dict get $row dissertation_0.35um]]
         }
         lappend lines ""
     } else {

@@ -140,22 +140,37 @@ test fit-3.2 {VT and alpha are recovered from synthetic data} -body {
          [format %.6e [dict get $result scale]]
 } -result {0.450000 1.300000 2.000000e-04}
 
+# The tangent is taken at 1.75 V, where the central difference is largest:
+# gm = 5e-5 (1.1^1.8 - 1.0^1.8) / 0.1 = 9.360e-5 A/V and ID = 5e-5 1.05^1.8 =
+# 5.459e-5 A, so the tangent meets zero at 1.75 - 0.583 = 1.167 V and the
+# range starts at the first step at or above 1.267 V.
 test fit-3.3 {a second law with a higher alpha is recovered too} -body {
     lassign [synthetic 5e-5 0.70 1.8] vgs ids
     set result [fit::alpha_power $vgs $ids 1.8]
-    list [format %.6f [dict get $result vt]] [format %.6f [dict get $result alpha]] [dict get $result first]
-} -result {0.700000 1.800000 0.8}
+    list [format %.6f [dict get $result vt]] [format %.6f [dict get $result alpha]] [dict get $result first] \
+         [format %.3f [dict get $result tangent]]
+} -result {0.700000 1.800000 1.3 1.167}
 
-test fit-3.4 {the range settles in three rounds, so two is just past the limit} -body {
-    lassign [synthetic 2e-4 0.45 1.3] vgs ids
-    set saved $fit::rounds
-    set fit::rounds 2
+# An exponential current exp(VGS / c) has its tangent at 1.75 V, a distance
+# of 0.05 / sinh(0.05 / c) below: 1.502 V for c = 0.25 V, so four points from
+# 1.65 V remain, and 1.552 V for c = 0.2 V, which leaves three.
+proc exponential {c} {
+    set vgs {}
+    set ids {}
+    for {set k 0} {$k <= 36} {incr k} {
+        lappend vgs [expr {$k * 0.05}]
+        lappend ids [expr {1e-12 * exp($k * 0.05 / $c)}]
+    }
+    return [list $vgs $ids]
+}
+
+test fit-3.4 {a range of four points fits, three points are just past the limit} -body {
+    lassign [exponential 0.25] vgs ids
+    set four [fit::alpha_power $vgs $ids 1.8]
+    lassign [exponential 0.2] vgs ids
     set code [catch {fit::alpha_power $vgs $ids 1.8} message]
-    set fit::rounds 3
-    set vt [format %.6f [dict get [fit::alpha_power $vgs $ids 1.8] vt]]
-    set fit::rounds $saved
-    list $code $message $vt
-} -result {1 {alpha-power fit: the range did not settle in 2 rounds} 0.450000}
+    list [dict get $four points] [format %.2f [dict get $four first]] $code $message
+} -result {4 1.65 1 {alpha-power fit: only 3 points from VGS 1.652 V to the supply}}
 
 test fit-3.5 {a garbled current fails} -body {
     lassign [synthetic 2e-4 0.45 1.3] vgs ids
@@ -166,10 +181,56 @@ test fit-3.6 {too few points fail} -body {
     fit::alpha_power {1.0 1.2 1.4} {1e-5 2e-5 3e-5} 1.8
 } -returnCodes error -result {alpha-power fit needs four or more points, got 3 VGS and 3 currents}
 
-test fit-3.7 {a negative current inside the range fails} -body {
+test fit-3.7 {a negative current anywhere in the sweep fails} -body {
     lassign [synthetic 2e-4 0.45 1.3] vgs ids
     fit::alpha_power $vgs [lreplace $ids 30 30 -1e-6] 1.8
-} -returnCodes error -match glob -result {*is not positive}
+} -returnCodes error -result {alpha-power fit: current -1e-6 at VGS 1.5 is not positive}
+
+# The NAND2 pull-down of dlclkp_2, whose upper device flattens the current at
+# high VGS. A range that followed the fitted VT ratcheted up on this sweep to
+# VT = 1.339 V and alpha = 0.167 from 8 points. By hand the largest central
+# difference is at 1.2 V, (59.029 - 44.379) uA / 0.1 V = 146.5 uA/V with ID =
+# 51.69 uA, so the tangent meets zero at 1.2 - 0.3529 = 0.8472 V and the fit
+# takes the 18 steps from 0.95 V. A separate least-squares search of the same
+# 18 points (a 20,001-point VT scan, then a finer one) gave VT = 0.86863 V and
+# alpha = 0.80192.
+proc nand_sweep {} {
+    set data [util::read_dict [file join $::here cases dlclkp_2_nand_iv.tcl]]
+    lassign [fit::split_grid [dict get $data grid] [dict get $data gate]] fitting
+    set vgs {}
+    set ids {}
+    foreach {v i} $fitting {
+        lappend vgs $v
+        lappend ids $i
+    }
+    return [list $vgs $ids]
+}
+
+test fit-3.8 {the stacked pull-down fits over a fixed range, VT as by hand} -body {
+    lassign [nand_sweep] vgs ids
+    set result [fit::alpha_power $vgs $ids 1.8]
+    list [format %.4f [dict get $result tangent]] [dict get $result first] [dict get $result points] \
+         [expr {abs([dict get $result vt] - 0.86863) < 2e-4}] \
+         [expr {abs([dict get $result alpha] - 0.80192) < 1e-3}] [expr {[dict get $result vt] < 1.0}]
+} -result {0.8472 0.95 18 1 1 1}
+
+test fit-3.9 {the fitted VT of the stacked pull-down is a least-squares minimum} -body {
+    lassign [nand_sweep] vgs ids
+    set result [fit::alpha_power $vgs $ids 1.8]
+    set xs [lrange $vgs end-17 end]
+    set ys [lrange $ids end-17 end]
+    set vt [dict get $result vt]
+    set at [lindex [fit::log_fit $xs $ys $vt] 2]
+    list [expr {[lindex [fit::log_fit $xs $ys [expr {$vt - 0.002}]] 2] > $at}] \
+         [expr {[lindex [fit::log_fit $xs $ys [expr {$vt + 0.002}]] 2] > $at}]
+} -result {1 1}
+
+test fit-3.10 {the whole stacked network fits with constants and passes to the model} -body {
+    set data [util::read_dict [file join $::here cases dlclkp_2_nand_iv.tcl]]
+    set constants [fit::constants n [fit::shape $data 1.8] $data 1.8]
+    list [format %.3f [dict get $constants vt]] [format %.3f [dict get $constants alpha]] \
+         [format %.3f [dict get $constants tangent_vt]] [dict get $constants first_vgs]
+} -result {0.869 0.802 0.847 0.95}
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -262,12 +323,15 @@ test fit-5.7 {no saturated item is no verdict} -body {
     fit::judge [list [fit::item n 1.7 0.9 1e-4 1.0e-4 0]]
 } -returnCodes error -result {fit check: no held-out point in saturation}
 
+# The tangent of this law is at 1.75 - 1.40644 / 1.40610 = 0.7498 V, so the
+# range starts at 0.85 V and the held-out points run from 0.875 V to 1.775 V,
+# 19 at each VDS.
 test fit-5.8 {held-out VGS start between the first two fitting steps} -body {
     set data [network_data 2e-4 0.45 1.3]
     set constants [fit::constants n [fit::shape $data 1.8] $data 1.8]
     set items [fit::check n $constants $data 1.8]
-    list [dict get $constants first_vgs] [format %.3f [dict get [lindex $items 0] vgs]] [llength $items]
-} -result {0.55 0.575 50}
+    list [format %.2f [dict get $constants first_vgs]] [format %.3f [dict get [lindex $items 0] vgs]] [llength $items]
+} -result {0.85 0.875 38}
 
 test fit-5.9 {an exact law passes its own check} -body {
     set data [network_data 2e-4 0.45 1.3]
@@ -406,19 +470,20 @@ test fit-7.2 {alpha exchanged in a copy fails the fit check of the n network} -c
 # Listed misses guard the rest of each network
 # ------------------------------------------------------------------------------
 
-test fit-8.1 {a p point at Vdd outside the listed VGS range stops the stage} -body {
+test fit-8.1 {a dlclkp_2 n point at Vdd outside the listed VGS range stops the stage} -body {
     set rows [check::pending_rows]
-    set listed [fit::item p 1.375 1.8 100e-6 93e-6 1]
-    set other  [fit::item p 1.675 1.8 100e-6 93e-6 1]
-    fit::unlisted dfxtp_1 [list $listed $other] $rows
-} -result {fit/dfxtp_1/p/vds_1.800/vgs_1.675}
+    set listed [fit::item n 1.425 1.8 100e-6 87e-6 1]
+    set above  [fit::item n 1.775 1.8 100e-6 93e-6 1]
+    set below  [fit::item n 1.025 1.8 100e-6 93e-6 1]
+    fit::unlisted dlclkp_2 [list $listed $above $below] $rows
+} -result {fit/dlclkp_2/n/vds_1.800/vgs_1.775 fit/dlclkp_2/n/vds_1.800/vgs_1.025}
 
-test fit-8.2 {an n point at Vdd is listed nowhere, in either item order} -body {
+test fit-8.2 {no point at Vdd of an inverter stage is listed, in either item order} -body {
     set rows [check::pending_rows]
     set n [fit::item n 1.375 1.8 100e-6 94e-6 1]
     set p [fit::item p 1.375 1.8 100e-6 93e-6 1]
     list [fit::unlisted clkinv_2 [list $n $p] $rows] [fit::unlisted clkinv_2 [list $p $n] $rows]
-} -result {fit/clkinv_2/n/vds_1.800/vgs_1.375 fit/clkinv_2/n/vds_1.800/vgs_1.375}
+} -result {{fit/clkinv_2/n/vds_1.800/vgs_1.375 fit/clkinv_2/p/vds_1.800/vgs_1.375} {fit/clkinv_2/p/vds_1.800/vgs_1.375 fit/clkinv_2/n/vds_1.800/vgs_1.375}}
 
 test fit-8.3 {the half-supply points stand on their group rows} -body {
     fit::unlisted clkinv_2 [list [fit::item n 0.925 0.9 30e-6 44e-6 1]] [check::pending_rows]

@@ -198,33 +198,121 @@ test model-5.3 {signs: supply slows the fall, ground speeds the rise} -body {
 # Term sizes
 # ------------------------------------------------------------------------------
 
-# Hand calculation of term (2) of eq. (6.61): |cm1 - cm2| (VTn + 0.18) over
-# Vdd (1/2 + cm2).
-test model-6.1 {term (2) of eq. (6.61) by hand} -body {
+proc term_row {rows name} {
+    foreach row $rows {
+        if {[dict get $row term] eq $name} {
+            return $row
+        }
+    }
+    error "no term $name"
+}
+
+# Hand calculation of term (2) of eq. (6.61): (VTn + dG)(cm1 - cm2) over
+# Vdd (1/2 + cm2). cm1 - cm2 is positive, so it is largest at dG = +0.18 V,
+# and as it does not depend on dV the first such corner is named.
+test model-6.1 {term (2) of eq. (6.61) by hand, nominal and at its corner} -body {
     set cm1 [expr {2.18816e-15 / 6.01611e-15}]
     set cm2 [expr {1.43913e-15 / 5.08207e-15}]
-    set hand [expr {100 * abs($cm1 - $cm2) * (0.762225 + 0.18) / (1.8 * (0.5 + $cm2))}]
-    set share [lindex [dict get [model::terms [model::setup $fit fall 16.5253e-12]] eq6.61_2] 0]
-    list [format %.3f $hand] [expr {abs($share - $hand) < 1e-3}]
-} -result {5.383 1}
+    set nominal [expr {100 * ($cm1 - $cm2) * 0.762225 / (1.8 * (0.5 + $cm2))}]
+    set corner [expr {100 * ($cm1 - $cm2) * (0.762225 + 0.18) / (1.8 * (0.5 + $cm2))}]
+    set row [term_row [model::terms [model::setup $fit fall 16.5253e-12]] eq6.61_2]
+    list [format %.3f $nominal] [format %.3f $corner] [dict get $row corner] \
+         [expr {abs([dict get $row nominal] - $nominal) < 1e-3}] [expr {abs([dict get $row at_corner] - $corner) < 1e-3}]
+} -result {4.355 5.383 -0.18/+0.18 1 1}
 
+# The coupling of a supply step is the same at both dG corners, so the first
+# of the four, dV = -0.18 V and dG = -0.18 V, is named.
 test model-6.2 {the supply coupling of eq. (6.22) takes the largest region in either order} -body {
     set setup [saturated_setup]
     dict set setup regions 1 cl1 1.0e-15
     dict set setup regions 3 cl1 4.0e-15
-    set forward [lindex [dict get [model::terms $setup] eq6.22_dv] 0]
+    set forward [term_row [model::terms $setup] eq6.22_dv]
     set first [dict get $setup regions 1]
     dict set setup regions 1 [dict get $setup regions 3]
     dict set setup regions 3 $first
-    set backward [lindex [dict get [model::terms $setup] eq6.22_dv] 0]
+    set backward [term_row [model::terms $setup] eq6.22_dv]
     set hand [expr {100 * 4.0 / 5.0 * 0.18 / 0.9}]
-    list [format %.3f $forward] [format %.3f $backward] [format %.3f $hand]
-} -result {16.000 16.000 16.000}
+    list [format %.3f [dict get $forward at_corner]] [format %.3f [dict get $backward at_corner]] \
+         [format %.3f $hand] [dict get $forward corner] [dict get $forward nominal]
+} -result {-16.000 -16.000 16.000 -0.18/-0.18 0.0}
 
 test model-6.3 {the fall edge reports the LH terms, the rise edge the HL terms} -body {
-    list [lsort [dict keys [model::terms [model::setup $fit fall 16.5253e-12]]]] \
-         [lsort [dict keys [model::terms [model::setup $fit rise 16.5253e-12]]]]
-} -result {{eq6.22_dg eq6.22_dv eq6.40_k2 eq6.59_2 eq6.59_3 eq6.59_4 eq6.61_2 eq6.61_3} {eq6.22_dg eq6.22_dv eq6.40_k2 eq6.59_2 eq6.59_3 eq6.59_4 eq6.65_2 eq6.65_3}}
+    set names {}
+    foreach edge {fall rise} {
+        lappend names [lmap row [model::terms [model::setup $fit $edge 16.5253e-12]] {dict get $row term}]
+    }
+    set names
+} -result {{eq6.22_dg eq6.22_dv eq6.24_2 eq6.40_k2 eq6.58_V2 eq6.59_2 eq6.59_3 eq6.59_4 eq6.61_2 eq6.61_3} {eq6.22_dg eq6.22_dv eq6.25_2 eq6.40_k2 eq6.58_V2 eq6.59_2 eq6.59_3 eq6.59_4 eq6.65_2 eq6.65_3}}
+
+# Hand calculation of the region 1 term that eq. (6.26) drops from eq. (6.24),
+# at t = tn and nominal rails, against the kept cm1 Vdd / tau:
+# Krp tau (Vdd - (1 - cm1) VTn + VTp)^(alphap / 2) VTn / (Ct1 Vdd). With cm1 =
+# 0.363716 the base is 1.8 - 0.484992 - 0.809732 = 0.505276 V, its power
+# 0.809472 is 0.575400, and 6.24551e-4 x 27.5422e-12 x 0.575400 x 0.762225 /
+# (6.016112e-15 x 1.8) = 0.6967.
+test model-6.4 {the dropped region 1 term by hand, and the rise edge differs} -body {
+    set tau [expr {16.5253e-12 / 0.6}]
+    set cm1 [expr {2.1881577e-15 / 6.016112406e-15}]
+    set base [expr {1.8 - (1 - $cm1) * 0.7622252 - 0.8097317}]
+    set hand [expr {6.24551e-4 * $tau * $base ** (1.6189441 / 2) * 0.7622252 / (6.016112406e-15 * 1.8)}]
+    set fall [term_row [model::terms [model::setup $fit fall 16.5253e-12]] eq6.24_2]
+    set rise [term_row [model::terms [model::setup $fit rise 16.5253e-12]] eq6.25_2]
+    list [format %.4f $hand] [expr {abs([dict get $fall nominal] - $hand) < 1e-4}] \
+         [expr {abs([dict get $rise nominal] - $hand) > 0.05}]
+} -result {0.6967 1 1}
+
+# V2p of eq. (6.58) by hand: 0.9 - (0.5 - 0.363716) 0.762225 - 0.809732 =
+# -0.013611 V, so k2p is 0 at nominal rails. At dV = +0.18 V and dG = -0.18 V
+# it is 0.9 - 0.136284 x 0.582225 + 0.18 - 0.809732 = +0.190918 V, the corner
+# where k2p tau is largest.
+test model-6.5 {V2 and k2 tau at nominal rails and at their named corners} -body {
+    set rows [model::terms [model::setup $fit fall 16.5253e-12]]
+    set v2 [term_row $rows eq6.58_V2]
+    set k2 [term_row $rows eq6.40_k2]
+    set tau [expr {16.5253e-12 / 0.6}]
+    set ct2 [dict get $fit capacitance fall regions 2 ct]
+    set hand [expr {6.24551e-4 / $ct2 * 0.190918 ** (1.6189441 / 2) * $tau}]
+    list [format %.6f [dict get $v2 nominal]] [dict get $k2 nominal] [dict get $k2 corner] \
+         [expr {abs([dict get $k2 at_corner] - $hand) < 1e-3 * $hand}] [dict get $v2 corner]
+} -result {-0.013611 0.0 +0.18/-0.18 1 -0.18/+0.18}
+
+test model-6.6 {the largest term is picked in either order, the first of equal ones} -body {
+    list [model::largest {{a 1.0} {b -3.0} {c 2.0}}] [model::largest {{c 2.0} {b -3.0} {a 1.0}}] \
+         [model::largest {{a -2.0} {b 2.0}}]
+} -result {{b -3.0} {b -3.0} {a -2.0}}
+
+test model-6.7 {a garbled term value fails, and no corner fails} -body {
+    list [catch {model::largest {{a 1.0} {b nan?}}} message] $message \
+         [catch {model::largest {}} message] $message
+} -result {1 {term value 'nan?' at corner b is not a number} 1 {no corner to pick a largest term from}}
+
+test model-6.8 {a term file without a key fails} -body {
+    util::spit [file join $scratch model dlxtp_1.terms.tcl] \
+        "cell x\nrows {{edge fall slew 1e-11 terms {{term eq6.22_dv quantity q unit % nominal 0}}}}\n"
+    set code [catch {model::terms_csv} message]
+    file delete [file join $scratch model dlxtp_1.terms.tcl]
+    list $code $message
+} -returnCodes ok -match glob -result {1 {*dlxtp_1.terms.tcl has a term without corner}}
+
+# ------------------------------------------------------------------------------
+# Region of a crossing
+# ------------------------------------------------------------------------------
+
+# For the fall edge at 16.5253 ps, tau = 27.5422 ps and tn = 0.762225 / 1.8
+# tau = 11.6629 ps, so a delay of tau / 2 - 2.1082 ps crosses at tn.
+test model-9.1 {a crossing just past the ramp is region 3, at its end region 2} -body {
+    set setup [model::setup $fit fall 16.5253e-12]
+    set tau [dict get $setup tau]
+    list [model::region $setup [expr {$tau / 2 + 1e-15}]] [model::region $setup [expr {$tau / 2}]] \
+         [model::region $setup [expr {$tau / 2 - 1e-15}]]
+} -result {3 2 2}
+
+test model-9.2 {a crossing before the device turns on is region 1, just after it region 2} -body {
+    set setup [model::setup $fit fall 16.5253e-12]
+    set tau [dict get $setup tau]
+    set on [expr {0.7622252 / 1.8 * $tau}]
+    list [model::region $setup [expr {$on - $tau / 2 - 1e-15}]] [model::region $setup [expr {$on - $tau / 2 + 1e-15}]]
+} -result {1 2}
 
 # ------------------------------------------------------------------------------
 # Worst pick and inputs
@@ -295,10 +383,11 @@ test model-8.1 {numerical delay of clkinv_2 within 25 % of ngspice at the steepe
     }
     model::run clkinv_2
     set result {}
-    set lines [lrange [split [string trim [util::slurp [file join $scratch model clkinv_2.csv]]] \n] 2 3]
-    foreach line $lines {
+    set lines [lrange [split [string trim [util::slurp [file join $scratch model clkinv_2.csv]]] \n] 1 3]
+    set column [lsearch -exact [split [lindex $lines 0] ,] numerical_delay_error_pct]
+    foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
-        lappend result [lindex $fields 0] [expr {abs([lindex $fields 8]) < 25.0}]
+        lappend result [lindex $fields 0] [expr {abs([lindex $fields $column]) < 25.0}]
     }
     set result
 } -result {fall 1 rise 1}

@@ -1,5 +1,5 @@
 cell sky130_fd_sc_hd__clkinv_2
-generated {tclsh exalt.tcl fit clkinv_2, kept as a fixed input of model.test}
+generated {tclsh exalt.tcl fit clkinv_2 under the earlier fit range that followed VT, kept as a fixed input of model.test}
 stage {
     input   A
     output  Y
