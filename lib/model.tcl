@@ -514,17 +514,22 @@ proc model::term_quantity {term edge} {
     error "unknown term $term"
 }
 
-# The entry of largest magnitude, the first of equal ones. entries holds
-# {corner value} pairs.
-proc model::largest {entries} {
+# The entry of largest magnitude, or of greatest value, the first of equal
+# ones. entries holds {corner value} pairs.
+proc model::largest {entries {by magnitude}} {
+    if {$by ni {magnitude value}} {
+        error "largest by '$by', not magnitude or value"
+    }
     set best {}
     foreach entry $entries {
         lassign $entry corner value
         if {![string is double -strict $value]} {
             error "term value '$value' at corner $corner is not a number"
         }
-        if {$best eq "" || abs($value) > abs([lindex $best 1])} {
+        set key [expr {$by eq "magnitude" ? abs($value) : $value}]
+        if {$best eq "" || $key > $best_key} {
             set best $entry
+            set best_key $key
         }
     }
     if {$best eq ""} {
@@ -534,7 +539,9 @@ proc model::largest {entries} {
 }
 
 # Each term at nominal rails and at the rail corner, of the four with dV and
-# dG at 0.1 Vdd in size, where it is largest. Returns a list of rows.
+# dG at 0.1 Vdd in size, where it is largest in size. V2 is taken where it is
+# highest, because the reverse network conducts in region 2 only above zero.
+# Returns a list of rows.
 proc model::terms {setup} {
     variable noise_share
     variable reference
@@ -553,7 +560,7 @@ proc model::terms {setup} {
         dict for {corner values} $corners {
             lappend entries [list $corner [lindex [dict get $values $term] 0]]
         }
-        lassign [largest $entries] corner at_corner
+        lassign [largest $entries [expr {$term eq "eq6.58_V2" ? "value" : "magnitude"}]] corner at_corner
         lassign [term_quantity $term $edge] quantity unit
         lappend rows [dict create term $term quantity $quantity unit $unit \
             nominal [lindex [dict get $nominal $term] 0] corner $corner at_corner $at_corner \

@@ -263,23 +263,29 @@ test model-6.4 {the dropped region 1 term by hand, and the rise edge differs} -b
 
 # V2p of eq. (6.58) by hand: 0.9 - (0.5 - 0.363716) 0.762225 - 0.809732 =
 # -0.013611 V, so k2p is 0 at nominal rails. At dV = +0.18 V and dG = -0.18 V
-# it is 0.9 - 0.136284 x 0.582225 + 0.18 - 0.809732 = +0.190918 V, the corner
-# where k2p tau is largest.
+# it is 0.9 - 0.136284 x 0.582225 + 0.18 - 0.809732 = +0.190920 V, its highest
+# value and the corner where k2p tau is largest.
 test model-6.5 {V2 and k2 tau at nominal rails and at their named corners} -body {
     set rows [model::terms [model::setup $fit fall 16.5253e-12]]
     set v2 [term_row $rows eq6.58_V2]
     set k2 [term_row $rows eq6.40_k2]
     set tau [expr {16.5253e-12 / 0.6}]
     set ct2 [dict get $fit capacitance fall regions 2 ct]
-    set hand [expr {6.24551e-4 / $ct2 * 0.190918 ** (1.6189441 / 2) * $tau}]
+    set hand [expr {6.24551e-4 / $ct2 * 0.190920 ** (1.6189441 / 2) * $tau}]
     list [format %.6f [dict get $v2 nominal]] [dict get $k2 nominal] [dict get $k2 corner] \
-         [expr {abs([dict get $k2 at_corner] - $hand) < 1e-3 * $hand}] [dict get $v2 corner]
-} -result {-0.013611 0.0 +0.18/-0.18 1 -0.18/+0.18}
+         [expr {abs([dict get $k2 at_corner] - $hand) < 1e-3 * $hand}] [dict get $v2 corner] \
+         [format %.6f [dict get $v2 at_corner]]
+} -result {-0.013611 0.0 +0.18/-0.18 1 +0.18/-0.18 0.190920}
 
 test model-6.6 {the largest term is picked in either order, the first of equal ones} -body {
     list [model::largest {{a 1.0} {b -3.0} {c 2.0}}] [model::largest {{c 2.0} {b -3.0} {a 1.0}}] \
          [model::largest {{a -2.0} {b 2.0}}]
 } -result {{b -3.0} {b -3.0} {a -2.0}}
+
+test model-6.9 {the greatest value is picked in either order} -body {
+    list [model::largest {{a 1.0} {b -3.0} {c 2.0}} value] [model::largest {{c 2.0} {b -3.0} {a 1.0}} value] \
+         [catch {model::largest {{a 1.0}} sign} message] $message
+} -result {{c 2.0} {c 2.0} 1 {largest by 'sign', not magnitude or value}}
 
 test model-6.7 {a garbled term value fails, and no corner fails} -body {
     list [catch {model::largest {{a 1.0} {b nan?}}} message] $message \
