@@ -58,7 +58,7 @@ The pins stage measures each input pin's charge over its full swing and a 0.5 ns
 6. Clock Stage Models
 =====================
 
-The fit stage takes each cell's clock stage whole, every finger at its own W and L, and fits VT, alpha, Ks, VD0, Kt and Kr of eqs. (6.9) to (6.21) of "Timing Uncertainty in Sigma-Delta Analog-to-Digital Converters", section 6.2.1. The fit is judged at held-out bias points against 5 %. The law has no drain-voltage term in saturation, so the points at VDS = Vdd / 2 and part of the pfet_01v8_hvt curve miss, and those groups stand on the pending list with their worst error. A miss outside them stops the stage. The model stage evaluates the three-region closed form and a fourth-order Runge-Kutta solution of eq. (6.22) and reports their errors against ngspice at the stage's own node, with the term-size table.
+The fit stage takes each cell's clock stage whole, every finger at its own W and L, and fits VT, alpha, Ks, VD0, Kt and Kr of eqs. (6.9) to (6.21) of "Timing Uncertainty in Sigma-Delta Analog-to-Digital Converters", section 6.2.1. VT and alpha are fitted over a VGS range set once from the tangent threshold at the largest transconductance plus 0.1 V, so a stacked pull-down cannot ratchet VT upward. The fit is judged at held-out bias points against 5 %. The law has no drain-voltage term in saturation, so the points at VDS = Vdd / 2 miss, and so do the NAND2 pull-down points of dlclkp_2 at VDS = Vdd, where the series pair does not follow one power law. Those groups stand on the pending list with their worst error, and a miss outside them stops the stage. The model stage evaluates the three-region closed form, the simplified delay and a fourth-order Runge-Kutta solution of eq. (6.22) and reports their errors against ngspice at the stage's own node, over every point and over the points whose output crosses half supply after the input ramp (region 3), with the term-size table.
 
 7. Constraints
 ==============

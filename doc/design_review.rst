@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -107,7 +107,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - The charge is integrated over the ramp and a 0.5 ns settle time, which gives 1.331 fF.
      - signoff arcs capacitance items; pins.test 1.1 and 5.1 (a second simulation at a 0.5 ns ramp)
    * - 18
-     - The fit bound of 5 % at held-out bias points cannot be met by the law of eq. (6.9), which has no drain-voltage term in saturation. At VDS = Vdd / 2 the kit's devices carry 11 % (n) to 18 % (p) less current than at Vdd, and near threshold up to 39 % less, so every cell misses there. The pfet_01v8_hvt curve at VDS = Vdd also bends away from a power law by up to 7.3 %.
+     - The fit bound of 5 % at held-out bias points cannot be met by the law of eq. (6.9), which has no drain-voltage term in saturation. At VDS = Vdd / 2 the kit's devices carry 11 % (n) to 18 % (p) less current than at Vdd, and near threshold up to 39 % less, so every cell misses there. The pfet_01v8_hvt curve at VDS = Vdd also bent away from a power law by up to 7.3 % under the moving fit range. The fixed range of finding 43 holds every inverter network within 1.33 % at VDS = Vdd.
      - high
      - None within the dissertation's law, which the specification asks for. The bound stays at 5 %, the check runs in CI, and each missed group stands on the pending list by name with its worst error. Only a miss outside those groups stops the fit stage, so the n network at VDS = Vdd still guards the fit, and the alpha_exchanged fault fails there.
      - fit.test 7.1 (a listed miss) and 7.2; the alpha_exchanged fault
@@ -134,7 +134,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
    * - 23
      - With the fit's missed groups on the pending list, the p network had no guard left: a patch that doubled Ksp would raise the p error at VDS = Vdd to about 100 %, inside a listed group, and the stage would carry on.
      - high
-     - The missed p points at VDS = Vdd are listed one by one (clkinv_2) or by their exact VGS range (1.225 to 1.575 V), so every other p point at VDS = Vdd still stops the stage. No bound was widened.
+     - The missed p points at VDS = Vdd were listed one by one (clkinv_2) or by their exact VGS range (1.225 to 1.575 V), so every other p point at VDS = Vdd still stopped the stage. Under the fixed range of finding 43 no p point at VDS = Vdd misses and no such row remains, and the NAND2 n points of dlclkp_2 at VDS = Vdd are listed the same way. No bound was widened.
      - fit.test 8.1 to 8.3
    * - 24
      - A single-rail central difference at dG = 0 misses the cross terms of two independent rails (for t = b1 u + b3 u^3 with u = dV - dG it captures half the curvature correction), and the step of finding 21 matched the cubic term of an untruncated Gaussian, 8.5 % off for noise truncated at 3 sigma. The dfxtp_1 margin was 1.9 %, the size of these biases.
@@ -233,6 +233,26 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - low
      - The 2 ps step is compared with the delay decks' step on a dlxtp_1 hold boundary as well as on delays.
      - constraint.test step-1.2
+   * - 43
+     - The alpha and VT fit searched a VGS range that moved with VT. On the NAND2 pull-down of dlclkp_2, whose upper device flattens the current, it ratcheted up to VT = 1.339 V and alpha = 0.167 from 8 points, and the numerical model then missed ngspice by +225.8 % for dlclkp_2 fall at 1.075 ns.
+     - high
+     - The range is set once per network, from the tangent threshold at the largest transconductance plus 0.1 V up to Vdd. The NAND2 gives VT = 0.869 V and alpha = 0.802, no fitted VT lies above 1.0 V, and the worst numerical error of the six cells is -19.2 % (dlclkp_2 rise at 16.5 ps). A margin of 0 was also run on all six cells and gave -23.3 %, so 0.1 V was chosen on the same model points that the report gives.
+     - fit.test 3.8 to 3.10 (the NAND2 sweep in tests/cases, against a tangent by hand and a separate least-squares search), 3.3, 3.4 and 5.8; the fit and model stages of the full build
+   * - 44
+     - 45 of the 72 model points crossed half supply in region 2, where eq. (6.51) does not hold, and gave negative closed-form delays (dlxtp_1 fall at 1.075 ns, -111.8 ps against 46.2 ps). The report mixed them with the region 3 points and printed the worst (341.9 %) without its sign.
+     - medium
+     - Each model point records the region in which the ngspice output crosses half supply, with the closed form's own region beside it. The report gives each model over all points and over the region 3 points, with the signed worst named by cell, edge and slew. The text of the model document now puts the region 2 error down to eq. (6.32), which holds the input at its region 2 midpoint.
+     - model.test 9.1 and 9.2 (each region boundary just before and just past); report.test 3.1 to 3.6 (a two-region case in both orders, missing and garbled input)
+   * - 45
+     - The term table printed k2 tau of eq. (6.40) as a share of term (1), though it was k2 tau at the worst rail corner and 0 at nominal rails in every cell, because V2 of eq. (6.58) is negative. The term that eq. (6.26) drops from eqs. (6.24) and (6.25) was missing.
+     - medium
+     - Each row states its quantity and unit and gives its nominal value beside its value at a named rail corner. V2 and the dropped region 1 term (a ratio to the term kept, at the end of region 1) are added, each with the dissertation's figure beside it.
+     - model.test 6.1, 6.4 and 6.5 (hand calculations of term (2) of eq. (6.61), the dropped term and V2 with k2 tau at its corner), 6.6 to 6.9
+   * - 46
+     - Scoring only the region 3 points would leave out two thirds of the points for five of the six cells.
+     - medium
+     - Every point stays scored, region 2 points from the region 2 solution, and the region 3 points are a second row.
+     - report.test 3.1 and 3.2
 
 3. Open points
 ==============

@@ -439,6 +439,10 @@ proc fit::alpha_power {vgs ids vdd} {
         }
     }
     set vt [expr {($low + $high) / 2.0}]
+    # a VT on the edge of the search is no bracketed minimum
+    if {$vt < $cell || $vt > $top - $cell} {
+        error "alpha-power fit: VT [format %.4f $vt] V lies within one scan cell of the search edge (0 to [format %.3f [lindex $xs 0]] V)"
+    }
     lassign [log_fit $xs $ys $vt] intercept alpha sse
     return [dict create vt $vt alpha $alpha scale [expr {exp($intercept)}] \
         sse $sse points [llength $xs] first [lindex $xs 0] tangent $tangent]
@@ -588,10 +592,12 @@ proc fit::item {type vgs vds spice model saturated} {
         error_pct $error saturated $saturated pass $pass]
 }
 
-# Held-out points: VGS midpoints of the fitting steps at VDS = Vdd and Vdd / 2.
+# Held-out points: VGS midpoints of the fitting steps at VDS = Vdd and Vdd / 2,
+# from the fitted VT plus margin, which may lie below the fitting range.
 proc fit::check {type parameters data vdd} {
+    variable margin
     set vt [expr {abs([dict get $parameters vt])}]
-    set first [dict get $parameters first_vgs]
+    set first [expr {$vt + $margin}]
     set items {}
     foreach {sweep vds} [list gate $vdd half [expr {$vdd / 2.0}]] {
         lassign [split_grid [dict get $data grid] [dict get $data $sweep]] fitting heldout

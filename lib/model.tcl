@@ -405,12 +405,15 @@ proc model::sampled_crossing {times values level edge} {
 # Term sizes
 # ------------------------------------------------------------------------------
 
-# Every term the dissertation neglects, at one rail corner. Eq. (6.59) is
-# written for LH only, and its HL mirror swaps n and p. The coupling terms of
-# eq. (6.22) are the voltage a rail shift couples onto the output through the
-# worst region, as a share of term (1) of eq. (6.61) or (6.65). The term that
-# eq. (6.26) drops from eqs. (6.24) and (6.25) is taken at t = tn or tp, where
-# the overshoot is largest, as a ratio to the term kept. Returns term ->
+# Every term the dissertation neglects, at one rail corner. Each share is
+# signed as its effect on the delay, so a positive share lengthens it. Eq.
+# (6.59) is written for LH only, and its HL mirror swaps n and p. Term (2) of
+# eq. (6.65) is taken as eq. (6.52) gives it, (VTp + dV)(cm2 - cm1), which is
+# the printed term with its sign reversed. The coupling terms of eq. (6.22)
+# are the voltage a rail shift couples onto the output through the worst
+# region, as a share of term (1) of eq. (6.61) or (6.65). The term that eq.
+# (6.26) drops from eqs. (6.24) and (6.25) is taken at t = tn or tp, where the
+# overshoot is largest, as a ratio of sizes to the term kept. Returns term ->
 # {value form}.
 proc model::term_values {setup dv dg} {
     set vdd [value $setup vdd]
@@ -433,6 +436,8 @@ proc model::term_values {setup dv dg} {
     set k2_nominal [dict get [coefficients $setup 0.0 0.0] $reverse_key]
     set main [expr {$vdd * (0.5 + $cm2)}]
     set first [expr {$vdd / 2.0 + $cm2 * $vdd * ($tau - $on) / $tau}]
+    # a charge that raises the output delays a fall and speeds a rise
+    set sense [expr {$fall ? 1.0 : -1.0}]
 
     # switching threshold with its rail shift, the rail that moves it, and
     # the noise combinations of eqs. (6.56) and (6.57)
@@ -465,8 +470,8 @@ proc model::term_values {setup dv dg} {
         set couple_ground [expr {max($couple_ground, abs([dict get $caps cl2] + [dict get $caps cdbn]) / [dict get $caps ct])}]
     }
     set values {}
-    dict set values eq6.22_dv [list [expr {100.0 * $couple_supply * $dv / $main}] written]
-    dict set values eq6.22_dg [list [expr {100.0 * $couple_ground * $dg / $main}] written]
+    dict set values eq6.22_dv [list [expr {100.0 * $sense * $couple_supply * $dv / $main}] written]
+    dict set values eq6.22_dg [list [expr {100.0 * $sense * $couple_ground * $dg / $main}] written]
 
     # region 1 term dropped by eq. (6.26); cm1 cancels in the ratio
     set dropped [expr {[dict get $r kr] * $tau * [power $reverse_base [expr {$ar / 2.0}]] * $threshold / ($ct1 * $vdd)}]
@@ -477,15 +482,15 @@ proc model::term_values {setup dv dg} {
 
     # eq. (6.59)
     set lead [expr {$cm1 * $threshold}]
-    set second [expr {[dict get $s ks] / $ct2 * ($overdrive / 2.0) ** $as * ($tau - $on) * $as * $own_shift / $overdrive}]
-    set third [expr {$lead * $k2_nominal * ($tau - $on)}]
+    set second [expr {$sense * [dict get $s ks] / $ct2 * ($overdrive / 2.0) ** $as * ($tau - $on) * $as * $own_shift / $overdrive}]
+    set third [expr {-$lead * $k2_nominal * ($tau - $on)}]
     # the expansion of eqs. (6.56) and (6.57) about V2 is undefined when V2 is
     # not above zero, so the exact change of k2 stands in
     if {$v2_nominal > 0} {
-        set fourth [expr {$lead * [dict get $r kr] * $v2_nominal ** ($ar / 2.0 - 1) * ($tau - $on) * $ar / (2.0 * $ct2) * $combined}]
+        set fourth [expr {-$lead * [dict get $r kr] * $v2_nominal ** ($ar / 2.0 - 1) * ($tau - $on) * $ar / (2.0 * $ct2) * $combined}]
         set form written
     } else {
-        set fourth [expr {$lead * ($k2 - $k2_nominal) * ($tau - $on)}]
+        set fourth [expr {-$lead * ($k2 - $k2_nominal) * ($tau - $on)}]
         set form exact
     }
     dict set values eq6.59_2 [list [expr {100.0 * $second / $first}] written]
@@ -495,7 +500,7 @@ proc model::term_values {setup dv dg} {
     # eq. (6.61) or (6.65); term (2) carries the signed threshold
     set equation [expr {$fall ? "eq6.61" : "eq6.65"}]
     set signed [expr {$fall ? $vtn + $dg : $vtp + $dv}]
-    dict set values ${equation}_2 [list [expr {100.0 * $signed * ($cm1 - $cm2) / $main}] written]
+    dict set values ${equation}_2 [list [expr {100.0 * $sense * $signed * ($cm1 - $cm2) / $main}] written]
     dict set values ${equation}_3 [list [expr {100.0 * $stochastic / $main}] written]
     return $values
 }

@@ -354,7 +354,7 @@ proc report::run {shorts} {
     if {[llength [dict get $model cells]] == 0} {
         lappend lines "No model results were found." ""
     } else {
-        lappend lines "The clock stage delay of each model is compared with ngspice at the stage's own output node ([join [dict get $model cells] {, }]). A point is in region 3 when the ngspice output crosses half supply after the input ramp ends, where eqs. (6.51), (6.52) and (6.62) to (6.68) hold. Region 2 points are scored from the region 2 solution, eqs. (6.35) to (6.44). The closed form crosses in another region than ngspice at [dict get $model differ] points. The worst error is signed, and the median is that of the magnitudes." ""
+        lappend lines "The clock stage delay of each model is compared with ngspice at the stage's own output node ([join [dict get $model cells] {, }]). A point is in region 3 when the ngspice output crosses half supply after the input ramp ends, where eqs. (6.51), (6.52) and (6.62) to (6.68) hold. A point whose closed form crosses in region 2 is scored from the region 2 solution, eqs. (6.35) to (6.44). The closed form crosses in another region than ngspice at [dict get $model differ] points. The worst error is signed, and the median is that of the magnitudes." ""
         lappend lines "| model | points | worst error | worst at | median error | histogram |"
         lappend lines "|-------|--------|-------------|----------|--------------|-----------|"
         foreach key {closed simplified numerical} {

@@ -151,26 +151,45 @@ test fit-3.3 {a second law with a higher alpha is recovered too} -body {
          [format %.3f [dict get $result tangent]]
 } -result {0.700000 1.800000 1.3 1.167}
 
-# An exponential current exp(VGS / c) has its tangent at 1.75 V, a distance
-# of 0.05 / sinh(0.05 / c) below: 1.502 V for c = 0.25 V, so four points from
-# 1.65 V remain, and 1.552 V for c = 0.2 V, which leaves three.
-proc exponential {c} {
+# Steep laws 1e-6 (VGS - 0.5)^alpha have their tangent at 1.75 V. For alpha =
+# 5.5, gm = (4.2334 - 2.7258) uA / 0.1 V = 15.076 uA/V and ID = 3.4120 uA, so
+# the tangent is at 1.5237 V and four points from 1.65 V remain. For alpha =
+# 7, gm = 26.917 uA/V and ID = 4.7684 uA put it at 1.5728 V, which leaves
+# three.
+proc steep {alpha} {
     set vgs {}
     set ids {}
     for {set k 0} {$k <= 36} {incr k} {
-        lappend vgs [expr {$k * 0.05}]
-        lappend ids [expr {1e-12 * exp($k * 0.05 / $c)}]
+        set v [expr {$k * 0.05}]
+        lappend vgs $v
+        lappend ids [expr {$v > 0.5 ? 1e-6 * ($v - 0.5) ** $alpha : 1e-12 * exp(($v - 0.5) / 0.05)}]
     }
     return [list $vgs $ids]
 }
 
 test fit-3.4 {a range of four points fits, three points are just past the limit} -body {
-    lassign [exponential 0.25] vgs ids
+    lassign [steep 5.5] vgs ids
     set four [fit::alpha_power $vgs $ids 1.8]
-    lassign [exponential 0.2] vgs ids
+    lassign [steep 7.0] vgs ids
     set code [catch {fit::alpha_power $vgs $ids 1.8} message]
-    list [dict get $four points] [format %.2f [dict get $four first]] $code $message
-} -result {4 1.65 1 {alpha-power fit: only 3 points from VGS 1.652 V to the supply}}
+    list [dict get $four points] [format %.2f [dict get $four first]] [format %.4f [dict get $four tangent]] \
+         [format %.6f [dict get $four vt]] $code $message
+} -result {4 1.65 1.5237 0.500000 1 {alpha-power fit: only 3 points from VGS 1.673 V to the supply}}
+
+# An exponential current has no power-law VT, and the search runs to its
+# lower edge. A law whose VT lies just inside the scan still fits.
+test fit-3.11 {a VT on the edge of the search fails} -body {
+    set vgs {}
+    set ids {}
+    for {set k 0} {$k <= 36} {incr k} {
+        lappend vgs [expr {$k * 0.05}]
+        lappend ids [expr {1e-12 * exp($k * 0.05 / 0.25)}]
+    }
+    set code [catch {fit::alpha_power $vgs $ids 1.8} message]
+    lassign [synthetic 2e-4 0.01 1.3] vgs ids
+    set inside [format %.6f [dict get [fit::alpha_power $vgs $ids 1.8] vt]]
+    list $code [string match "alpha-power fit: VT 0.0000 V lies within one scan cell of the search edge*" $message] $inside
+} -result {1 1 0.010000}
 
 test fit-3.5 {a garbled current fails} -body {
     lassign [synthetic 2e-4 0.45 1.3] vgs ids
@@ -324,14 +343,15 @@ test fit-5.7 {no saturated item is no verdict} -body {
 } -returnCodes error -result {fit check: no held-out point in saturation}
 
 # The tangent of this law is at 1.75 - 1.40644 / 1.40610 = 0.7498 V, so the
-# range starts at 0.85 V and the held-out points run from 0.875 V to 1.775 V,
-# 19 at each VDS.
-test fit-5.8 {held-out VGS start between the first two fitting steps} -body {
+# fitting range starts at 0.85 V. The held-out points start a margin above
+# the fitted VT of 0.45 V, below the range, and run from 0.575 V to 1.775 V,
+# 25 at each VDS.
+test fit-5.8 {held-out VGS start a margin above VT, below the fitting range} -body {
     set data [network_data 2e-4 0.45 1.3]
     set constants [fit::constants n [fit::shape $data 1.8] $data 1.8]
     set items [fit::check n $constants $data 1.8]
     list [format %.2f [dict get $constants first_vgs]] [format %.3f [dict get [lindex $items 0] vgs]] [llength $items]
-} -result {0.85 0.875 38}
+} -result {0.85 0.575 50}
 
 test fit-5.9 {an exact law passes its own check} -body {
     set data [network_data 2e-4 0.45 1.3]
@@ -484,6 +504,15 @@ test fit-8.2 {no point at Vdd of an inverter stage is listed, in either item ord
     set p [fit::item p 1.375 1.8 100e-6 93e-6 1]
     list [fit::unlisted clkinv_2 [list $n $p] $rows] [fit::unlisted clkinv_2 [list $p $n] $rows]
 } -result {{fit/clkinv_2/n/vds_1.800/vgs_1.375 fit/clkinv_2/p/vds_1.800/vgs_1.375} {fit/clkinv_2/p/vds_1.800/vgs_1.375 fit/clkinv_2/n/vds_1.800/vgs_1.375}}
+
+test fit-8.4 {p points at Vdd below the fitting range are listed up to 1.125 V, 1.175 V is not} -body {
+    set rows [check::pending_rows]
+    set items {}
+    foreach vgs {1.025 1.075 1.125 1.175} {
+        lappend items [fit::item p $vgs 1.8 100e-6 80e-6 1]
+    }
+    list [fit::unlisted dfxtp_1 $items $rows] [fit::unlisted dfxtp_1 [lreverse $items] $rows]
+} -result {fit/dfxtp_1/p/vds_1.800/vgs_1.175 fit/dfxtp_1/p/vds_1.800/vgs_1.175}
 
 test fit-8.3 {the half-supply points stand on their group rows} -body {
     fit::unlisted clkinv_2 [list [fit::item n 0.925 0.9 30e-6 44e-6 1]] [check::pending_rows]

@@ -277,6 +277,22 @@ test model-6.5 {V2 and k2 tau at nominal rails and at their named corners} -body
          [format %.6f [dict get $v2 at_corner]]
 } -result {-0.013611 0.0 +0.18/-0.18 1 +0.18/-0.18 0.190920}
 
+# Hand calculation of term (2) of eq. (6.65) as eq. (6.52) gives it,
+# (VTp + dV)(cm2 - cm1) over Vdd (1/2 + cm2), on the rise edge: cm1 = 1.03931 /
+# 6.31148 = 0.164670, cm2 = 1.64206 / 6.53373 = 0.251321, so -0.809732 x
+# 0.086651 / (1.8 x 0.751321) = -5.188 %. The printed sign would give +5.188 %.
+# A supply rise speeds the pull-up, so term (2) of eq. (6.59) is negative at
+# dV = +0.18 V.
+test model-6.10 {rise edge terms by hand, with the sign of their effect on the delay} -body {
+    set cm1 [expr {1.03931481e-15 / 6.31148154e-15}]
+    set cm2 [expr {1.6420632e-15 / 6.533726644e-15}]
+    set hand [expr {100 * -0.8097317 * ($cm2 - $cm1) / (1.8 * (0.5 + $cm2))}]
+    set rows [model::terms [model::setup $fit rise 16.5253e-12]]
+    set second [term_row $rows eq6.59_2]
+    list [format %.3f $hand] [expr {abs([dict get [term_row $rows eq6.65_2] nominal] - $hand) < 1e-3}] \
+         [dict get $second corner] [expr {[dict get $second at_corner] < 0}]
+} -result {-5.188 1 +0.18/-0.18 1}
+
 test model-6.6 {the largest term is picked in either order, the first of equal ones} -body {
     list [model::largest {{a 1.0} {b -3.0} {c 2.0}}] [model::largest {{c 2.0} {b -3.0} {a 1.0}}] \
          [model::largest {{a -2.0} {b 2.0}}]
@@ -305,7 +321,7 @@ test model-6.8 {a term file without a key fails} -body {
 # ------------------------------------------------------------------------------
 
 # For the fall edge at 16.5253 ps, tau = 27.5422 ps and tn = 0.762225 / 1.8
-# tau = 11.6629 ps, so a delay of tau / 2 - 2.1082 ps crosses at tn.
+# tau = 11.6629 ps, so a delay of tn - tau / 2 = -2.1082 ps crosses at tn.
 test model-9.1 {a crossing just past the ramp is region 3, at its end region 2} -body {
     set setup [model::setup $fit fall 16.5253e-12]
     set tau [dict get $setup tau]

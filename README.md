@@ -86,7 +86,7 @@ The worst signed error of each arc in the same build is given in the following t
 | dlxtp_1  | D_Q      | -0.28 | +0.09 | -0.30     | +0.20    |
 | dlclkp_2 | CLK_GCLK | -0.67 | -0.59 | -0.76     | -0.38    |
 
-signoff gives a median error of 12.5 % against the kit's tt tables (25 % allowed for plain netlists). The dfrtp_4 RESET_B to Q arc misses after two rounds of refinement and is left out of the written files. The alpha-power fit misses its 5 % bound at VDS = Vdd / 2 and on part of the pfet_01v8_hvt curve. Two constraints still miss after two rounds and are left out of the written files: the dlxtp_1 setup (setup_falling), -2.52 ps against 2.00 ps at 0.75/0.75 ns, and the sdfxtp_1 SCE hold, +3.46 ps against 3.04 ps at 0.875/0.04063 ns. Because the latch has no setup arc, the two max paths into the output latch's D are no longer timed, so 42 paths are compared where the build at 7cff69e compared 44. The worst constraint comparison of a written table is the dlclkp_2 hold with GATE falling at 0.75/0.04063 ns, -1.99 ps against 2.00 ps (optimistic), and the worst of dfxtp_1 is its hold with D falling at 0.3775/0.04063 ns, -1.76 ps against 2.00 ps. Each miss stands on signoff/pending with its measured error, so no release is cut.
+signoff gives a median error of 12.5 % against the kit's tt tables (25 % allowed for plain netlists). The dfrtp_4 RESET_B to Q arc misses after two rounds of refinement and is left out of the written files. The alpha-power fit misses its 5 % bound at VDS = Vdd / 2 and on the NAND2 pull-down of dlclkp_2. Two constraints still miss after two rounds and are left out of the written files: the dlxtp_1 setup (setup_falling), -2.52 ps against 2.00 ps at 0.75/0.75 ns, and the sdfxtp_1 SCE hold, +3.46 ps against 3.04 ps at 0.875/0.04063 ns. Because the latch has no setup arc, the two max paths into the output latch's D are no longer timed, so 42 paths are compared where the build at 7cff69e compared 44. The worst constraint comparison of a written table is the dlclkp_2 hold with GATE falling at 0.75/0.04063 ns, -1.99 ps against 2.00 ps (optimistic), and the worst of dfxtp_1 is its hold with D falling at 0.3775/0.04063 ns, -1.76 ps against 2.00 ps. Each miss stands on signoff/pending with its measured error, so no release is cut.
 
 ### 5.1 Build time
 
