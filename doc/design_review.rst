@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -253,6 +253,36 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - medium
      - Every point stays scored, region 2 points from the region 2 solution, and the region 3 points are a second row.
      - report.test 3.1 and 3.2
+   * - 47
+     - On the rise edge the term table printed term (2) of eq. (6.65) as +5.19 % for clkinv_2, where eq. (6.52) gives -5.19 %, and term (2) of eq. (6.59) with the sign of a fall. Terms (3) and (4) of eq. (6.59) were printed positive though they shorten the delay. No rise term had a hand calculation.
+     - medium
+     - Every share is signed as its effect on the delay. Term (2) of eq. (6.65) is taken as eq. (6.52) gives it, (VTp + dV)(cm2 - cm1), the printed term with its sign reversed, and the model document states the reading.
+     - model.test 6.10 (term (2) of eq. (6.65) by hand on the rise edge, -5.188 %, and the sign of term (2) of eq. (6.59) at dV = +0.18 V)
+   * - 48
+     - With the range fixed from the tangent, a convex PMOS law is fitted from 1.2 V though its VT is about 0.91 V, and the held-out points were judged only inside the range, so the law between VT and 1.2 V, which region 2 uses, was never judged.
+     - medium
+     - Held-out points are judged from the fitted VT plus 0.1 V, below the fitting range where it starts higher. The PMOS then misses at VDS = Vdd between 1.025 V and 1.125 V (worst -24.4 %), and those points stand on the pending list by VGS, so 1.175 V and above still guard the fit.
+     - fit.test 5.8 and 8.4; the fit stage of every cell
+   * - 49
+     - A VT on the edge of its search was accepted without a bracketed minimum. An exponential sweep gave VT = 0 and alpha = 6.89 with no error.
+     - low
+     - A VT within one scan cell of either end of the search fails the stage.
+     - fit.test 3.11, with a law whose VT lies just inside the scan
+   * - 50
+     - The report said that region 2 points are scored from the region 2 solution, which is wrong where the closed form crosses in another region than ngspice.
+     - low
+     - The report says that a point whose closed form crosses in region 2 is scored from the region 2 solution.
+     - report.test 3.1 (one such point in the case)
+   * - 51
+     - report.test did not read the simplified figures, so a swap of the simplified and closed columns would pass.
+     - low
+     - The test reads all three models, on a case whose simplified column differs from the closed one.
+     - report.test 3.1 and 3.2
+   * - 52
+     - A test comment gave the delay that crosses at tn as tau / 2 - 2.1082 ps, which is tn itself.
+     - low
+     - The comment gives tn - tau / 2 = -2.1082 ps.
+     - model.test 9.2
 
 3. Open points
 ==============

@@ -16,7 +16,7 @@ tclsh exalt.tcl fit CELL    build/fit/CELL.tcl, build/check/CELL.fit.csv
 tclsh exalt.tcl model CELL  build/model/CELL.csv, CELL.tcl, CELL.terms.tcl and terms.csv
 =========================== ==================================================================
 
-All figures below were made by these two commands on each cell, in the order clkinv_2, dfxtp_1, dfrtp_4, sdfxtp_1, dlxtp_1, dlclkp_2, and are read from the files in the table.
+All figures below were made by these two commands on each cell, in the order clkinv_2, dfxtp_1, dfrtp_4, sdfxtp_1, dlxtp_1, dlclkp_2, in the full build at git 20d5a82, and are read from the files in the table. The committed report (reports/exalt_report.md) comes from the same build.
 
 2. Clock Stage
 ==============
@@ -52,7 +52,7 @@ drain     VDS, 0 to Vdd      VGS = Vdd
 reverse   operating point    VGD = Vdd, VSD = VDr
 ========= ================== ======================================
 
-VT and alpha are fitted by least squares on ln ID = ln K + alpha ln(VGS - VT) over a VGS range that is set once per network and does not move with the fit. The tangent threshold is where the tangent at the largest transconductance (central differences over the 0.05 V fitting steps) meets zero current. The range starts at the first fitting step at or above the tangent threshold plus 0.1 V and ends at Vdd. Within it VT is found by a 400-point scan below the first point and 120 golden-section steps.
+VT and alpha are fitted by least squares on ln ID = ln K + alpha ln(VGS - VT) over a VGS range that is set once per network and does not move with the fit. The tangent threshold is where the tangent at the largest transconductance (central differences over the 0.05 V fitting steps) meets zero current. The range starts at the first fitting step at or above the tangent threshold plus 0.1 V and ends at Vdd. Within it VT is found by a 400-point scan below the first point and 120 golden-section steps, and a VT within one scan cell of either end of the search fails the stage, since its minimum is not bracketed. A range of fewer than four points fails too.
 
 The first build moved the range with the fitted VT (from VT + 0.1 V) and repeated the fit until the range stopped changing. On the NAND2 pull-down of dlclkp_2, whose upper device flattens the current at high VGS, that rule ratcheted upward to VT = 1.339 V and alpha = 0.167 from 8 points, and the numerical model then missed ngspice by +225.8 % at 1.075 ns. The fixed range was run on all six cells with a margin of 0 and of 0.1 V above the tangent threshold. A margin of 0 gave a numerical worst of -23.3 % (dlxtp_1 fall at 1075.4 ps) against -19.2 % with 0.1 V, so 0.1 V was kept. Note that this choice was made on the same model points that section 6 reports.
 
@@ -75,29 +75,30 @@ dfrtp_4, sdfxtp_1 and dlxtp_1 have the same clock inverter as dfxtp_1 and give t
 4. Fit Bound
 ============
 
-The law is judged at held-out bias points, with VGS at the midpoints between fitting steps from the first fitting step up to Vdd and VDS at Vdd and at Vdd / 2. A point is gated when the law puts it in saturation (VDS at or above V'D0 of eqs. (6.20) and (6.21)), and it must lie within 5 % of the SPICE current. Every point is listed in build/check/CELL.fit.csv.
+The law is judged at held-out bias points, with VGS at the midpoints between fitting steps from the fitted VT plus 0.1 V up to Vdd and VDS at Vdd and at Vdd / 2. The judged points therefore start below the fitting range wherever the fitted VT lies more than 0.1 V under it, as for every PMOS network. A point is gated when the law puts it in saturation (VDS at or above V'D0 of eqs. (6.20) and (6.21)), and it must lie within 5 % of the SPICE current. Every point is listed in build/check/CELL.fit.csv.
 
 The results are given in the following table. The worst error is taken over the gated points.
 
 ========= ================================ ==================================
 cell      VDS = Vdd: gated, misses, worst  VDS = Vdd / 2: gated, misses, worst
 ========= ================================ ==================================
-clkinv_2  29, 0, -1.33 % (p, 1.575 V)      26, 26, +34.27 % (n, 0.975 V)
-dfxtp_1   29, 0, -1.29 % (p, 1.575 V)      27, 27, +34.27 % (n, 0.975 V)
-dfrtp_4   29, 0, -1.29 % (p, 1.575 V)      27, 27, +34.27 % (n, 0.975 V)
-sdfxtp_1  29, 0, -1.29 % (p, 1.575 V)      27, 27, +34.27 % (n, 0.975 V)
-dlxtp_1   29, 0, -1.29 % (p, 1.575 V)      27, 27, +34.27 % (n, 0.975 V)
-dlclkp_2  29, 13, -13.34 % (n, 1.425 V)    27, 19, +22.61 % (p, 1.225 V)
+clkinv_2  33, 2, -13.52 % (p, 1.075 V)     30, 30, +35.79 % (n, 0.925 V)
+dfxtp_1   34, 3, -24.39 % (p, 1.025 V)     32, 31, +35.79 % (n, 0.925 V)
+dfrtp_4   34, 3, -24.39 % (p, 1.025 V)     32, 31, +35.79 % (n, 0.925 V)
+sdfxtp_1  34, 3, -24.39 % (p, 1.025 V)     32, 31, +35.79 % (n, 0.925 V)
+dlxtp_1   34, 3, -24.39 % (p, 1.025 V)     32, 31, +35.79 % (n, 0.925 V)
+dlclkp_2  33, 16, -24.40 % (p, 1.025 V)    31, 22, +22.61 % (p, 1.225 V)
 ========= ================================ ==================================
 
-The fit misses its bound on every cell, for two measured causes:
+The fit misses its bound on every cell, for three measured causes:
 
-- Eq. (6.9) has no channel-length modulation and no drain-induced barrier lowering. In SPICE the clkinv_2 current at VGS = Vdd drops from 370.7 uA to 329.1 uA (n) and from 401.2 uA to 327.7 uA (p) between VDS = Vdd and Vdd / 2, so the law is 12.7 % to 34.3 % high at every gated clkinv_2 point at Vdd / 2.
+- Eq. (6.9) has no channel-length modulation and no drain-induced barrier lowering. In SPICE the clkinv_2 current at VGS = Vdd drops from 370.7 uA to 329.1 uA (n) and from 401.2 uA to 327.7 uA (p) between VDS = Vdd and Vdd / 2, so the law is 12.7 % to 35.8 % high at every gated clkinv_2 point at Vdd / 2.
+- The PMOS law, fitted from 1.2 V, gives too little current just above its VT. At VDS = Vdd it is -24.39 % at 1.025 V, -11.98 % at 1.075 V and -5.51 % at 1.125 V on the 0.64 um PMOS (-13.52 % and -6.01 % at 1.075 V and 1.125 V on clkinv_2).
 - The NAND2 pull-down of dlclkp_2 is a series pair, not a single power law. At VDS = Vdd it misses at 13 of its 17 points, from -5.1 % to -13.3 % between 1.125 V and 1.675 V and -6.9 % at 0.975 V.
 
-At VDS = Vdd every network of the five inverter stages holds 1.33 %. Because neither cause can be removed within the dissertation's law, the misses stand on signoff/pending with their worst error (Design Review, findings 18 and 23). The points at VDS = Vdd / 2 are listed by cell and network, and the NAND2 points at VDS = Vdd by their VGS. The stage writes its files and exits non-zero only when a gated point misses that no pending row lists, so every inverter network at VDS = Vdd and the NAND2 points outside its rows still guard the fit. With the rows in place the fit stage of every cell ends without an error and prints its count of listed misses (26 of 58 for clkinv_2, 27 of 58 for the four cells with the shared clock inverter and 32 of 58 for dlclkp_2).
+Within the fitting range every network of the five inverter stages holds 1.33 % at VDS = Vdd, and every NMOS inverter network holds 3.3 % at VDS = Vdd down to 0.925 V. Because none of the three causes can be removed within the dissertation's law and its fixed fitting range, the misses stand on signoff/pending with their worst error (Design Review, findings 18, 23 and 48). The points at VDS = Vdd / 2 are listed by cell and network, and the points at VDS = Vdd by their VGS. The stage writes its files and exits non-zero only when a gated point misses that no pending row lists, so every other point at VDS = Vdd still guards the fit. With the rows in place the fit stage of every cell ends without an error and prints its count of listed misses (32 of 66 for clkinv_2, 34 of 68 for the four cells with the shared clock inverter and 38 of 66 for dlclkp_2).
 
-The fault tests/faults/alpha_exchanged.patch exchanges the two alphas before the constants. signoff's alpha_exchanged fault applies it to a copy and runs ``tclsh exalt.tcl fit clkinv_2`` there, and tests/fit.test case fit-7.2 does the same. The patched fit must stop on points at VDS = Vdd that no pending row lists.
+The fault tests/faults/alpha_exchanged.patch exchanges the two alphas before the constants. signoff's alpha_exchanged fault applies it to a copy and runs ``tclsh exalt.tcl fit clkinv_2`` there, and tests/fit.test case fit-7.2 does the same. In the signoff run of the full build at git 20d5a82 (build/signoff/exalt/faults/alpha_exchanged/command.log) the patched fit reported a worst held-out error of 59.04 % (p at VGS 1.125 V and VDS 0.9 V) and stopped on 20 points that no pending row lists, 13 of the n network and 7 of the p network at VDS = Vdd.
 
 5. Capacitances
 ===============
@@ -140,6 +141,7 @@ The closed form follows eqs. (6.23), (6.26), (6.35) to (6.44) and (6.47) to (6.4
 
 - The HL factor k2p of eq. (6.36) is negative. It is used as eqs. (6.39), (6.42) and (6.44) use it, where -k2p is the pull-up. Eq. (6.34) as printed adds k2p.
 - Term (1) of eq. (6.59) is printed as (Vdd / tau)(1/2 + cm2)(tau - tn). The form that agrees with eqs. (6.51) and (6.61) is Vdd / 2 + cm2 Vdd (tau - tn) / tau, and that form is used.
+- Term (2) of eq. (6.65) is printed as (VTp + dV)(cm1 - cm2). Eq. (6.52) expanded as eq. (6.61) is gives (VTp + dV)(cm2 - cm1), and the term table uses that form.
 
 The simplified delay follows eqs. (6.62) to (6.68). model::sensitivity CELL EDGE ?SLEW? returns its dt/dV and dt/dG in s/V, by default at the capacitance slew.
 
@@ -180,7 +182,7 @@ The numerical model holds 11 % of ngspice in delay on the five inverter stages a
 7. Term Sizes
 =============
 
-build/model/terms.csv gives every term that the dissertation neglects, for each cell, output edge and held-out slew, at nominal rails and at one rail corner. The corner is the one of the four with dV and dG at 0.1 Vdd in size where the term is largest in size, named as dV/dG in volts. Eq. (6.59) is written for LH only, and the rise edge uses its mirror with n and p exchanged. Each row states its quantity, as listed in the following table.
+build/model/terms.csv gives every term that the dissertation neglects, for each cell, output edge and held-out slew, at nominal rails and at one rail corner. The corner is the one of the four with dV and dG at 0.1 Vdd in size where the term is largest in size, named as dV/dG in volts. Every share is signed as its effect on the delay, so a positive share lengthens it. The region 1 ratio, k2 tau and V2 are given as they stand. Eq. (6.59) is written for LH only, and the rise edge uses its mirror with n and p exchanged. Each row states its quantity, as listed in the following table.
 
 ================================ ============================================================================
 term                             quantity
@@ -201,21 +203,21 @@ The ranges over the six cells are given in the following table.
 ============================== ====================== ================= ================= =================
 term                           dissertation, 0.35 um  nominal, 16.5 ps  corner, 16.5 ps   corner, 1075.4 ps
 ============================== ====================== ================= ================= =================
-eq. (6.22), dV coupling (%)    neglected, no figure   0                 -11.3 to -6.2     -11.3 to -6.2
-eq. (6.22), dG coupling (%)    neglected, no figure   0                 -10.3 to -2.0     -10.3 to -2.0
+eq. (6.22), dV coupling (%)    neglected, no figure   0                 -8.1 to +11.3     -8.1 to +11.3
+eq. (6.22), dG coupling (%)    neglected, no figure   0                 -10.3 to +6.7     -10.3 to +6.7
 region 1 dropped term (ratio)  much smaller           0.10 to 0.98      0.21 to 1.25      13.7 to 81.4
 k2 tau, eq. (6.40)             much less than 1       0                 0 to 0.91         0 to 58.9
 V2, eq. (6.58) (V)             not given              -0.40 to -0.13    -0.14 to +0.07    -0.14 to +0.07
-eq. (6.59), term (2) (%)       below 0.5              0                 -13.9 to +9.2     -907 to +601
+eq. (6.59), term (2) (%)       below 0.5              0                 -13.9 to -3.4     -907 to -220
 eq. (6.59), term (3) (%)       below 1                0                 0                 0
-eq. (6.59), term (4) (%)       below 0.3              0                 0 to 7.9          0 to 516
+eq. (6.59), term (4) (%)       below 0.3              0                 -7.9 to 0         -516 to 0
 eq. (6.61), term (2) (%)       much less than (1)     2.1 to 5.2        2.6 to 6.3        2.6 to 6.3
 eq. (6.61), term (3) (%)       below 1                0                 -9.6 to -4.7      -624 to -303
-eq. (6.65), term (2) (%)       much less than (1)     0.8 to 5.3        0.95 to 6.3       0.95 to 6.3
+eq. (6.65), term (2) (%)       much less than (1)     -5.3 to -0.8      -6.3 to -0.95     -6.3 to -0.95
 eq. (6.65), term (3) (%)       insignificant          0                 2.1 to 5.2        134 to 337
 ============================== ====================== ================= ================= =================
 
-At nominal rails V2 lies between -0.40 V and -0.13 V in all twelve cell edges, so k2 tau and term (3) of eq. (6.59) are 0 there. At the corner dV = +0.1 Vdd, dG = -0.1 Vdd V2 rises above zero for seven of the twelve edges, and k2 tau reaches 0.91 at 16.5 ps (dlxtp_1 rise) and 58.9 at 1075.4 ps, where the linearisation of eq. (6.40) no longer holds. The term that eq. (6.26) drops is 0.10 to 0.98 times the term kept at nominal rails and 16.5 ps, so region 1 is not well described by eq. (6.26) on sky130 even at the steepest slew. At the steepest slew terms (2) and (4) of eq. (6.59) and the rail part of term (3) of eq. (6.61) reach 13.9 %, 7.9 % and 9.6 %, 10 to 28 times the dissertation's 0.5 %, 0.3 % and 1 %.
+At nominal rails V2 lies between -0.40 V and -0.13 V in all twelve cell edges, so k2 tau and term (3) of eq. (6.59) are 0 there. At the corner dV = +0.1 Vdd, dG = -0.1 Vdd V2 rises above zero for seven of the twelve edges, and k2 tau reaches 0.91 at 16.5 ps (dlxtp_1 rise) and 58.9 at 1075.4 ps, where the linearisation of eq. (6.40) no longer holds. The term that eq. (6.26) drops is 0.10 to 0.98 times the term kept at nominal rails and 16.5 ps, so region 1 is not well described by eq. (6.26) on sky130 even at the steepest slew. At the steepest slew terms (2) and (4) of eq. (6.59) and the rail part of term (3) of eq. (6.61) reach 13.9 %, 7.9 % and 9.6 % in size, 10 to 28 times the dissertation's 0.5 %, 0.3 % and 1 %.
 
 8. Sensitivities
 ================
@@ -236,4 +238,4 @@ dlclkp_2  35.01        25.13        -74.67       -54.00
 9. Tests
 ========
 
-tests/fit.test and tests/model.test cover the fit, the networks, the bound and both models (``tclsh tests/run.tcl -file fit.test``, and the same for model.test). They recover VT and alpha from synthetic laws, check the clkinv_2 widths of 3.0 um and 0.84 um by hand, hold the bound just inside and just past 5 % on both sides, pick every worst in both orders, and fail on missing or garbled input. Cases fit-3.8 to fit-3.10 fit the NAND2 pull-down of dlclkp_2 from its sweep in tests/cases, which ran away under the moving range, against a tangent threshold by hand (0.8472 V) and VT and alpha from a separate least-squares search (0.86863 V, 0.80192). Case fit-3.4 holds the four-point least range of the fit just inside and just past. Cases fit-8.1 to fit-8.3 check that a miss outside the pending rows is reported and that the half-supply points stand on their group rows. The Runge-Kutta solver is held to an RC discharge and to a hand integration of a saturated discharge. The closed-form delay of clkinv_2 (25.68 ps at 16.5 ps) is held to a hand calculation of eq. (6.51) within 0.02 ps, which the exchanged networks (25.40 ps) miss. Model cases 6.1, 6.4 and 6.5 hold term (2) of eq. (6.61), the dropped region 1 term (0.6967) and V2 (-0.013611 V at nominal rails, +0.190920 V at dV = +0.18 V and dG = -0.18 V) to hand calculations on the fixed fit of tests/cases/clkinv_2_fit.tcl, and cases 9.1 and 9.2 place a crossing just before and just past each region boundary. tests/report.test cases 3.1 to 3.6 check the all-points and region 3 rows on a two-region case in both orders. Case fit-7.1, which asks the live clkinv_2 fit to meet its bound, fails and stands on signoff/pending as a listed miss (study:miss:test/fit-7.1).
+tests/fit.test and tests/model.test cover the fit, the networks, the bound and both models (``tclsh tests/run.tcl -file fit.test``, and the same for model.test). They recover VT and alpha from synthetic laws, check the clkinv_2 widths of 3.0 um and 0.84 um by hand, hold the bound just inside and just past 5 % on both sides, pick every worst in both orders, and fail on missing or garbled input. Cases fit-3.8 to fit-3.10 fit the NAND2 pull-down of dlclkp_2 from its sweep in tests/cases, which ran away under the moving range, against a tangent threshold by hand (0.8472 V) and VT and alpha from a separate least-squares search (0.86863 V, 0.80192). Case fit-3.4 holds the four-point least range of the fit just inside and just past, and fit-3.11 fails a VT on the edge of its search. Cases fit-8.1 to fit-8.4 check that a miss outside the pending rows is reported and that the half-supply points stand on their group rows. The Runge-Kutta solver is held to an RC discharge and to a hand integration of a saturated discharge. The closed-form delay of clkinv_2 (25.68 ps at 16.5 ps) is held to a hand calculation of eq. (6.51) within 0.02 ps, which the exchanged networks (25.40 ps) miss. Model cases 6.1, 6.4, 6.5 and 6.10 hold term (2) of eq. (6.61), the dropped region 1 term (0.6967), V2 (-0.013611 V at nominal rails, +0.190920 V at dV = +0.18 V and dG = -0.18 V) and term (2) of eq. (6.65) on the rise edge (-5.188 %) to hand calculations on the fixed fit of tests/cases/clkinv_2_fit.tcl, and cases 9.1 and 9.2 place a crossing just before and just past each region boundary. tests/report.test cases 3.1 to 3.6 check the all-points and region 3 rows on a two-region case in both orders. Case fit-7.1, which asks the live clkinv_2 fit to meet its bound, fails and stands on signoff/pending as a listed miss (study:miss:test/fit-7.1).
