@@ -736,8 +736,7 @@ proc model::terms_csv {} {
                 dict with entry {}
                 lappend lines [format "%s,%s,%.3f,%s,%s,%s,%.4g,%s,%.4g,%s,%s" $short [dict get $row edge] \
                     [expr {[dict get $row slew] * 1e12}] $term $quantity $unit [expr {$nominal + 0.0}] $corner \
-                    [expr {$at_corner + 0.0}] \
-                    $form $reference]
+                    [expr {$at_corner + 0.0}] $form $reference]
             }
         }
     }

@@ -226,7 +226,7 @@ proc report::model_figures {rows key} {
             set worst $row
         }
     }
-    lassign [figure $values] largest median
+    set median [lindex [figure $values] 1]
     return [dict create count [llength $values] median $median worst [dict get $worst $key] \
         cell [dict get $worst cell] edge [dict get $worst edge] slew_ps [dict get $worst slew_ps] values $values]
 }
@@ -367,7 +367,7 @@ proc report::run {shorts} {
     lappend lines "## 4. Term sizes" ""
     set terms [util::build model terms.csv]
     if {[file exists $terms]} {
-        lappend lines "Every term that the dissertation neglects is given below at each cell's fastest held-out slew, at nominal rails and at the rail corner (dV and dG, each 0.1 Vdd in size) where it is largest in size, V2 where it is highest, beside the dissertation's 0.35 um figure. The quantity column says what each value is." ""
+        lappend lines "Every term that the dissertation neglects is given below at each cell's fastest held-out slew, at nominal rails and at the rail corner (dV and dG, each 0.1 Vdd in size) where it is largest in size, V2 where it is highest, beside the dissertation's 0.35 um figure. The quantity column says what each value is, and each share is signed as its effect on the delay." ""
         lappend lines "| cell | edge | term | quantity | nominal | corner dV/dG (V) | at corner | dissertation |"
         lappend lines "|------|------|------|----------|---------|------------------|-----------|--------------|"
         set fastest {}
