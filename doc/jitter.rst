@@ -110,7 +110,7 @@ Every edge of the six cells passes both checks. On clkinv_2 the fitted slopes ag
 7. Closed-Form Prediction
 =========================
 
-When build/fit/CELL.tcl exists, the stage also evaluates ``model::sensitivity CELL EDGE SLEW`` at the jitter slew and reports the resulting sigma in the closed_form_ps column. It is not judged. The model describes the clock stage at the load of the fit run, which is one clkinv_2 input and not the load of section 2. For the sequential cells the stage output is an internal node that the noise run does not sample, so the column reads "not run". For clkinv_2 the closed form gives 1.350 ps (fall) and 1.114 ps (rise) in the full build at git 20d5a82, against the 5.7 ps and 6.0 ps sampled at 9.343 fF.
+When build/fit/CELL.tcl exists, the stage also evaluates ``model::sensitivity CELL EDGE SLEW`` at the jitter slew and reports the resulting sigma in the closed_form_ps column. It is not judged. The model describes the clock stage at the load of the fit run, which is one clkinv_2 input and not the load of section 2. For the sequential cells the stage output is an internal node that the noise run does not sample, so the column reads "not run". For clkinv_2 the closed form gives 1.350 ps (fall) and 1.114 ps (rise) in the full build at git 86c0d96, against the 5.7 ps and 6.0 ps sampled at 9.343 fF.
 
 8. Noise Step Sweep
 ===================

@@ -16,7 +16,7 @@ tclsh exalt.tcl fit CELL    build/fit/CELL.tcl, build/check/CELL.fit.csv
 tclsh exalt.tcl model CELL  build/model/CELL.csv, CELL.tcl, CELL.terms.tcl and terms.csv
 =========================== ==================================================================
 
-All figures below were made by these two commands on each cell, in the order clkinv_2, dfxtp_1, dfrtp_4, sdfxtp_1, dlxtp_1, dlclkp_2, in the full build at git 20d5a82, and are read from the files in the table. The committed report (reports/exalt_report.md) comes from the same build.
+All figures below were made by these two commands on each cell, in the order clkinv_2, dfxtp_1, dfrtp_4, sdfxtp_1, dlxtp_1, dlclkp_2, in the full build at git 86c0d96, and are read from the files in the table. The committed report (reports/exalt_report.md) comes from the same build.
 
 2. Clock Stage
 ==============
@@ -98,7 +98,7 @@ The fit misses its bound on every cell, for three measured causes:
 
 Within the fitting range every network of the five inverter stages holds 1.33 % at VDS = Vdd, and every NMOS inverter network holds 3.3 % at VDS = Vdd down to 0.925 V. Because none of the three causes can be removed within the dissertation's law and its fixed fitting range, the misses stand on signoff/pending with their worst error (Design Review, findings 18, 23 and 48). The points at VDS = Vdd / 2 are listed by cell and network, and the points at VDS = Vdd by their VGS. The stage writes its files and exits non-zero only when a gated point misses that no pending row lists, so every other point at VDS = Vdd still guards the fit. With the rows in place the fit stage of every cell ends without an error and prints its count of listed misses (32 of 66 for clkinv_2, 34 of 68 for the four cells with the shared clock inverter and 38 of 66 for dlclkp_2).
 
-The fault tests/faults/alpha_exchanged.patch exchanges the two alphas before the constants. signoff's alpha_exchanged fault applies it to a copy and runs ``tclsh exalt.tcl fit clkinv_2`` there, and tests/fit.test case fit-7.2 does the same. In the signoff run of the full build at git 20d5a82 (build/signoff/exalt/faults/alpha_exchanged/command.log) the patched fit reported a worst held-out error of 59.04 % (p at VGS 1.125 V and VDS 0.9 V) and stopped on 20 points that no pending row lists, 13 of the n network and 7 of the p network at VDS = Vdd.
+The fault tests/faults/alpha_exchanged.patch exchanges the two alphas before the constants. signoff's alpha_exchanged fault applies it to a copy and runs ``tclsh exalt.tcl fit clkinv_2`` there, and tests/fit.test case fit-7.2 does the same. In the signoff run of the full build at git 86c0d96 (build/signoff/exalt/faults/alpha_exchanged/command.log) the patched fit reported a worst held-out error of 59.04 % (p at VGS 1.125 V and VDS 0.9 V) and stopped on 20 points that no pending row lists, 13 of the n network and 7 of the p network at VDS = Vdd.
 
 5. Capacitances
 ===============

@@ -88,7 +88,7 @@ The worst signed error of each arc in the same build is given in the following t
 
 signoff gives a median error of 12.5 % against the kit's tt tables (25 % allowed for plain netlists). The dfrtp_4 RESET_B to Q arc misses after two rounds of refinement and is left out of the written files. The alpha-power fit misses its 5 % bound at VDS = Vdd / 2, on the PMOS networks just above VT and on the NAND2 pull-down of dlclkp_2. Two constraints still miss after two rounds and are left out of the written files: the dlxtp_1 setup (setup_falling), -2.52 ps against 2.00 ps at 0.75/0.75 ns, and the sdfxtp_1 SCE hold, +3.46 ps against 3.04 ps at 0.875/0.04063 ns. Because the latch has no setup arc, the two max paths into the output latch's D are no longer timed, so 42 paths are compared where the build at 7cff69e compared 44. The worst constraint comparison of a written table is the dlclkp_2 hold with GATE falling at 0.75/0.04063 ns, -1.99 ps against 2.00 ps (optimistic), and the worst of dfxtp_1 is its hold with D falling at 0.3775/0.04063 ns, -1.76 ps against 2.00 ps. Each miss stands on signoff/pending with its measured error, so no release is cut.
 
-The committed report (reports/exalt_report.md) comes from a second full build. `make` ran at git fac6016 on 2026-12-20 in a clone whose deck cache held every deck of the build at git 45a1042, and again at git 20d5a82 in the same clone, which redid the fit, model, jitter, check, signoff and report stages. An earlier start of the same clone at git bd8a087 was stopped in the sdfxtp_1 constraints stage, whose decks missed the cache. Only the six capacitance decks of the new fits ran in ngspice, and every other deck was served from the cache. The sdfxtp_1 constraint result was copied in from the build at git 45a1042, because its two-worker deck split was never run. signoff ended with SIGNOFF PASS (rebuilt 12 of 12), so the committed library files equal that build's. The clock stage models of that build are given in the following table, as signed errors against ngspice at the stage's own node. Region 3 holds the points whose output crosses half supply after the input ramp.
+The committed report (reports/exalt_report.md) comes from a second full build. `make` ran at git fac6016 on 2026-12-20 in a clone whose deck cache held every deck of the build at git 45a1042, and again at git 20d5a82 and at git 86c0d96 in the same clone, which redid the fit, model, jitter, check, signoff and report stages. The report is that of the run at git 86c0d96. An earlier start of the same clone at git bd8a087 was stopped in the sdfxtp_1 constraints stage, whose decks missed the cache. Only the six capacitance decks of the new fits ran in ngspice, and every other deck was served from the cache. The sdfxtp_1 constraint result was copied in from the build at git 45a1042, because its two-worker deck split was never run. signoff ended with SIGNOFF PASS (rebuilt 12 of 12), so the committed library files equal that build's. The clock stage models of that build are given in the following table, as signed errors against ngspice at the stage's own node. Region 3 holds the points whose output crosses half supply after the input ramp.
 
 | model                     | points | worst                                | median |
 |---------------------------|--------|--------------------------------------|--------|
