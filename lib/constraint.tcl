@@ -1174,24 +1174,30 @@ proc constraint::compare {short tables values} {
     return $items
 }
 
-# Beside each failing held-out point lie four edge points, each the middle of
+# Beside a failing held-out point lie four edge points, each the middle of
 # one interval at a grid value of the other axis: two along the related axis
-# and two along the constrained one. Returns id -> table -> list of {x y}.
+# and two along the constrained one. Returns {table related constrained}.
+proc constraint::edges_of {axes id item} {
+    lassign [dict get $axes $id] first second
+    lassign [dict get $item point] x y
+    set i [table::midpoint_interval $first $x]
+    set j [table::midpoint_interval $second $y]
+    if {$i < 0 || $j < 0} {
+        error "held-out point [dict get $item name] is no interval midpoint"
+    }
+    return [list [lindex [split [dict get $item name] /] 2] \
+        [list [list $x [lindex $second $j]] [list $x [lindex $second $j+1]]] \
+        [list [list [lindex $first $i] $y] [list [lindex $first $i+1] $y]]]
+}
+
+# Edge points of every failing point. Returns id -> table -> list of {x y}.
 proc constraint::edge_points {axes items} {
     set edges {}
     foreach pair [failing $items] {
         lassign $pair id item
-        lassign [dict get $axes $id] first second
-        lassign [dict get $item point] x y
-        set table [lindex [split [dict get $item name] /] 2]
-        set i [table::midpoint_interval $first $x]
-        set j [table::midpoint_interval $second $y]
-        if {$i < 0 || $j < 0} {
-            error "held-out point [dict get $item name] is no interval midpoint"
-        }
+        lassign [edges_of $axes $id $item] table related constrained
         set known [expr {[dict exists $edges $id $table] ? [dict get $edges $id $table] : {}}]
-        foreach point [list [list $x [lindex $second $j]] [list $x [lindex $second $j+1]] \
-                           [list [lindex $first $i] $y] [list [lindex $first $i+1] $y]] {
+        foreach point [concat $related $constrained] {
             if {$point ni $known} {
                 lappend known $point
             }
@@ -1210,14 +1216,10 @@ proc constraint::failing_axes {axes tables items edge_values} {
     foreach pair [failing $items] {
         lassign $pair id item
         lassign [dict get $axes $id] first second
-        lassign [dict get $item point] x y
-        set table [lindex [split [dict get $item name] /] 2]
+        lassign [edges_of $axes $id $item] table related_points constrained_points
         set rows [dict get $tables $id ${table}_constraint]
-        set i [table::midpoint_interval $first $x]
-        set j [table::midpoint_interval $second $y]
         set ratios {}
-        foreach {axis points} [list related [list [list $x [lindex $second $j]] [list $x [lindex $second $j+1]]] \
-                                  constrained [list [list [lindex $first $i] $y] [list [lindex $first $i+1] $y]]] {
+        foreach {axis points} [list related $related_points constrained $constrained_points] {
             set worst 0.0
             foreach point $points {
                 if {![dict exists $edge_values $id $table $point]} {
@@ -1235,6 +1237,7 @@ proc constraint::failing_axes {axes tables items edge_values} {
             set related 1
             set constrained 1
         }
+        lassign [dict get $item point] x y
         dict lappend choices $id [list $x $y $related $constrained]
     }
     return $choices

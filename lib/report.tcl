@@ -6,6 +6,7 @@ package require Tcl 8.6
 package require exalt::util
 package require exalt::cells
 package require exalt::check
+package require exalt::model
 package provide exalt::report 1.0
 
 namespace eval report {
@@ -214,18 +215,8 @@ proc report::model_figures {rows key} {
     if {[llength $rows] == 0} {
         return [dict create count 0]
     }
-    set worst {}
-    set values {}
-    foreach row $rows {
-        set value [dict get $row $key]
-        if {![util::is_number $value]} {
-            error "model row of [dict get $row cell] has no number for $key"
-        }
-        lappend values $value
-        if {$worst eq "" || abs($value) > abs([dict get $worst $key])} {
-            set worst $row
-        }
-    }
+    set worst [model::worst $rows $key]
+    set values [lmap row $rows {dict get $row $key}]
     set median [lindex [figure $values] 1]
     return [dict create count [llength $values] median $median worst [dict get $worst $key] \
         cell [dict get $worst cell] edge [dict get $worst edge] slew_ps [dict get $worst slew_ps] values $values]
