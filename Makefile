@@ -31,7 +31,11 @@ SOURCES      := $(wildcard lib/*.tcl) exalt.tcl
 all:
 	$(MAKE) FROM_NGSPICE="$(CELLS)" library check study signoff report
 
-sample: library check study
+# The dG sign fault is planted in the clock gate's jitter run, so CI runs that
+# stage from ngspice and the fault copies find its decks in the cache.
+FAULTED      := build/check/dlclkp_2.jitter.csv
+
+sample: library check study $(FAULTED)
 
 # ------------------------------------------------------------------------------
 # Characterisation
@@ -94,7 +98,7 @@ build/check/paths.csv: $(LIBRARY) synth/shift_register.v synth/map.tcl sta/time_
 
 # the closed-form column reads the cell's fit through the model
 build/check/%.jitter.csv: cells/%.tcl build/kit/header.tcl build/fit/%.tcl decks/static_shift.sp decks/noise.sp \
-                          lib/jitter.tcl lib/model.tcl
+                          lib/jitter.tcl lib/model.tcl lib/check.tcl signoff/pending
 	$(EXALT) jitter $*
 
 study: $(patsubst %,build/model/%.csv,$(STUDY)) $(patsubst %,build/check/%.playback.csv,$(STUDY)) \

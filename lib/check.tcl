@@ -76,7 +76,8 @@ proc check::gate_probes {shorts} {
         dict for {id arc} [dict get $cell arcs] {
             foreach edge [cells::edges $arc] {
                 foreach tail {delay/1ns/0.01pF slew/1ns/0.01pF x50/1ns/0.01pF order/1ns/0.01pF
-                              1ns/0.01pF samples sigma_ps residual_pct} {
+                              1ns/0.01pF samples sigma_ps slope_dv_ps_per_v slope_dg_ps_per_v
+                              residual_pct} {
                     lappend probes study:miss:$short/$id/$edge/$tail
                 }
             }

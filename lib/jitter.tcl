@@ -9,6 +9,8 @@ package require exalt::deck
 package require exalt::table
 package require exalt::cells
 package require exalt::kit
+package require exalt::check
+package require exalt::model
 package provide exalt::jitter 1.0
 
 namespace eval jitter {
@@ -16,8 +18,12 @@ namespace eval jitter {
     variable noise_limit 0.1
     variable spread      3.0
     variable seed        1
+    variable second_seed 2
+    variable rounds      20
+    variable small_shift 0.01
     variable confidence  0.95
     variable residual    0.20
+    variable slope_share 0.10
     variable target_slew 0.1e-9
     variable ramp        20e-12
     variable reruns      2
@@ -190,10 +196,12 @@ proc jitter::gaussian_sequence {count sigma limit seed} {
 }
 
 # Supply and ground shift pairs, drawn alternately from one seeded stream.
-proc jitter::noise_pairs {count vdd} {
+proc jitter::noise_pairs {count vdd {seed {}}} {
     variable noise_limit
     variable spread
-    variable seed
+    if {$seed eq ""} {
+        set seed $jitter::seed
+    }
     set limit [expr {$noise_limit * $vdd}]
     set values [gaussian_sequence [expr {2 * $count}] [expr {$limit / $spread}] $limit $seed]
     set pairs {}
@@ -209,6 +217,141 @@ proc jitter::noise_variance {vdd} {
     variable spread
     set sigma [expr {$noise_limit * $vdd / $spread * [truncation_factor $spread]}]
     return [expr {$sigma * $sigma}]
+}
+
+# ------------------------------------------------------------------------------
+# Moment-matched pairs
+# ------------------------------------------------------------------------------
+
+# Means and sample covariance {mean_v mean_g var_v cov var_g} of (dV, dG)
+# pairs, over n - 1 as util::sigma takes it.
+proc jitter::covariance {pairs} {
+    set count [llength $pairs]
+    if {$count < 3} {
+        error "covariance needs at least three pairs, got $count"
+    }
+    set sum_v 0.0
+    set sum_g 0.0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "noise pair '$pair' is not a (dV, dG) pair"
+        }
+        lassign $pair v g
+        numbers $pair "noise pair"
+        set sum_v [expr {$sum_v + $v}]
+        set sum_g [expr {$sum_g + $g}]
+    }
+    set mean_v [expr {$sum_v / $count}]
+    set mean_g [expr {$sum_g / $count}]
+    set vv 0.0
+    set vg 0.0
+    set gg 0.0
+    foreach pair $pairs {
+        lassign $pair v g
+        set v [expr {$v - $mean_v}]
+        set g [expr {$g - $mean_g}]
+        set vv [expr {$vv + $v * $v}]
+        set vg [expr {$vg + $v * $g}]
+        set gg [expr {$gg + $g * $g}]
+    }
+    set dof [expr {$count - 1.0}]
+    return [list $mean_v $mean_g [expr {$vv / $dof}] [expr {$vg / $dof}] [expr {$gg / $dof}]]
+}
+
+# Symmetric inverse square root of the covariance [[a b] [b c]], as {p q r}
+# for [[p q] [q r]]. sqrt(S) is (S + sqrt(det S) I) / sqrt(trace + 2 sqrt(det S)).
+proc jitter::inverse_root {a b c} {
+    set determinant [expr {$a * $c - $b * $b}]
+    if {$a <= 0 || $c <= 0 || $determinant <= 0} {
+        error "noise pairs with covariance $a $b $c cannot be decorrelated"
+    }
+    set root [expr {sqrt($determinant)}]
+    set norm [expr {sqrt($a + $c + 2.0 * $root)}]
+    set p [expr {($a + $root) / $norm}]
+    set q [expr {$b / $norm}]
+    set r [expr {($c + $root) / $norm}]
+    set inverse [expr {$p * $r - $q * $q}]
+    return [list [expr {$r / $inverse}] [expr {-$q / $inverse}] [expr {$p / $inverse}]]
+}
+
+# Pairs shifted to zero mean, decorrelated and scaled so that their sample
+# covariance is the population's: variance on each rail and nothing between.
+proc jitter::matched {pairs variance} {
+    lassign [covariance $pairs] mean_v mean_g a b c
+    lassign [inverse_root $a $b $c] p q r
+    set scale [expr {sqrt($variance)}]
+    set result {}
+    foreach pair $pairs {
+        lassign $pair v g
+        set v [expr {$v - $mean_v}]
+        set g [expr {$g - $mean_g}]
+        lappend result [list [expr {$scale * ($p * $v + $q * $g)}] [expr {$scale * ($q * $v + $r * $g)}]]
+    }
+    return $result
+}
+
+# One pair per measured edge, from the seeded stream in edge order, with the
+# pairs of each output edge matched on their own. A pair that matching pushes
+# past the truncation is replaced by the next unused pair of the stream and
+# the set is matched again.
+proc jitter::matched_pairs {edges vdd {seed {}}} {
+    variable noise_limit
+    variable spread
+    variable rounds
+    if {$seed eq ""} {
+        set seed $jitter::seed
+    }
+    set count [llength $edges]
+    if {$count == 0} {
+        error "matched noise needs at least one edge"
+    }
+    set limit [expr {$noise_limit * $vdd}]
+    set variance [noise_variance $vdd]
+    set stream [noise_pairs [expr {2 * $count}] $vdd $seed]
+    set pairs [lrange $stream 0 [expr {$count - 1}]]
+    set next $count
+
+    set positions {}
+    set index 0
+    foreach edge $edges {
+        dict lappend positions $edge $index
+        incr index
+    }
+    dict for {edge places} $positions {
+        set group {}
+        foreach place $places {
+            lappend group [lindex $pairs $place]
+        }
+        for {set round 0} {1} {incr round} {
+            if {$round >= $rounds} {
+                error "$edge noise pairs still lie beyond [format %.4g $limit] V after $rounds rounds of matching"
+            }
+            set adjusted [matched $group $variance]
+            set outside {}
+            set k 0
+            foreach pair $adjusted {
+                lassign $pair v g
+                if {abs($v) > $limit || abs($g) > $limit} {
+                    lappend outside $k
+                }
+                incr k
+            }
+            if {[llength $outside] == 0} {
+                break
+            }
+            foreach k $outside {
+                if {$next >= [llength $stream]} {
+                    error "$edge noise pairs used up the stream of [llength $stream] pairs"
+                }
+                lset group $k [lindex $stream $next]
+                incr next
+            }
+        }
+        foreach place $places pair $adjusted {
+            lset pairs $place $pair
+        }
+    }
+    return $pairs
 }
 
 # ------------------------------------------------------------------------------
@@ -316,16 +459,33 @@ proc jitter::evaluate {delays supply ground dv dg var_v var_g} {
     set predicted [predicted_sigma $dv $dg $var_v $var_g]
     set share [residual_share $delays $supply $ground $dv $dg]
     lassign [regression $delays $supply $ground] fit_dv fit_dg
-    return [dict merge [verdict $predicted $low $high $share] [dict create samples $n \
+    set result [dict merge [verdict $predicted $low $high $share] [slope_check $dv $dg $fit_dv $fit_dg]]
+    dict set result pass [expr {[dict get $result pass] && [dict get $result dv_close] \
+        && [dict get $result dg_close]}]
+    return [dict merge $result [dict create samples $n \
         sampled $s low $low high $high predicted $predicted share $share \
         fit_dv $fit_dv fit_dg $fit_dg mean [util::mean $delays]]]
 }
 
+proc jitter::inside {predicted low high} {
+    return [expr {$predicted >= $low && $predicted <= $high}]
+}
+
 proc jitter::verdict {predicted low high share} {
     variable residual
-    set inside [expr {$predicted >= $low && $predicted <= $high}]
+    set inside [inside $predicted $low $high]
     set close [expr {$share <= $residual}]
     return [dict create inside $inside close $close pass [expr {$inside && $close}]]
+}
+
+# Each static slope must lie within a share of the larger least-squares slope
+# of the same samples, so the sign of the smaller sensitivity is seen too.
+proc jitter::slope_check {dv dg fit_dv fit_dg} {
+    variable slope_share
+    numbers [list $dv $dg $fit_dv $fit_dg] "slope check"
+    set bound [expr {$slope_share * max(abs($fit_dv), abs($fit_dg))}]
+    return [dict create slope_bound $bound dv_close [expr {abs($dv - $fit_dv) <= $bound}] \
+        dg_close [expr {abs($dg - $fit_dg) <= $bound}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -491,14 +651,18 @@ proc jitter::rails {events pairs} {
     return [join [list [pwl_line vsupply "vpwr 0" $supply] [pwl_line vground "vgnd 0" $ground]] \n]
 }
 
-proc jitter::delay_line {name input output event} {
+# The target edge defaults to the event's output edge.
+proc jitter::delay_line {name input output event {edge {}}} {
     set vdd $deck::vdd
+    if {$edge eq ""} {
+        set edge [dict get $event edge]
+    }
     set input_level [format %.6g [expr {[deck::threshold input] * $vdd}]]
     set output_level [format %.6g [expr {[deck::threshold output] * $vdd}]]
     set direction [expr {[dict get $event value] ? "rise" : "fall"}]
     set td [util::spice_number [dict get $event start]]
     return "meas tran $name trig v($input) val=$input_level $direction=1 td=$td\
-        targ v($output) val=$output_level [dict get $event edge]=1 td=$td"
+        targ v($output) val=$output_level $edge=1 td=$td"
 }
 
 # ------------------------------------------------------------------------------
@@ -533,13 +697,18 @@ proc jitter::node_weights {vdd} {
     return [list [expr {-$h}] $outer 0.0 [expr {1.0 - 2.0 * $outer}] $h $outer]
 }
 
+# The 3 by 3 rule, then the four small-signal points of +-0.01 Vdd on one
+# rail at a time.
 proc jitter::shift_points {vdd} {
+    variable small_shift
     set points {}
     foreach {dv weight_v} [node_weights $vdd] {
         foreach {dg weight_g} [node_weights $vdd] {
             lappend points [point_label $dv $dg] $dv $dg
         }
     }
+    set h [expr {$small_shift * $vdd}]
+    lappend points small_vm -$h 0.0 small_vp $h 0.0 small_gm 0.0 -$h small_gp 0.0 $h
     return $points
 }
 
@@ -560,6 +729,14 @@ proc jitter::slopes {delays vdd} {
                                                 [dict get $delays [point_label $node $h]] $h]}]
     }
     return [list $dv $dg]
+}
+
+# Local slopes at nominal rails, by central differences of +-0.01 Vdd.
+proc jitter::small_slopes {delays vdd} {
+    variable small_shift
+    set h [expr {$small_shift * $vdd}]
+    return [list [central [dict get $delays small_vm] [dict get $delays small_vp] $h] \
+                 [central [dict get $delays small_gm] [dict get $delays small_gp] $h]]
 }
 
 proc jitter::static_job {cell id slew load window} {
@@ -701,7 +878,9 @@ proc jitter::static_shift {cell id slew load} {
             dict set delay $label [dict get $edges $edge delay]
         }
         lassign [slopes $delay $vdd] dv dg
-        dict set sensitivity $edge [dict create nominal [dict get $delay $nominal] dv $dv dg $dg]
+        lassign [small_slopes $delay $vdd] small_dv small_dg
+        dict set sensitivity $edge [dict create nominal [dict get $delay $nominal] dv $dv dg $dg \
+            small_dv $small_dv small_dg $small_dg]
     }
     return [dict create results $results sensitivity $sensitivity window [window $settles]]
 }
@@ -710,9 +889,35 @@ proc jitter::static_shift {cell id slew load} {
 # Noise deck
 # ------------------------------------------------------------------------------
 
+# The clock stage output as the noise deck names it.
+proc jitter::stage_node {cell} {
+    set output [dict get $cell stage output]
+    if {$output in [deck::ports [dict get $cell name]]} {
+        return [string tolower $output]
+    }
+    return xdut.[string tolower $output]
+}
+
+# Both stage kinds invert, so a rising stage input gives a falling stage output.
+proc jitter::stage_edge {event} {
+    return [expr {[dict get $event value] ? "fall" : "rise"}]
+}
+
+# Rail values each measured edge must show at its input ramp.
+proc jitter::stepped {events pairs} {
+    set vdd $deck::vdd
+    set expected {}
+    foreach event [measured $events] pair $pairs {
+        lassign $pair dv dg
+        lappend expected [list [dict get $event start] [expr {$vdd + $dv}] $dg]
+    }
+    return $expected
+}
+
 # expected: one {time supply ground} per measured edge, the rail values the
-# deck must show at that time.
-proc jitter::noise_job {cell id slew load events rails expected note} {
+# deck must show at that time. A stage node adds its delay from the same
+# input edge to every sample.
+proc jitter::noise_job {cell id slew load events rails expected note {stage {}}} {
     set name [dict get $cell name]
     set arc [dict get $cell arcs $id]
     set variant [lindex [dict values [dict get $arc variants]] 0]
@@ -721,6 +926,10 @@ proc jitter::noise_job {cell id slew load events rails expected note} {
 
     set step [deck::max_step $slew]
     set stop [deck::stop_time [dict get [lindex $events end] stop] $step]
+    set saves [list "v($input)" "v($output)" "v(vpwr)" "v(vgnd)"]
+    if {$stage ne "" && "v($stage)" ni $saves} {
+        lappend saves "v($stage)"
+    }
     set measures {}
     set expect {}
     set echo {}
@@ -730,9 +939,14 @@ proc jitter::noise_job {cell id slew load events rails expected note} {
         lassign $expectation at supply ground
         set at [util::spice_number $at]
         lappend measures [delay_line delay_$suffix $input $output $event]
+        lappend expect delay_$suffix
+        if {$stage ne ""} {
+            lappend measures [delay_line stage_$suffix $input $stage $event [stage_edge $event]]
+            lappend expect stage_$suffix
+        }
         lappend measures "meas tran supply_$suffix find v(vpwr) at=$at" \
                          "meas tran ground_$suffix find v(vgnd) at=$at"
-        lappend expect delay_$suffix supply_$suffix ground_$suffix
+        lappend expect supply_$suffix ground_$suffix
         dict set echo supply_$suffix $supply
         dict set echo ground_$suffix $ground
     }
@@ -741,20 +955,27 @@ proc jitter::noise_job {cell id slew load events rails expected note} {
         subckts [deck::subckt $name] noise_note $note rails $rails \
         sources [sources [dict get $variant initial] $events] \
         instance [deck::instance xdut $name {}] output $output \
-        load [util::spice_number $load] saves "v($input) v($output) v(vpwr) v(vgnd)" \
+        load [util::spice_number $load] saves [join $saves] \
         step [util::spice_number $step] stop [util::spice_number $stop] \
         measures [join $measures \n]]]
     set text [deck::fill noise.sp $fields]
-    return [pool::job "[cells::short $name] $id noise ([llength $expected] edges)" $text $expect \
+    return [pool::job "[cells::short $name] $id noise ([llength $expected] edges, $note)" $text $expect \
         echo $echo steps [expr {round($stop / $step)}]]
 }
 
 # Per edge: the delays and the rail values of each sample, in sample order.
-proc jitter::sample_lists {values events noise} {
+# Kind stage groups the stage node's delays by the stage output's edge.
+proc jitter::sample_lists {values events noise {kind delay}} {
+    if {[llength $noise] != [llength [measured $events]]} {
+        error "[llength $noise] noise pairs for [llength [measured $events]] measured edges"
+    }
     set lists {}
     foreach event [measured $events] pair $noise {
         set edge [dict get $event edge]
-        set name delay_${edge}_s[dict get $event repeat]
+        set name ${kind}_${edge}_s[dict get $event repeat]
+        if {$kind eq "stage"} {
+            set edge [stage_edge $event]
+        }
         if {![dict exists $values $name]} {
             error "noise run: $name is missing"
         }
@@ -777,60 +998,58 @@ proc jitter::sample_lists {values events noise} {
     return $result
 }
 
-proc jitter::noise_run {cell id slew load window} {
+# The gated run with moment-matched pairs from the project's seed, which also
+# samples the stage node, and a plain draw from the second seed beside it.
+proc jitter::noise_runs {cell id slew load window} {
     variable samples
     variable noise_limit
     variable spread
     variable seed
+    variable second_seed
     set vdd $deck::vdd
     set variant [lindex [dict values [dict get $cell arcs $id variants]] 0]
     set timeline [timeline [dict get $variant initial] [dict get $variant steps] $slew $window $samples]
     set events [dict get $timeline events]
-    set edges [measured $events]
-    set pairs [noise_pairs [llength $edges] $vdd]
-    set expected {}
-    foreach event $edges pair $pairs {
-        lassign $pair dv dg
-        lappend expected [list [dict get $event start] [expr {$vdd + $dv}] $dg]
+    set edges {}
+    foreach event [measured $events] {
+        lappend edges [dict get $event edge]
     }
-    set note [format "seed %d, sigma %.4g V, truncated at %.4g V, one pair per measured edge" \
-        $seed [expr {$noise_limit * $vdd / $spread}] [expr {$noise_limit * $vdd}]]
-    set job [noise_job $cell $id $slew $load $events [rails $events $pairs] $expected $note]
-    set values [dict get [lindex [pool::run [list $job]] 0] values]
-    return [sample_lists $values $events $pairs]
+    set sigma [expr {$noise_limit * $vdd / $spread}]
+    set limit [expr {$noise_limit * $vdd}]
+
+    set matched [matched_pairs $edges $vdd $seed]
+    set plain [noise_pairs [llength $edges] $vdd $second_seed]
+    set jobs {}
+    foreach pairs [list $matched $plain] draw [list "seed $seed, moment-matched" "seed $second_seed, plain"] \
+            stage [list [stage_node $cell] {}] {
+        set note [format "%s, sigma %.4g V, truncated at %.4g V, one pair per measured edge" $draw $sigma $limit]
+        lappend jobs [noise_job $cell $id $slew $load $events [rails $events $pairs] \
+            [stepped $events $pairs] $note $stage]
+    }
+    lassign [pool::run $jobs] first second
+    set first [dict get $first values]
+    return [dict create matched [sample_lists $first $events $matched] \
+        stage [sample_lists $first $events $matched stage] \
+        plain [sample_lists [dict get $second values] $events $plain]]
 }
 
 # ------------------------------------------------------------------------------
 # Closed-form prediction
 # ------------------------------------------------------------------------------
 
-# Reads the model only when the fit stage has written its parameters. The
-# model describes the clock stage at the load of the fit run, so its sigma
-# is reported beside the sampled one and is not judged against it. Stages
-# whose output is an internal node are not sampled by the noise run.
-proc jitter::closed_form {cell id slew edges} {
+# Sensitivities of the simplified closed form of the clock stage at the
+# jitter slew, with the region in which the closed form crosses half supply
+# at nominal rails. A stage that drives a cell pin is taken at the noise
+# run's load in place of the fit bench's clkinv_2, and an internal stage
+# keeps the cell's own load.
+proc jitter::closed_form {cell edge slew load} {
     set short [cells::short [dict get $cell name]]
-    set result {}
-    if {![file exists [util::build fit $short.tcl]]} {
-        foreach edge $edges {
-            dict set result $edge "not run: build/fit/$short.tcl is missing"
-        }
-        return $result
+    if {[dict get $cell stage output] ni [deck::ports [dict get $cell name]]} {
+        set load {}
     }
-    set arc [dict get $cell arcs $id]
-    if {[dict get $cell stage output] ne [dict get $arc output]} {
-        foreach edge $edges {
-            dict set result $edge "not run: stage node [dict get $cell stage output] is not sampled"
-        }
-        return $result
-    }
-    package require exalt::model
-    set variance [noise_variance $deck::vdd]
-    foreach edge $edges {
-        lassign [model::sensitivity $short $edge $slew] dv dg
-        dict set result $edge [predicted_sigma $dv $dg $variance $variance]
-    }
-    return $result
+    lassign [model::sensitivity $short $edge $slew $load] dv dg
+    set region [dict get [model::closed [model::stage_setup $short $edge $slew $load]] region]
+    return [list $dv $dg $region]
 }
 
 # ------------------------------------------------------------------------------
@@ -841,56 +1060,145 @@ proc jitter::ps {value} {
     return [format %.4f [expr {$value * 1e12}]]
 }
 
+proc jitter::pct {share} {
+    return [format %.2f [expr {100.0 * $share}]]
+}
+
 proc jitter::generated {command} {
     return "# generated by \"$command\", git [util::git_revision]"
 }
 
-proc jitter::table_csv {short rows command} {
+proc jitter::table_csv {rows command} {
     set lines [list [generated $command] [join {
         arc edge slew_ns load_pf delay_ps dt_dv_ps_per_v dt_dg_ps_per_v
-        fit_dt_dv_ps_per_v fit_dt_dg_ps_per_v samples predicted_ps sampled_ps
-        low_ps high_ps residual_pct closed_form_ps pass} ,]]
+        fit_dt_dv_ps_per_v fit_dt_dg_ps_per_v slope_bound_ps_per_v samples predicted_ps sampled_ps
+        low_ps high_ps residual_pct small_dt_dv_ps_per_v small_dt_dg_ps_per_v small_signal_ps
+        second_sampled_ps second_low_ps second_high_ps second_inside second_residual_pct pass} ,]]
     foreach row $rows {
-        set closed [dict get $row closed_form]
-        if {[string is double -strict $closed]} {
-            set closed [ps $closed]
-        }
+        set second [dict get $row second]
         lappend lines [join [list [dict get $row arc] [dict get $row edge] \
             [format %.5g [expr {[dict get $row slew] * 1e9}]] \
             [format %.5g [expr {[dict get $row load] * 1e12}]] \
             [ps [dict get $row nominal]] [ps [dict get $row dv]] [ps [dict get $row dg]] \
-            [ps [dict get $row fit_dv]] [ps [dict get $row fit_dg]] [dict get $row samples] \
-            [ps [dict get $row predicted]] [ps [dict get $row sampled]] \
-            [ps [dict get $row low]] [ps [dict get $row high]] \
-            [format %.2f [expr {100.0 * [dict get $row share]}]] $closed [dict get $row pass]] ,]
+            [ps [dict get $row fit_dv]] [ps [dict get $row fit_dg]] [ps [dict get $row slope_bound]] \
+            [dict get $row samples] [ps [dict get $row predicted]] [ps [dict get $row sampled]] \
+            [ps [dict get $row low]] [ps [dict get $row high]] [pct [dict get $row share]] \
+            [ps [dict get $row small_dv]] [ps [dict get $row small_dg]] [ps [dict get $row small]] \
+            [ps [dict get $second sampled]] [ps [dict get $second low]] [ps [dict get $second high]] \
+            [dict get $second inside] [pct [dict get $second share]] [dict get $row pass]] ,]
     }
     return "[join $lines \n]\n"
 }
 
-proc jitter::check_items {short rows} {
+proc jitter::stage_csv {rows command} {
+    set lines [list [generated $command] [join {
+        arc stage_edge samples mean_ps fit_dt_dv_ps_per_v fit_dt_dg_ps_per_v closed_dt_dv_ps_per_v
+        closed_dt_dg_ps_per_v closed_region closed_form_ps sampled_ps low_ps high_ps inside} ,]]
+    foreach row $rows {
+        lappend lines [join [list [dict get $row arc] [dict get $row edge] [dict get $row samples] \
+            [ps [dict get $row mean]] [ps [dict get $row fit_dv]] [ps [dict get $row fit_dg]] \
+            [ps [dict get $row dv]] [ps [dict get $row dg]] [dict get $row region] [ps [dict get $row closed]] \
+            [ps [dict get $row sampled]] [ps [dict get $row low]] [ps [dict get $row high]] \
+            [dict get $row inside]] ,]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc jitter::item {name value lower upper pass gate} {
+    return [dict create name $name value $value lower $lower upper $upper pass $pass gate $gate]
+}
+
+# Gate items fail the stage when missed. The small-signal and closed-form
+# predictions are judged the same way, and a miss of either must stand on
+# the pending list.
+proc jitter::check_items {short rows stage_rows} {
     variable samples
     variable residual
     set items {}
     foreach row $rows {
         set stem $short/[dict get $row arc]/[dict get $row edge]
-        lappend items [dict create name $stem/samples value [dict get $row samples] \
-            lower $samples upper {} pass [expr {[dict get $row samples] >= $samples}]]
-        lappend items [dict create name $stem/sigma_ps value [ps [dict get $row predicted]] \
-            lower [ps [dict get $row low]] upper [ps [dict get $row high]] pass [dict get $row inside]]
-        lappend items [dict create name $stem/residual_pct \
-            value [format %.2f [expr {100.0 * [dict get $row share]}]] \
-            lower {} upper [format %.2f [expr {100.0 * $residual}]] pass [dict get $row close]]
+        set bound [dict get $row slope_bound]
+        lappend items [item $stem/samples [dict get $row samples] $samples {} \
+            [expr {[dict get $row samples] >= $samples}] 1]
+        lappend items [item $stem/sigma_ps [ps [dict get $row predicted]] \
+            [ps [dict get $row low]] [ps [dict get $row high]] [dict get $row inside] 1]
+        foreach rail {dv dg} {
+            set fitted [dict get $row fit_$rail]
+            lappend items [item $stem/slope_${rail}_ps_per_v [ps [dict get $row $rail]] \
+                [ps [expr {$fitted - $bound}]] [ps [expr {$fitted + $bound}]] [dict get $row ${rail}_close] 1]
+        }
+        lappend items [item $stem/residual_pct [pct [dict get $row share]] {} [pct $residual] \
+            [dict get $row close] 1]
+        lappend items [item $stem/small_signal_sigma_ps [ps [dict get $row small]] \
+            [ps [dict get $row low]] [ps [dict get $row high]] [dict get $row small_inside] 0]
+    }
+    foreach row $stage_rows {
+        lappend items [item $short/[dict get $row arc]/stage_[dict get $row edge]/closed_form_sigma_ps \
+            [ps [dict get $row closed]] [ps [dict get $row low]] [ps [dict get $row high]] \
+            [dict get $row inside] 0]
     }
     return $items
 }
 
 proc jitter::check_csv {items command} {
-    set lines [list [generated $command] "item,value,lower,upper,pass"]
+    set lines [list [generated $command] "item,value,lower,upper,pass,gate"]
     foreach item $items {
         lappend lines [join [list [dict get $item name] [dict get $item value] \
-            [dict get $item lower] [dict get $item upper] [dict get $item pass]] ,]
+            [dict get $item lower] [dict get $item upper] [dict get $item pass] [dict get $item gate]] ,]
     }
     return "[join $lines \n]\n"
+}
+
+proc jitter::miss_line {item} {
+    set lower [dict get $item lower]
+    set upper [dict get $item upper]
+    if {$lower eq ""} {
+        set bound "at most $upper"
+    } elseif {$upper eq ""} {
+        set bound "at least $lower"
+    } else {
+        set bound "$lower to $upper"
+    }
+    return "[dict get $item name] [dict get $item value], bound $bound"
+}
+
+# Failure lines: every missed gate, every method miss that no pending row
+# lists, and every row that lists a method item which passes.
+proc jitter::verdicts {items rows} {
+    set failures {}
+    set listed {}
+    foreach item $items {
+        if {[dict get $item pass]} {
+            continue
+        }
+        if {[dict get $item gate]} {
+            lappend failures [miss_line $item]
+        } elseif {[check::listed_item $rows [dict get $item name]]} {
+            lappend listed [miss_line $item]
+        } else {
+            lappend failures "[miss_line $item], on no pending row"
+        }
+    }
+    foreach key [dict keys $rows] {
+        if {$key eq "study:miss:*"} {
+            continue
+        }
+        set covers 0
+        set misses 0
+        foreach item $items {
+            if {[dict get $item gate] || ![string match $key study:miss:[dict get $item name]]} {
+                continue
+            }
+            incr covers
+            if {![dict get $item pass]} {
+                incr misses
+            }
+        }
+        if {$covers && !$misses} {
+            lappend failures "pending row $key lists no miss of this run"
+        }
+    }
+    return [list $failures $listed]
 }
 
 # ------------------------------------------------------------------------------
@@ -898,69 +1206,88 @@ proc jitter::check_csv {items command} {
 # ------------------------------------------------------------------------------
 
 proc jitter::run {short} {
+    variable samples
+    variable confidence
     set cell [cells::load $short]
     deck::configure [kit::header]
     set name [dict get $cell name]
     set variance [noise_variance $deck::vdd]
     set command "tclsh exalt.tcl jitter $short"
+    model::load $short
 
     set rows {}
+    set stage_rows {}
     foreach id [clock_arcs $cell] {
         set arc [dict get $cell arcs $id]
         lassign [point $name [dict get $arc related] [dict get $arc output]] slew load
         util::say "$short $id: static shifts at slew [format %.4g [expr {$slew * 1e9}]] ns, load [format %.4g [expr {$load * 1e12}]] pF"
         set static [static_shift $cell $id $slew $load]
         set window [dict get $static window]
-        util::say "$short $id: noise run, window [format %.3g [expr {$window * 1e9}]] ns per edge"
-        set lists [noise_run $cell $id $slew $load $window]
+        util::say "$short $id: noise runs, window [format %.3g [expr {$window * 1e9}]] ns per edge"
+        set runs [noise_runs $cell $id $slew $load $window]
 
-        set edge_rows {}
         dict for {edge sensitivity} [dict get $static sensitivity] {
-            if {![dict exists $lists $edge]} {
-                error "$short $id: the noise run has no $edge samples"
+            foreach part {matched plain} {
+                if {![dict exists $runs $part $edge]} {
+                    error "$short $id: the $part noise run has no $edge samples"
+                }
             }
-            set data [dict get $lists $edge]
+            set data [dict get $runs matched $edge]
             set result [evaluate [dict get $data delays] [dict get $data supply] [dict get $data ground] \
                 [dict get $sensitivity dv] [dict get $sensitivity dg] $variance $variance]
-            dict set edge_rows $edge [dict merge $result $sensitivity \
-                [dict create arc $id edge $edge slew $slew load $load]]
+            set small [predicted_sigma [dict get $sensitivity small_dv] [dict get $sensitivity small_dg] \
+                $variance $variance]
+            set data [dict get $runs plain $edge]
+            set second [evaluate [dict get $data delays] [dict get $data supply] [dict get $data ground] \
+                [dict get $sensitivity dv] [dict get $sensitivity dg] $variance $variance]
+            lappend rows [dict merge $result $sensitivity [dict create arc $id edge $edge slew $slew \
+                load $load small $small \
+                small_inside [inside $small [dict get $result low] [dict get $result high]] \
+                second $second]]
         }
-        set closed [closed_form $cell $id $slew [dict keys $edge_rows]]
-        dict for {edge row} $edge_rows {
-            lappend rows [dict merge $row [dict create closed_form [dict get $closed $edge]]]
+
+        dict for {edge data} [dict get $runs stage] {
+            set delays [dict get $data delays]
+            set n [count_check $delays $samples "$edge stage delay list"]
+            set s [util::sigma $delays]
+            lassign [interval $s $n $confidence] low high
+            lassign [regression $delays [dict get $data supply] [dict get $data ground]] fit_dv fit_dg
+            lassign [closed_form $cell $edge $slew $load] dv dg region
+            set closed [predicted_sigma $dv $dg $variance $variance]
+            lappend stage_rows [dict create arc $id edge $edge samples $n mean [util::mean $delays] \
+                sampled $s low $low high $high fit_dv $fit_dv fit_dg $fit_dg dv $dv dg $dg \
+                region $region closed $closed inside [inside $closed $low $high]]
         }
     }
 
-    util::spit [util::build jitter $short.csv] [table_csv $short $rows $command]
-    set items [check_items $short $rows]
+    util::spit [util::build jitter $short.csv] [table_csv $rows $command]
+    util::spit [util::build jitter $short.stage.csv] [stage_csv $stage_rows $command]
+    set items [check_items $short $rows $stage_rows]
     util::spit [util::build check $short.jitter.csv] [check_csv $items $command]
 
-    set misses {}
-    foreach item $items {
-        if {[dict get $item pass]} {
-            continue
-        }
-        set lower [dict get $item lower]
-        set upper [dict get $item upper]
-        if {$lower eq ""} {
-            set bound "at most $upper"
-        } elseif {$upper eq ""} {
-            set bound "at least $lower"
-        } else {
-            set bound "$lower to $upper"
-        }
-        lappend misses "[dict get $item name] [dict get $item value], bound $bound"
-    }
     foreach row $rows {
-        util::say [format "%s %s %s: predicted %.3f ps, sampled %.3f ps in \[%.3f, %.3f\], residual %.1f %%" \
+        set second [dict get $row second]
+        util::say [format "%s %s %s: predicted %.3f ps (small-signal %.3f ps), sampled %.3f ps in \[%.3f, %.3f\], residual %.1f %%; second seed, plain: sampled %.3f ps in \[%.3f, %.3f\]" \
             $short [dict get $row arc] [dict get $row edge] [expr {[dict get $row predicted] * 1e12}] \
-            [expr {[dict get $row sampled] * 1e12}] [expr {[dict get $row low] * 1e12}] \
-            [expr {[dict get $row high] * 1e12}] [expr {100.0 * [dict get $row share]}]]
+            [expr {[dict get $row small] * 1e12}] [expr {[dict get $row sampled] * 1e12}] \
+            [expr {[dict get $row low] * 1e12}] [expr {[dict get $row high] * 1e12}] \
+            [expr {100.0 * [dict get $row share]}] [expr {[dict get $second sampled] * 1e12}] \
+            [expr {[dict get $second low] * 1e12}] [expr {[dict get $second high] * 1e12}]]
     }
-    if {[llength $misses]} {
-        error "[llength $misses] jitter check(s) miss:\n    [join $misses "\n    "]"
+    foreach row $stage_rows {
+        util::say [format "%s %s stage %s: closed form %.3f ps (crossing in region %d), sampled %.3f ps in \[%.3f, %.3f\] over %d samples" \
+            $short [dict get $row arc] [dict get $row edge] [expr {[dict get $row closed] * 1e12}] \
+            [dict get $row region] [expr {[dict get $row sampled] * 1e12}] [expr {[dict get $row low] * 1e12}] \
+            [expr {[dict get $row high] * 1e12}] [dict get $row samples]]
     }
-    return $rows
+    lassign [verdicts $items [check::pending_rows]] failures listed
+    foreach line $listed {
+        util::say "$short: listed miss $line"
+    }
+    if {[llength $failures]} {
+        error "[llength $failures] jitter check(s) miss:\n    [join $failures "\n    "]"
+    }
+    return [dict create rows $rows stage $stage_rows]
 }
 
 # ------------------------------------------------------------------------------

@@ -274,15 +274,41 @@ proc model::simplified {setup {dv 0.0} {dg 0.0}} {
     return [expr {$tau / 2.0 + ($level - $dg) / $rate * (1 - $alpha * $dv / $overdrive)}]
 }
 
-# Supply and ground sensitivities of the simplified delay in s/V. The slew
-# defaults to the one the capacitances were taken at.
-proc model::sensitivity {short edge {slew {}}} {
+# The fit with the next stage's gates (cl1, cl2) swapped for a linear load
+# capacitance, for a stage whose output is a cell pin.
+proc model::loaded {fit load} {
+    if {![string is double -strict $load] || $load < 0} {
+        error "load must be a capacitance of at least 0 F, not '$load'"
+    }
+    foreach edge {fall rise} {
+        foreach region {1 2 3} {
+            set caps [dict get $fit capacitance $edge regions $region]
+            dict set caps ct [expr {[dict get $caps ct] - [dict get $caps cl1] - [dict get $caps cl2] + $load}]
+            dict set caps cl1 0.0
+            dict set caps cl2 $load
+            dict set fit capacitance $edge regions $region $caps
+        }
+    }
+    return $fit
+}
+
+# One edge of a cell's fitted stage. The slew defaults to the one the
+# capacitances were taken at, and the load to the fit bench's own.
+proc model::stage_setup {short edge {slew {}} {load {}}} {
     deck::configure [kit::header]
     set fit [load $short]
     if {$slew eq ""} {
         set slew [dict get $fit capacitance $edge slew]
     }
-    set setup [setup $fit $edge $slew]
+    if {$load ne ""} {
+        set fit [loaded $fit $load]
+    }
+    return [setup $fit $edge $slew]
+}
+
+# Supply and ground sensitivities of the simplified delay in s/V.
+proc model::sensitivity {short edge {slew {}} {load {}}} {
+    set setup [stage_setup $short $edge $slew $load]
     set terms [simplified_terms $setup]
     dict with terms {}
     if {$edge eq "fall"} {

@@ -7,6 +7,7 @@ package require exalt::util
 package require exalt::cells
 package require exalt::check
 package require exalt::model
+package require exalt::jitter
 package provide exalt::report 1.0
 
 namespace eval report {
@@ -276,6 +277,98 @@ proc report::model_line {label entry svg} {
         [dict get $entry median] $svg]
 }
 
+# ------------------------------------------------------------------------------
+# Jitter
+# ------------------------------------------------------------------------------
+
+# Rows of each cell's jitter tables, with the cell added. A cell without
+# build/jitter/CELL.csv was not run, and one without its stage table fails.
+proc report::jitter_rows {shorts} {
+    set edges {}
+    set stages {}
+    foreach short $shorts {
+        set path [util::build jitter $short.csv]
+        if {![file exists $path]} {
+            continue
+        }
+        foreach row [csv_rows $path] {
+            lappend edges [dict set row cell $short]
+        }
+        foreach row [csv_rows [util::build jitter $short.stage.csv]] {
+            lappend stages [dict set row cell $short]
+        }
+    }
+    return [list $edges $stages]
+}
+
+# A prediction with its verdict against the interval of the row.
+proc report::judged {row key {low low_ps} {high high_ps}} {
+    set value [number $row $key]
+    if {$value >= [number $row $low] && $value <= [number $row $high]} {
+        return $value
+    }
+    return "$value (miss)"
+}
+
+proc report::number {row key} {
+    if {![dict exists $row $key] || ![util::is_number [dict get $row $key]]} {
+        error "jitter row [dict get $row cell] [dict get $row arc] has no number for $key"
+    }
+    return [dict get $row $key]
+}
+
+proc report::jitter_section {shorts} {
+    lassign [jitter_rows $shorts] edges stages
+    if {[llength $edges] == 0} {
+        return [list "No jitter results were found." ""]
+    }
+    set lines {}
+    lappend lines "Each output edge is sampled 200 times in one noise run whose (dV, dG) pairs are moment-matched: drawn from seed $jitter::seed, shared by every cell, then shifted, decorrelated and scaled so that their mean is zero and their covariance is the population's. The 95 % interval of the sampled sigma judges three predictions. The moment-matched slope of the static 3 by 3 rule is the gate, and the small-signal slope (central differences of 0.01 Vdd) and the simplified closed form are judged the same way, a miss of either standing on signoff/pending. Sigmas are in ps." ""
+    lappend lines "| cell | arc | edge | sampled | interval | moment-matched | small-signal |"
+    lappend lines "|------|-----|------|---------|----------|----------------|--------------|"
+    foreach row $edges {
+        lappend lines [format "| %s | %s | %s | %s | %s to %s | %s | %s |" [dict get $row cell] [dict get $row arc] \
+            [dict get $row edge] [number $row sampled_ps] [number $row low_ps] [number $row high_ps] \
+            [judged $row predicted_ps] [judged $row small_signal_ps]]
+    }
+    lappend lines ""
+
+    lappend lines "Each static slope must lie within 10 % of the larger least-squares slope of the same edge's samples, and the rms of the per-sample residual within 20 % of the sampled sigma. Slopes are in ps/V." ""
+    lappend lines "| cell | arc | edge | dt/dV static | dt/dV samples | dt/dG static | dt/dG samples | bound | residual | pass |"
+    lappend lines "|------|-----|------|--------------|---------------|--------------|---------------|-------|----------|------|"
+    foreach row $edges {
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s %% | %s |" [dict get $row cell] \
+            [dict get $row arc] [dict get $row edge] [number $row dt_dv_ps_per_v] [number $row fit_dt_dv_ps_per_v] \
+            [number $row dt_dg_ps_per_v] [number $row fit_dt_dg_ps_per_v] [number $row slope_bound_ps_per_v] \
+            [number $row residual_pct] [number $row pass]]
+    }
+    lappend lines ""
+
+    lappend lines "The closed form describes the clock stage, so it is judged against the jitter of the stage's own output node in the same run, beside the least-squares slopes of those samples. The region is where the closed form crosses half supply at nominal rails, and eqs. (6.62) to (6.68) hold in region 3." ""
+    lappend lines "| cell | arc | stage edge | samples | sampled | interval | closed form | region | dt/dV closed | dt/dV samples | dt/dG closed | dt/dG samples |"
+    lappend lines "|------|-----|------------|---------|---------|----------|-------------|--------|--------------|---------------|--------------|---------------|"
+    foreach row $stages {
+        lappend lines [format "| %s | %s | %s | %s | %s | %s to %s | %s | %s | %s | %s | %s | %s |" [dict get $row cell] \
+            [dict get $row arc] [dict get $row stage_edge] [number $row samples] [number $row sampled_ps] \
+            [number $row low_ps] [number $row high_ps] [judged $row closed_form_ps] [number $row closed_region] \
+            [number $row closed_dt_dv_ps_per_v] [number $row fit_dt_dv_ps_per_v] \
+            [number $row closed_dt_dg_ps_per_v] [number $row fit_dt_dg_ps_per_v]]
+    }
+    lappend lines ""
+
+    lappend lines "A plain draw from seed $jitter::second_seed, not moment-matched, shows what one draw alone would give. It is not a gate." ""
+    lappend lines "| cell | arc | edge | sampled | interval | moment-matched prediction | residual |"
+    lappend lines "|------|-----|------|---------|----------|---------------------------|----------|"
+    foreach row $edges {
+        lappend lines [format "| %s | %s | %s | %s | %s to %s | %s | %s %% |" [dict get $row cell] [dict get $row arc] \
+            [dict get $row edge] [number $row second_sampled_ps] [number $row second_low_ps] \
+            [number $row second_high_ps] [judged $row predicted_ps second_low_ps second_high_ps] \
+            [number $row second_residual_pct]]
+    }
+    lappend lines ""
+    return $lines
+}
+
 proc report::kit_median {} {
     set path [util::build signoff exalt report.json]
     if {![file exists $path]} {
@@ -385,24 +478,7 @@ proc report::run {shorts} {
     }
 
     lappend lines "## 5. Jitter" ""
-    set jitter_rows {}
-    foreach short $shorts {
-        set path [util::build check $short.jitter.csv]
-        if {[file exists $path]} {
-            lappend jitter_rows {*}[csv_rows $path]
-        }
-    }
-    if {[llength $jitter_rows]} {
-        lappend lines "For a sigma row the value is the predicted sigma and the bounds are the 95 % interval of the sampled sigma. For a residual row the value is the rms residual as a share of the sampled sigma." ""
-        lappend lines "| item | value | lower | upper | pass |"
-        lappend lines "|------|-------|-------|-------|------|"
-        foreach row $jitter_rows {
-            lappend lines "| [join [dict values $row] { | }] |"
-        }
-        lappend lines ""
-    } else {
-        lappend lines "No jitter results were found." ""
-    }
+    lappend lines {*}[jitter_section $shorts]
 
     lappend lines "## 6. Timed paths" ""
     set paths [util::build check paths.csv]

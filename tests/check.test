@@ -125,6 +125,12 @@ test check-3.3 {jitter, playback and path rows fail} -body {
         study:playback:clkinv_2 b study:paths c study:miss:dfrtp_4/RESET_B_Q/fall/residual_pct d] $probes]
 } -result 4
 
+test check-3.7 {a jitter slope row fails, small-signal and closed-form rows stand} -body {
+    check::gate_rows [dict create study:miss:clkinv_2/A_Y/fall/slope_dg_ps_per_v a \
+        study:miss:clkinv_2/A_Y/rise/small_signal_sigma_ps b \
+        study:miss:clkinv_2/A_Y/stage_fall/closed_form_sigma_ps c] $probes
+} -result {{pending row study:miss:clkinv_2/A_Y/fall/slope_dg_ps_per_v stands for an accuracy gate (study:miss:clkinv_2/A_Y/fall/slope_dg_ps_per_v)}}
+
 test check-3.4 {the bare wildcard stands for every gate} -body {
     llength [check::gate_rows [dict create study:miss:* wildcard] $probes]
 } -result 1

@@ -5,6 +5,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 package require exalt::jitter
+package require exalt::report
 package require math::statistics
 
 namespace eval jitter_test {}
@@ -148,6 +149,113 @@ test jitter-3.6 {population variance of each rail} -body {
     format %.6e [jitter::noise_variance 1.8]
 } -result [format %.6e [expr {(0.06 * [jitter::truncation_factor 3.0]) ** 2}]]
 
+test jitter-3.7 {a second seed gives another stream} -body {
+    expr {[jitter::noise_pairs 3 1.8 2] ne [jitter::noise_pairs 3 1.8]}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Moment-matched pairs
+# ------------------------------------------------------------------------------
+
+proc jitter_test::edge_list {count} {
+    set edges {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend edges rise fall
+    }
+    return $edges
+}
+
+proc jitter_test::pairs_of {edges pairs edge} {
+    set group {}
+    foreach name $edges pair $pairs {
+        if {$name eq $edge} {
+            lappend group $pair
+        }
+    }
+    return $group
+}
+
+# Largest departure of a set's means and covariance from zero mean and the
+# population's variance on each rail, as shares of that variance.
+proc jitter_test::departure {pairs variance} {
+    lassign [jitter::covariance $pairs] mean_v mean_g var_v cov var_g
+    set worst 0.0
+    foreach value [list [expr {$mean_v ** 2}] [expr {$mean_g ** 2}] [expr {$var_v - $variance}] \
+                        $cov [expr {$var_g - $variance}]] {
+        set worst [expr {max($worst, abs($value) / $variance)}]
+    }
+    return $worst
+}
+
+proc jitter_test::largest {pairs} {
+    set most 0.0
+    foreach pair $pairs {
+        foreach value $pair {
+            set most [expr {max($most, abs($value))}]
+        }
+    }
+    return $most
+}
+
+test jitter-3.8 {each edge's 200 pairs hold the population's covariance to 1e-9 and stay in range} -body {
+    set edges [jitter_test::edge_list 200]
+    set pairs [jitter::matched_pairs $edges 1.8]
+    set variance [jitter::noise_variance 1.8]
+    set result [llength $pairs]
+    foreach edge {rise fall} {
+        set group [jitter_test::pairs_of $edges $pairs $edge]
+        lappend result [llength $group] [expr {[jitter_test::departure $group $variance] < 1e-9}] \
+            [expr {[jitter_test::largest $group] <= 0.18}]
+    }
+    set result
+} -result {400 200 1 1 200 1 1}
+
+# Seed 3 pushes one rise pair past 0.18 V in the first round, so one round is
+# just short and two rounds redraw it and match again.
+test jitter-3.9 {a pair pushed out of range is redrawn, within the round count} -body {
+    set edges [jitter_test::edge_list 200]
+    set saved $jitter::rounds
+    set jitter::rounds 1
+    set code [catch {jitter::matched_pairs $edges 1.8 3} message]
+    set jitter::rounds 2
+    set pairs [jitter::matched_pairs $edges 1.8 3]
+    set jitter::rounds $saved
+    set group [jitter_test::pairs_of $edges $pairs rise]
+    list $code $message [expr {[jitter_test::departure $group [jitter::noise_variance 1.8]] < 1e-9}] \
+        [expr {[jitter_test::largest $pairs] <= 0.18}]
+} -result {1 {rise noise pairs still lie beyond 0.18 V after 1 rounds of matching} 1 1}
+
+# S = [[2 1] [1 2]] has eigenvalues 3 and 1 along (1, 1) and (1, -1), so
+# S^-1/2 has (1/sqrt(3) + 1) / 2 on its diagonal and (1/sqrt(3) - 1) / 2 off it.
+test jitter-3.10 {inverse square root of a covariance by hand} -body {
+    lassign [jitter::inverse_root 2.0 1.0 2.0] p q r
+    lassign [jitter::inverse_root 4.0 0.0 9.0] diagonal_v zero diagonal_g
+    list [format %.6f $p] [format %.6f $q] [format %.6f $r] \
+        [format %.6f $diagonal_v] [expr {abs($zero) < 1e-15}] [format %.6f $diagonal_g]
+} -result {0.788675 -0.211325 0.788675 0.500000 1 0.333333}
+
+# (1, 0), (0, 1) and (-1, -1) have zero mean, variance 1 and covariance 0.5.
+test jitter-3.11 {three hand pairs matched to a variance of 4} -body {
+    set pairs [jitter::matched {{1.0 0.0} {0.0 1.0} {-1.0 -1.0}} 4.0]
+    lmap value [jitter::covariance $pairs] expected {0 0 4 0 4} {expr {abs($value - $expected) < 1e-12}}
+} -result {1 1 1 1 1}
+
+test jitter-3.12 {pairs whose ground never moves cannot be matched} -body {
+    jitter::matched {{0.01 0.0} {0.02 0.0} {-0.03 0.0}} 1.0
+} -returnCodes error -match glob -result {noise pairs with covariance * cannot be decorrelated}
+
+test jitter-3.13 {a garbled pair fails} -body {
+    jitter::covariance {{0.01 0.02} {0.03 x} {0.0 0.01}}
+} -returnCodes error -result {noise pair holds a non-number 'x'}
+
+test jitter-3.14 {a pair with one rail fails} -body {
+    jitter::covariance {{0.01 0.02} {0.03} {0.0 0.01}}
+} -returnCodes error -result {noise pair '0.03' is not a (dV, dG) pair}
+
+test jitter-3.15 {two pairs are too few} -body {
+    jitter::covariance {{0.01 0.02} {0.03 0.01}}
+} -returnCodes error -result {covariance needs at least three pairs, got 2}
+
 # ------------------------------------------------------------------------------
 # Sensitivity and prediction
 # ------------------------------------------------------------------------------
@@ -197,10 +305,21 @@ test jitter-4.6 {the rule gives exact slopes for a delay cubic in each rail with
          [format %.6f $slope_g] [format %.6f [expr {-50.0 - 80.0 * $ratio}]]
 } -match regexp -result {^(\S+) \1 (\S+) \2$}
 
-test jitter-4.7 {nine points, nominal among them} -body {
+test jitter-4.7 {nine rule points and four small-signal points, nominal among them} -body {
     set labels [lmap {label dv dg} [jitter::shift_points 1.8] {set label}]
-    list [llength $labels] [expr {"v0_g0" in $labels}]
-} -result {9 1}
+    set small [lmap {label dv dg} [lrange [jitter::shift_points 1.8] end-11 end] {
+        list $label [format %.4f $dv] [format %.4f $dg]
+    }]
+    list [llength $labels] [expr {"v0_g0" in $labels}] $small
+} -result {13 1 {{small_vm -0.0180 0.0000} {small_vp 0.0180 0.0000} {small_gm 0.0000 -0.0180} {small_gp 0.0000 0.0180}}}
+
+test jitter-4.8 {small-signal slopes of 3 + 2x + 5x^2 on each rail, ends in their order} -body {
+    set delays {}
+    foreach {label dv dg} [jitter::shift_points 1.8] {
+        dict set delays $label [expr {[jitter_test::quadratic $dv] - 4.0 * $dg + 7.0 * $dg * $dg}]
+    }
+    lmap value [jitter::small_slopes $delays 1.8] {format %.9f $value}
+} -result {2.000000000 -4.000000000}
 
 # ------------------------------------------------------------------------------
 # One edge judged from samples
@@ -274,6 +393,47 @@ test jitter-5.7 {noise lists shorter than the delays fail} -body {
     lassign [jitter_test::delays -90e-12 -25e-12 0.1 200] delays supply ground
     jitter::residual_share $delays [lrange $supply 1 end] $ground -90e-12 -25e-12
 } -returnCodes error -result {residual needs one noise pair per delay}
+
+# ------------------------------------------------------------------------------
+# Slope check
+# ------------------------------------------------------------------------------
+
+# Fitted slopes -100 and 20 ps/V give a bound of 10 ps/V on either slope.
+foreach {case rail offset expected} {
+    5.8  dv 0.999999 1
+    5.9  dv 1.000001 0
+    5.10 dg 0.999999 1
+    5.11 dg 1.000001 0
+} {
+    test jitter-$case "static $rail off the fitted slope by $offset of the bound" -body [string map \
+        [list @rail@ $rail @offset@ $offset] {
+        set dv -100e-12
+        set dg 20e-12
+        set @rail@ [expr {$@rail@ + 10e-12 * @offset@}]
+        set check [jitter::slope_check $dv $dg -100e-12 20e-12]
+        list [format %.3e [dict get $check slope_bound]] [dict get $check @rail@_close]
+    }] -result [list 1.000e-11 $expected]
+}
+
+test jitter-5.12 {the bound takes the larger fitted slope in either order} -body {
+    list [format %.3e [dict get [jitter::slope_check 0 0 -100e-12 20e-12] slope_bound]] \
+         [format %.3e [dict get [jitter::slope_check 0 0 20e-12 -100e-12] slope_bound]]
+} -result {1.000e-11 1.000e-11}
+
+test jitter-5.13 {a garbled fitted slope fails} -body {
+    jitter::slope_check 1e-12 1e-12 nan 1e-12
+} -returnCodes error -result {slope check holds a non-number 'nan'}
+
+# A small dG whose sign is flipped moves the residual to 2 x 10 / sqrt(128^2
+# + 10^2) = 15.6 %, under its 20 % bound, and leaves the sigma as it was, but
+# misses the slope check by 20 ps/V against 12.8 ps/V.
+test jitter-5.14 {a flipped dG that sigma and residual cannot see fails the slope check} -body {
+    lassign [jitter_test::delays -128e-12 10e-12 0.0 200] delays supply ground
+    set good [jitter::evaluate $delays $supply $ground -128e-12 10e-12 0.0025 0.0025]
+    set bad [jitter::evaluate $delays $supply $ground -128e-12 -10e-12 0.0025 0.0025]
+    list [dict get $good pass] [dict get $bad inside] [dict get $bad close] \
+        [format %.4f [dict get $bad share]] [dict get $bad dv_close] [dict get $bad dg_close] [dict get $bad pass]
+} -result {1 1 1 0.1558 1 0 0}
 
 # ------------------------------------------------------------------------------
 # Point and stimulus
@@ -372,6 +532,33 @@ test jitter-6.13 {inputs are driven from node 0 and rails step to the drawn valu
          [jitter_test::pwl_values $rails vsupply] [jitter_test::pwl_values $rails vground]
 } -result {{va a 0} {0.0 0.0 1.8 1.8 0.0} {1.8 1.8 1.85 1.85 1.7} {0.0 0.0 -0.02 -0.02 0.03}}
 
+test jitter-6.15 {the stage node is the output pin or the internal net} -body {
+    list [jitter::stage_node [cells::load clkinv_2]] [jitter::stage_node [cells::load dfxtp_1]] \
+        [jitter::stage_node [cells::load dlclkp_2]]
+} -result {y xdut.a_27_47# xdut.a_957_369#}
+
+test jitter-6.16 {the stage deck measures the inverted edge at the stage node, the plain deck does not} -body {
+    set cell [cells::load dfxtp_1]
+    set timeline [jitter::timeline {CLK 0 D 0} {{CLK 1 settle} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}} 1e-10 5e-10 1]
+    set events [dict get $timeline events]
+    set pairs {{0.01 -0.02} {-0.03 0.04}}
+    set rails [jitter::rails $events $pairs]
+    set staged [dict get [jitter::noise_job $cell CLK_Q 1e-10 6e-15 $events $rails \
+        [jitter::stepped $events $pairs] note xdut.a_27_47#] deck]
+    set plain [dict get [jitter::noise_job $cell CLK_Q 1e-10 6e-15 $events $rails \
+        [jitter::stepped $events $pairs] note] deck]
+    list [regexp -all -line {^meas tran stage_\S+ trig v\(clk\) val=0\.9 rise=1 .* targ v\(xdut\.a_27_47#\) val=0\.9 fall=1} $staged] \
+        [regexp {save .*v\(xdut\.a_27_47#\)} $staged] [regexp {stage_} $plain]
+} -result {2 1 0}
+
+test jitter-6.17 {each measured edge must show its drawn rails at its input ramp} -body {
+    set events [dict get [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-10 3e-10 1] events]
+    lmap entry [jitter::stepped $events {{0.05 -0.02} {-0.1 0.03}}] event [jitter::measured $events] {
+        lassign $entry at supply ground
+        list [expr {$at == [dict get $event start]}] [format %.3f $supply] [format %.3f $ground]
+    }
+} -result {{1 1.850 -0.020} {1 1.700 0.030}}
+
 test jitter-6.14 {one noise pair per measured edge, or the rails fail} -body {
     set timeline [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-10 3e-10 1]
     jitter::rails [dict get $timeline events] {{0.05 -0.02}}
@@ -385,7 +572,7 @@ set static_events [dict get [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-1
 
 proc jitter_test::static_values {} {
     set values {}
-    for {set n 0} {$n < 9} {incr n} {
+    for {set n 0} {$n < 13} {incr n} {
         dict set values delay_fall_p$n 6.5e-11
         dict set values level_fall_p$n 1.8
         dict set values settle_fall_p$n 2e-9
@@ -414,6 +601,56 @@ test jitter-7.4 {a missing noise sample fails} -body {
         [dict get $timeline events] {{0 0} {0 0} {0 0} {0 0}}
 } -returnCodes error -result {noise run: delay_rise_s1 is missing}
 
+test jitter-7.5 {stage samples are grouped by the stage edge, each with its pair} -body {
+    set steps {{CLK 1 settle} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
+    set events [dict get [jitter::timeline {CLK 0 D 0} $steps 1e-10 5e-10 2] events]
+    set values {}
+    set k 0
+    foreach event [jitter::measured $events] {
+        dict set values stage_[dict get $event edge]_s[dict get $event repeat] [expr {20e-12 + $k * 1e-12}]
+        incr k
+    }
+    set lists [jitter::sample_lists $values $events {{0.1 0.0} {0.2 0.0} {0.3 0.0} {0.4 0.0}} stage]
+    list [dict keys $lists] [lmap value [dict get $lists fall delays] {format %.0e $value}] [dict get $lists fall supply]
+} -result {fall {2e-11 2e-11 2e-11 2e-11} {0.1 0.2 0.3 0.4}}
+
+test jitter-7.6 {fewer pairs than measured edges fail} -body {
+    set timeline [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-10 3e-10 2]
+    jitter::sample_lists {} [dict get $timeline events] {{0 0} {0 0} {0 0}}
+} -returnCodes error -result {3 noise pairs for 4 measured edges}
+
+# ------------------------------------------------------------------------------
+# Verdicts and the pending list
+# ------------------------------------------------------------------------------
+
+proc jitter_test::items {} {
+    list [jitter::item c/A_Y/fall/sigma_ps 5.0 5.1 6.1 0 1] \
+         [jitter::item c/A_Y/fall/residual_pct 1.0 {} 20.00 1 1] \
+         [jitter::item c/A_Y/fall/small_signal_sigma_ps 5.0 5.1 6.1 0 0] \
+         [jitter::item c/A_Y/rise/small_signal_sigma_ps 5.5 5.1 6.1 1 0] \
+         [jitter::item c/A_Y/stage_fall/closed_form_sigma_ps 1.7 5.1 6.1 0 0]
+}
+
+test jitter-7.7 {a missed gate fails even when listed, a listed method miss stands} -body {
+    jitter::verdicts [jitter_test::items] [dict create study:miss:c/A_Y/fall/* x \
+        study:miss:c/A_Y/stage_fall/closed_form_sigma_ps y study:miss:* z]
+} -result {{{c/A_Y/fall/sigma_ps 5.0, bound 5.1 to 6.1}} {{c/A_Y/fall/small_signal_sigma_ps 5.0, bound 5.1 to 6.1} {c/A_Y/stage_fall/closed_form_sigma_ps 1.7, bound 5.1 to 6.1}}}
+
+test jitter-7.8 {a method miss on no row fails} -body {
+    lindex [jitter::verdicts [lrange [jitter_test::items] 1 end] {}] 0
+} -result {{c/A_Y/fall/small_signal_sigma_ps 5.0, bound 5.1 to 6.1, on no pending row} {c/A_Y/stage_fall/closed_form_sigma_ps 1.7, bound 5.1 to 6.1, on no pending row}}
+
+test jitter-7.9 {a row that lists a passing method item fails, one for another cell does not} -body {
+    lindex [jitter::verdicts [lrange [jitter_test::items] 1 end] [dict create \
+        study:miss:c/A_Y/*/small_signal_sigma_ps x study:miss:c/A_Y/stage_fall/closed_form_sigma_ps y \
+        study:miss:rise/A_Y/rise/small_signal_sigma_ps z]] 0
+} -result {}
+
+test jitter-7.10 {a row whose only item passes is stale} -body {
+    lindex [jitter::verdicts [lrange [jitter_test::items] 3 3] [dict create \
+        study:miss:c/A_Y/rise/small_signal_sigma_ps x]] 0
+} -result {{pending row study:miss:c/A_Y/rise/small_signal_sigma_ps lists no miss of this run}}
+
 # ------------------------------------------------------------------------------
 # Stage runs (ngspice through the pool, deck cache shared)
 # ------------------------------------------------------------------------------
@@ -428,6 +665,13 @@ proc jitter_test::scratch_build {name} {
     return $build
 }
 
+# The closed form reads the cell's fit, which the sample build has written.
+proc jitter_test::with_fit {build short} {
+    file mkdir [file join $build fit]
+    file copy -force [file join $::root build fit $short.tcl] [file join $build fit $short.tcl]
+    return $build
+}
+
 # The build folder goes through env(1), because unsetting the whole env array
 # cuts Tcl's link to the process environment for every later exec.
 proc jitter_test::run_stage {root build args} {
@@ -436,36 +680,97 @@ proc jitter_test::run_stage {root build args} {
     return [list $code $output]
 }
 
-test jitter-8.1 {clkinv_2 passes both checks on both edges} -body {
-    set build [jitter_test::scratch_build jitter_build]
+proc jitter_test::fault_copy {name patch} {
+    set copy [makeDirectory $name]
+    foreach item {exalt.tcl lib decks cells signoff} {
+        file copy -force [file join $::root $item] $copy
+    }
+    exec patch -p1 -s -d $copy -i [file join $::here faults $patch]
+    return $copy
+}
+
+# Gate items end in pass 1 and gate 1.
+# The stage node of clkinv_2 is its output, so each stage edge must give the
+# sigma of the arc edge that the same input edge drives, which a swapped
+# stage edge would not (5.50 ps fall against 5.59 ps rise).
+test jitter-8.1 {clkinv_2 passes every gate on both edges, its stage rows equal its arc rows} -body {
+    set build [jitter_test::with_fit [jitter_test::scratch_build jitter_build] clkinv_2]
     lassign [jitter_test::run_stage $root $build jitter clkinv_2] code output
     set text [util::slurp [file join $build check clkinv_2.jitter.csv]]
-    list $code [regexp -all -line {,1$} $text]
+    set arcs {}
+    foreach row [report::csv_rows [file join $build jitter clkinv_2.csv]] {
+        dict set arcs [dict get $row edge] [dict get $row sampled_ps]
+    }
+    set same {}
+    foreach row [report::csv_rows [file join $build jitter clkinv_2.stage.csv]] {
+        lappend same [expr {[dict get $row sampled_ps] == [dict get $arcs [dict get $row stage_edge]]}]
+    }
+    list $code [regexp -all -line {,1,1$} $text] [regexp -all -line {,0,1$} $text] $same
 } -cleanup {
     removeDirectory jitter_build
-} -result {0 6}
+} -result {0 10 0 {1 1}}
 
 test jitter-8.2 {the supply sensitivity sign flipped in a copy fails on the residual} -body {
-    set copy [makeDirectory jitter_fault_copy]
-    foreach item {exalt.tcl lib decks cells} {
-        file copy -force [file join $root $item] $copy
-    }
-    exec patch -p1 -s -d $copy -i [file join $here faults dv_sign_flipped.patch]
-    lassign [jitter_test::run_stage $copy [jitter_test::scratch_build jitter_fault_build] jitter clkinv_2] code output
-    list $code [regexp {clkinv_2/A_Y/(rise|fall)/residual_pct} $output] \
-        [regexp {sigma_ps} $output]
+    set copy [jitter_test::fault_copy jitter_fault_copy dv_sign_flipped.patch]
+    set build [jitter_test::with_fit [jitter_test::scratch_build jitter_fault_build] clkinv_2]
+    lassign [jitter_test::run_stage $copy $build jitter clkinv_2] code output
+    list $code [regexp {clkinv_2/A_Y/rise/residual_pct} $output] \
+        [regexp {clkinv_2/A_Y/(rise|fall)/sigma_ps} $output]
 } -cleanup {
     removeDirectory jitter_fault_copy
     removeDirectory jitter_fault_build
 } -result {1 1 0}
 
-test jitter-8.3 {dfxtp_1 passes both checks on both edges} -body {
-    set build [jitter_test::scratch_build jitter_flop_build]
+# The mean stage delay under zero-mean noise is compared with the model
+# stage's own ngspice run of the internal node at the same slew, a second
+# simulation of the stage node that the noise deck measures.
+test jitter-8.3 {dfxtp_1 passes every gate, its stage delay agrees with the model stage's run} -body {
+    set build [jitter_test::with_fit [jitter_test::scratch_build jitter_flop_build] dfxtp_1]
     lassign [jitter_test::run_stage $root $build jitter dfxtp_1] code output
     set text [util::slurp [file join $build check dfxtp_1.jitter.csv]]
-    list $code [regexp -all -line {,1$} $text]
+    set stage [lindex [report::csv_rows [file join $build jitter dfxtp_1.stage.csv]] 0]
+    set direct {}
+    foreach row [report::csv_rows [file join $root build model dfxtp_1.csv]] {
+        if {[dict get $row edge] eq [dict get $stage stage_edge] && abs([dict get $row slew_ps] - 87.803) < 0.01} {
+            set direct [dict get $row spice_delay_ps]
+        }
+    }
+    list $code [regexp -all -line {,1,1$} $text] [regexp -all -line {,0,1$} $text] [dict get $stage stage_edge] \
+        [expr {abs([dict get $stage mean_ps] / $direct - 1.0) < 0.02}]
 } -cleanup {
     removeDirectory jitter_flop_build
-} -result {0 6}
+} -result {0 10 0 fall 1}
+
+test jitter-8.4 {the ground sensitivity sign flipped in a copy fails on the dlclkp_2 fall slope} -body {
+    set copy [jitter_test::fault_copy jitter_dg_copy dg_sign_flipped.patch]
+    set build [jitter_test::with_fit [jitter_test::scratch_build jitter_dg_build] dlclkp_2]
+    lassign [jitter_test::run_stage $copy $build jitter dlclkp_2] code output
+    list $code [regexp {dlclkp_2/CLK_GCLK/fall/slope_dg_ps_per_v} $output] \
+        [regexp {dlclkp_2/CLK_GCLK/(rise|fall)/sigma_ps} $output]
+} -cleanup {
+    removeDirectory jitter_dg_copy
+    removeDirectory jitter_dg_build
+} -result {1 1 0}
+
+test jitter-8.5 {the stage fails by name when the cell has no fit} -body {
+    set build [jitter_test::scratch_build jitter_nofit_build]
+    lassign [jitter_test::run_stage $root $build jitter clkinv_2] code output
+    list $code [string match "*no fit for clkinv_2*" $output]
+} -cleanup {
+    removeDirectory jitter_nofit_build
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Earlier method
+# ------------------------------------------------------------------------------
+
+# The first release took both slopes as central differences of +-0.01 Vdd and
+# judged them against one plain draw. Its dfxtp_1 rise result is kept here.
+test jitter-9.1 {the small-signal slope on the plain draw puts dfxtp_1 rise inside its interval} -body {
+    set rows [report::csv_rows [file join $here cases jitter_small_signal_plain.csv]]
+    set row [lindex $rows 0]
+    list [dict get $row cell] [dict get $row edge] \
+        [jitter::inside [dict get $row predicted_ps] [dict get $row low_ps] [dict get $row high_ps]]
+} -result {dfxtp_1 rise 1}
 
 cleanupTests

@@ -194,6 +194,26 @@ test model-5.3 {signs: supply slows the fall, ground speeds the rise} -body {
     list [expr {$fall_v > 0}] [expr {$fall_g > 0}] [expr {$rise_v < 0}] [expr {$rise_g < 0}]
 } -result {1 1 1 1}
 
+# At a 9 fF load the region 3 capacitance of the fall edge becomes cm + cdbn +
+# cdbp + 9 fF = 0.72636 + 0.02300 + 0.60271 + 9 = 10.35207 fF in place of
+# 4.64416 fF, and dt/dV = Ct3 / (Ksn (Vdd - VTn)^alpha_n) as in model-5.1.
+test model-5.4 {dt/dV of the fall edge at a linear load by hand} -body {
+    set nu [expr {3.55206e-4 * (1.8 - 0.762225) ** 1.154957 / 10.35207e-15}]
+    lassign [model::sensitivity clkinv_2 fall {} 9e-15] dtdv
+    list [format %.2f [expr {$dtdv * 1e12}]] [expr {abs($dtdv * $nu - 1) < 1e-5}]
+} -result {27.92 1}
+
+test model-5.5 {the loaded fit keeps cm and the device terms and drops the load gates} -body {
+    set caps [dict get [model::loaded $fit 9e-15] capacitance rise regions 2]
+    set before [dict get $fit capacitance rise regions 2]
+    list [expr {[dict get $caps cm] == [dict get $before cm]}] [dict get $caps cl1] [dict get $caps cl2] \
+        [format %.6e [expr {[dict get $caps ct] - [dict get $caps cm] - [dict get $caps cdbn] - [dict get $caps cdbp]}]]
+} -result {1 0.0 9e-15 9.000000e-15}
+
+test model-5.6 {a garbled load fails} -body {
+    model::loaded $fit 9fF
+} -returnCodes error -result {load must be a capacitance of at least 0 F, not '9fF'}
+
 # ------------------------------------------------------------------------------
 # Term sizes
 # ------------------------------------------------------------------------------
