@@ -101,7 +101,9 @@ The dfxtp_1 stage, which CI runs, spent 2,060 worker-seconds in ngspice while ot
 8. Jitter
 =========
 
-dt/dV and dt/dG are the slopes of the best linear predictor of the delay over both rails. They come from nine static runs on a 3 by 3 grid of rail shifts whose nodes (0 and ±0.0996 V at 1.8 V) and weights (0.647 and 0.177) match the second and fourth moments of the truncated rail noise. Each slope is a central difference at the outer nodes, weighted over the other rail's nodes, which is exact for a delay cubic in each rail with cross terms. The closed-form sensitivity of eqs. (6.62) and (6.66) is reported beside it where the fit exists, and a sweep of the noise step time from 10 ps to 10 ns (section 6.5) runs outside CI. One noise transient per clock arc holds 200 samples of each output edge, with truncated Gaussian supply and ground shifts from a fixed seed. The predicted sigma must fall inside the chi-square 95 % interval of the sampled sigma, and the rms residual of the per-sample prediction must stay within 20 % of the sampled sigma.
+dt/dV and dt/dG are the slopes of the best linear predictor of the delay over both rails. They come from nine static runs on a 3 by 3 grid of rail shifts whose nodes (0 and ±0.0996 V at 1.8 V) and weights (0.647 and 0.177) match the second and fourth moments of the truncated rail noise. Each slope is a central difference at the outer nodes, weighted over the other rail's nodes, which is exact for a delay cubic in each rail with cross terms. These moment-matched slopes make the gated prediction. The same deck also gives the small-signal slopes (central differences of ±0.01 Vdd on one rail at a time), and the fit gives the closed-form slopes of eqs. (6.62) and (6.66).
+
+One noise transient per clock arc holds 200 samples of each output edge. Each edge's 200 (dV, dG) pairs are drawn from the one fixed seed that every cell shares and then shifted, decorrelated and scaled until their mean is zero and their sample covariance is the population's, so a linear model gives exactly its predicted sigma and the 95 % chi-square interval of the sampled sigma judges the model and not the draw. The gated prediction must fall inside that interval, each static slope must agree with the least-squares slope of the samples within 10 % of the larger of that edge's two least-squares slopes, and the rms residual of the per-sample prediction must stay within 20 % of the sampled sigma. The small-signal prediction is judged against the same interval, and the closed form against the interval of the clock stage's own output node, which the same run samples. A miss of either stands on signoff/pending by name. A plain draw from a second seed runs beside it and is reported, not gated. A sweep of the noise step time from 10 ps to 10 ns (section 6.5) runs outside CI.
 
 9. Timed Paths
 ==============
@@ -111,7 +113,7 @@ An 8-bit shift register with a clock gate, a reset stage, a scan entry and an ou
 10. Checks and Pending List
 ===========================
 
-signoff (``signoff run signoff/exalt.toml``) reads and re-simulates the merged library and compares it with the kit's tables. The project's own gates are the held-out tables and crossings, playback, timed paths, jitter and the alpha-power fit, and each fails CI when missed outside its listed misses. The check stage also has OpenSTA and Yosys read every per-cell and ECSM file, which signoff does not read, and fails on any warning. signoff/pending lists every unmet figure, and CI prints it. A row that would excuse an item of an accuracy gate (a held-out point, a playback arrival, a jitter edge, a timed path or the stage row of one of them) fails the check stage, while a left-out cell or arc stands as study:miss:CELL or study:miss:CELL/ARC.
+signoff (``signoff run signoff/exalt.toml``) reads and re-simulates the merged library and compares it with the kit's tables. The project's own gates are the held-out tables and crossings, playback, timed paths, jitter and the alpha-power fit, and each fails CI when missed outside its listed misses. The check stage also has OpenSTA and Yosys read every per-cell and ECSM file, which signoff does not read, and fails on any warning. signoff/pending lists every unmet figure, and CI prints it. A row that would excuse an item of an accuracy gate (a held-out point, a playback arrival, a jitter edge or slope, a timed path or the stage row of one of them) fails the check stage, while a left-out cell or arc stands as study:miss:CELL or study:miss:CELL/ARC.
 
 The faults of the specification are planted by signoff in copies of the project, each from a patch under tests/faults, as the following table shows.
 
@@ -122,11 +124,12 @@ ecsm_rise_fall_swapped  the clkinv_2 ECSM file                         read-back
 ps_as_ns                clkinv_2 delay tables written in ps            signoff's arcs item of A to Y rise
 alpha_exchanged         the clkinv_2 fit                               fit check of the n network
 dv_sign_flipped         the clkinv_2 jitter sensitivity                residual check of A to Y
+dg_sign_flipped         the dlclkp_2 jitter sensitivity                slope check of CLK to GCLK fall
 ======================= ============================================= ===================================
 
 11. CI
 ======
 
-CI rebuilds clkinv_2 and dfxtp_1 from ngspice with their constraints, fit, models, jitter and playback, and takes the other cells from their committed files under liberty/. It then runs the unit tests, signoff, the report and prints the pending list. signoff's rebuilt check compares every committed NLDM and ECSM file with the one in build/. For the two CI cells that is the fresh file, and for the other four it is a copy in CI and a fresh file only in a full build.
+CI rebuilds clkinv_2 and dfxtp_1 from ngspice with their constraints, fit, models, jitter and playback, and takes the other cells from their committed files under liberty/. It also runs the fit and jitter stages of dlclkp_2, because the dg_sign_flipped fault is planted there. It then runs the unit tests, signoff, the report and prints the pending list. signoff's rebuilt check compares every committed NLDM and ECSM file with the one in build/. For the two CI cells that is the fresh file, and for the other four it is a copy in CI and a fresh file only in a full build.
 
 The budget is set by counts. Each stage may plan at most 40 million transient steps (``EXALT_STEP_LIMIT``), which at 0.18 ms per flip-flop step is the 60 minutes of CI on two workers. A clean-clone run of ``.ci/run`` with an empty HOME at git 4225f1a spent 2,047 s (34.1 minutes) in ``make test`` on this 8-core machine, while a four-worker probe shared the machine for most of the dfxtp_1 constraints stage, which spent 2,491.7 worker-seconds there. Before the constraint held-out check, a run at git 322e4df spent 941 s.

@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -125,7 +125,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - Sensitivities from central differences of ±0.01 Vdd give the slope at zero shift, but the rail noise spans ±0.1 Vdd. For the dfxtp_1 rising edge the prediction fell 0.4 % below the 95 % interval (19.764 ps against 19.843 to 24.163 ps), because the delay bends over the noise range.
      - high
      - The central difference uses a step of √3 times the rail noise sigma (0.103 V at 1.8 V). For Gaussian noise this gives the mean slope over the noise, which is the slope of the best linear predictor, up to fifth-order terms. The bound and the sample set are unchanged. dfxtp_1 then gives 20.223 ps inside 19.842 to 24.162 ps, and clkinv_2 still passes.
-     - jitter.test 4.5 and 8.1 to 8.3; the jitter stage for both CI cells
+     - jitter.test 4.5 and 8.1 to 8.3; the jitter stage for both CI cells. The ±0.01 Vdd result on the plain draw stays as the listed miss jitter.test 9.1, and the small-signal prediction is judged on every run beside the gate.
    * - 22
      - With a 1 ps maximum step and corner times on a round grid, ngspice 45 aborted at the stop time of 2 of 24 trial decks near 12.1 ns with "Timestep too small", and a 1 µs noise deck aborted at 281 ns with corner times written to six digits.
      - high
@@ -283,6 +283,67 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - low
      - The comment gives tn - tau / 2 = -2.1082 ps.
      - model.test 9.2
+
+   * - 53
+     - The verdict rested on one plain draw of 200 pairs. With the project's seed the sampled sigma of clkinv_2 equalled the linear model on the drawn pairs to 0.1 %, and the 3.6 % and 6.8 % gaps to the prediction came from the draw (drawn dV sigma 0.0644 V against 0.0592 V). With another seed clkinv_2 fall was predicted at 5.501 ps outside 5.588 to 6.804 ps with a 1.07 % residual, and a perfect linear model passed all 12 edges for 798 of 1,000 seeds.
+     - high
+     - Each output edge's 200 pairs are drawn from the fixed seed and matched: centred, multiplied by the symmetric inverse square root of their sample covariance and scaled to the population's sigma. A pair pushed past 0.18 V is replaced by the next unused pair of the stream and the set is matched again, at most 20 rounds. A plain draw from a second seed is reported beside it and is not a gate.
+     - jitter.test 3.8 and 3.9 (covariance to 1e-9, no pair out of range, a redraw), 3.16 and 3.17 (a linear model equals its prediction on 20 seeds); the jitter stage of clkinv_2, dfxtp_1 and dlclkp_2 in CI
+   * - 54
+     - dlclkp_2 CLK to GCLK fall with dt/dG flipped from 13.76 to -13.76 ps/V passed both checks on the plain draw (sigma 7.615 ps inside 7.467 to 9.092 ps, residual 19.22 %), because a sigma cannot see a sign and the residual barely can when one slope is a tenth of the other.
+     - high
+     - Each static slope must lie within 10 % of the larger least-squares slope of the same edge's samples, as named gate items. The flipped slope then misses by 26.8 ps/V against 12.7 ps/V.
+     - jitter.test 5.8 to 5.14 and 8.4; the dg_sign_flipped fault
+   * - 55
+     - With a fixed seed and 8 to 12 gated edges, a correct design would fail CI about one run in three, for ever.
+     - high
+     - As finding 53.
+     - jitter.test 3.17; the jitter stage in CI
+   * - 56
+     - The closed form of every stage misses the interval of its own node (dfrtp_4 stage fall 1.620 ps against 5.429 to 6.238 ps), and without a pending row for each the full build would stop at the jitter stage.
+     - medium
+     - Each closed-form miss stands on signoff/pending with its measured figures, from the jitter stage of all six cells.
+     - the jitter stage of the full build
+   * - 57
+     - The jitter stage wrote its check file, which is make's target, before the verdict, so after a missed gate a second make found the target up to date and passed.
+     - medium
+     - The check file is written only when every gate holds, and is removed first.
+     - the jitter stage; make test
+   * - 58
+     - The documents and the README still described one plain draw, three checks and an unjudged closed form.
+     - medium
+     - The Supply-Noise Jitter document, the Exalt Design, the README and this table were rewritten for the built check.
+     - the documents at the final commit
+   * - 59
+     - The report left out a cell that the jitter stage had not run without saying so.
+     - low
+     - The report names every cell whose jitter stage was not run.
+     - report.test 4.2
+   * - 60
+     - A flip-flop or latch is measured at rising clock or gate edges only, so the closed form of its stage rise is never judged, and its 400 stage samples are the union of two matched sets with 398/399 of the population's variance. Neither was stated.
+     - low
+     - The report and the Supply-Noise Jitter document state both.
+     - report.test 4.1
+   * - 61
+     - On the matched draw the flipped dG also pushes the dlclkp_2 fall residual past its bound (22.2 %), so the fault no longer shows a case that only the slope check catches.
+     - low
+     - The fault names the slope item, and the patch and documents say that the residual fails too. jitter.test 5.14 holds the case that only the slope check catches.
+     - jitter.test 5.14 and 8.4
+   * - 62
+     - The comment of the noise sequence said that the decks are written to 1 uV, which they are not, and the matched pairs are not rounded.
+     - low
+     - The comment was corrected.
+     - none needed
+   * - 63
+     - No case put a rail just past 0.18 V against one exactly at it.
+     - low
+     - The range test is one procedure with a case at and just past the limit on either rail.
+     - jitter.test 3.16
+   * - 64
+     - The listed miss of the first method compared three stored numbers and exercised no code.
+     - low
+     - The case holds the first method's slopes and sampled sigma, and the prediction and interval are worked out again by the stage's own procedures.
+     - jitter.test 9.1
 
 3. Open points
 ==============

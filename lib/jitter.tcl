@@ -168,8 +168,8 @@ proc jitter::truncation_factor {c} {
     return [expr {sqrt(1.0 - 2.0 * $c * $density / $mass)}]
 }
 
-# Box-Muller from Tcl's seeded rand(), with draws beyond the limit rejected.
-# Values are rounded to 1 uV, the resolution the decks are written with.
+# Box-Muller from Tcl's seeded rand(), with draws beyond the limit rejected
+# and values rounded to 1 uV.
 proc jitter::gaussian_sequence {count sigma limit seed} {
     if {![string is integer -strict $count] || $count < 1} {
         error "noise sequence needs a positive count, got '$count'"
@@ -290,6 +290,20 @@ proc jitter::matched {pairs variance} {
     return $result
 }
 
+# Positions of the pairs with either rail beyond the limit.
+proc jitter::beyond {pairs limit} {
+    set positions {}
+    set k 0
+    foreach pair $pairs {
+        lassign $pair v g
+        if {abs($v) > $limit || abs($g) > $limit} {
+            lappend positions $k
+        }
+        incr k
+    }
+    return $positions
+}
+
 # One pair per measured edge, from the seeded stream in edge order, with the
 # pairs of each output edge matched on their own. A pair that matching pushes
 # past the truncation is replaced by the next unused pair of the stream and
@@ -327,15 +341,7 @@ proc jitter::matched_pairs {edges vdd {seed {}}} {
                 error "$edge noise pairs still lie beyond [format %.4g $limit] V after $rounds rounds of matching"
             }
             set adjusted [matched $group $variance]
-            set outside {}
-            set k 0
-            foreach pair $adjusted {
-                lassign $pair v g
-                if {abs($v) > $limit || abs($g) > $limit} {
-                    lappend outside $k
-                }
-                incr k
-            }
+            set outside [beyond $adjusted $limit]
             if {[llength $outside] == 0} {
                 break
             }
@@ -1263,7 +1269,6 @@ proc jitter::run {short} {
     util::spit [util::build jitter $short.csv] [table_csv $rows $command]
     util::spit [util::build jitter $short.stage.csv] [stage_csv $stage_rows $command]
     set items [check_items $short $rows $stage_rows]
-    util::spit [util::build check $short.jitter.csv] [check_csv $items $command]
 
     foreach row $rows {
         set second [dict get $row second]
@@ -1280,13 +1285,17 @@ proc jitter::run {short} {
             [dict get $row region] [expr {[dict get $row sampled] * 1e12}] [expr {[dict get $row low] * 1e12}] \
             [expr {[dict get $row high] * 1e12}] [dict get $row samples]]
     }
+    # The check file is make's target, so it is written only when every gate holds.
     lassign [verdicts $items [check::pending_rows]] failures listed
     foreach line $listed {
         util::say "$short: listed miss $line"
     }
+    set check [util::build check $short.jitter.csv]
+    file delete $check
     if {[llength $failures]} {
         error "[llength $failures] jitter check(s) miss:\n    [join $failures "\n    "]"
     }
+    util::spit $check [check_csv $items $command]
     return [dict create rows $rows stage $stage_rows]
 }
 

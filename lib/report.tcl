@@ -286,9 +286,11 @@ proc report::model_line {label entry svg} {
 proc report::jitter_rows {shorts} {
     set edges {}
     set stages {}
+    set missing {}
     foreach short $shorts {
         set path [util::build jitter $short.csv]
         if {![file exists $path]} {
+            lappend missing $short
             continue
         }
         foreach row [csv_rows $path] {
@@ -298,7 +300,7 @@ proc report::jitter_rows {shorts} {
             lappend stages [dict set row cell $short]
         }
     }
-    return [list $edges $stages]
+    return [list $edges $stages $missing]
 }
 
 # A prediction with its verdict against the interval of the row.
@@ -318,11 +320,14 @@ proc report::number {row key} {
 }
 
 proc report::jitter_section {shorts} {
-    lassign [jitter_rows $shorts] edges stages
+    lassign [jitter_rows $shorts] edges stages missing
     if {[llength $edges] == 0} {
         return [list "No jitter results were found." ""]
     }
     set lines {}
+    if {[llength $missing]} {
+        lappend lines "The jitter stage was not run for [join $missing {, }] in this build." ""
+    }
     lappend lines "Each output edge is sampled 200 times in one noise run whose (dV, dG) pairs are moment-matched: drawn from seed $jitter::seed, shared by every cell, then shifted, decorrelated and scaled so that their mean is zero and their covariance is the population's. The 95 % interval of the sampled sigma judges three predictions. The moment-matched slope of the static 3 by 3 rule is the gate, and the small-signal slope (central differences of 0.01 Vdd) and the simplified closed form are judged the same way, a miss of either standing on signoff/pending. Sigmas are in ps." ""
     lappend lines "| cell | arc | edge | sampled | interval | moment-matched | small-signal |"
     lappend lines "|------|-----|------|---------|----------|----------------|--------------|"
@@ -344,7 +349,7 @@ proc report::jitter_section {shorts} {
     }
     lappend lines ""
 
-    lappend lines "The closed form describes the clock stage, so it is judged against the jitter of the stage's own output node in the same run, beside the least-squares slopes of those samples. The region is where the closed form crosses half supply at nominal rails, and eqs. (6.62) to (6.68) hold in region 3." ""
+    lappend lines "The closed form describes the clock stage, so it is judged against the jitter of the stage's own output node in the same run, beside the least-squares slopes of those samples. A flip-flop or latch is measured at the rising edges of its clock or gate only, so its stage node is sampled on one edge, 400 times, over the union of two matched sets (variance 398/399 of the population's). The region is where the closed form crosses half supply at nominal rails, and eqs. (6.62) to (6.68) hold in region 3." ""
     lappend lines "| cell | arc | stage edge | samples | sampled | interval | closed form | region | dt/dV closed | dt/dV samples | dt/dG closed | dt/dG samples |"
     lappend lines "|------|-----|------------|---------|---------|----------|-------------|--------|--------------|---------------|--------------|---------------|"
     foreach row $stages {

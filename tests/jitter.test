@@ -197,9 +197,12 @@ proc jitter_test::largest {pairs} {
     return $most
 }
 
-test jitter-3.8 {each edge's 200 pairs hold the population's covariance to 1e-9 and stay in range} -body {
+test jitter-3.8 {seed 1 matches each edge's 200 pairs in one round, to 1e-9 and in range} -body {
     set edges [jitter_test::edge_list 200]
+    set saved $jitter::rounds
+    set jitter::rounds 1
     set pairs [jitter::matched_pairs $edges 1.8]
+    set jitter::rounds $saved
     set variance [jitter::noise_variance 1.8]
     set result [llength $pairs]
     foreach edge {rise fall} {
@@ -224,6 +227,32 @@ test jitter-3.9 {a pair pushed out of range is redrawn, within the round count} 
     list $code $message [expr {[jitter_test::departure $group [jitter::noise_variance 1.8]] < 1e-9}] \
         [expr {[jitter_test::largest $pairs] <= 0.18}]
 } -result {1 {rise noise pairs still lie beyond 0.18 V after 1 rounds of matching} 1 1}
+
+# Over twenty seeds the sample sigma of a linear delay on the matched pairs
+# equals the predicted sigma, so no draw can move a correct model out of its
+# interval.
+test jitter-3.17 {a linear model gives exactly its prediction on every seed's matched pairs} -body {
+    set edges [jitter_test::edge_list 200]
+    set variance [jitter::noise_variance 1.8]
+    set predicted [jitter::predicted_sigma -236e-12 254e-12 $variance $variance]
+    set worst 0.0
+    for {set seed 1} {$seed <= 20} {incr seed} {
+        set pairs [jitter::matched_pairs $edges 1.8 $seed]
+        foreach edge {rise fall} {
+            set delays [lmap pair [jitter_test::pairs_of $edges $pairs $edge] {
+                lassign $pair v g
+                expr {240e-12 - 236e-12 * $v + 254e-12 * $g}
+            }]
+            set worst [expr {max($worst, abs([util::sigma $delays] / $predicted - 1.0))}]
+        }
+    }
+    expr {$worst < 1e-9}
+} -result 1
+
+test jitter-3.16 {a rail exactly at the limit stays, one just beyond it is redrawn, on either rail} -body {
+    list [jitter::beyond {{0.18 -0.18} {0.1 0.0}} 0.18] \
+         [jitter::beyond {{0.1 0.0} {0.180000001 0.0} {0.0 -0.180000001}} 0.18]
+} -result {{} {1 2}}
 
 # S = [[2 1] [1 2]] has eigenvalues 3 and 1 along (1, 1) and (1, -1), so
 # S^-1/2 has (1/sqrt(3) + 1) / 2 on its diagonal and (1/sqrt(3) - 1) / 2 off it.
@@ -765,12 +794,17 @@ test jitter-8.5 {the stage fails by name when the cell has no fit} -body {
 # ------------------------------------------------------------------------------
 
 # The first release took both slopes as central differences of +-0.01 Vdd and
-# judged them against one plain draw. Its dfxtp_1 rise result is kept here.
+# judged them against one plain draw of seed 1. The case holds its dfxtp_1
+# rise slopes and sampled sigma, and the prediction and interval are worked
+# out again from them.
 test jitter-9.1 {the small-signal slope on the plain draw puts dfxtp_1 rise inside its interval} -body {
-    set rows [report::csv_rows [file join $here cases jitter_small_signal_plain.csv]]
-    set row [lindex $rows 0]
-    list [dict get $row cell] [dict get $row edge] \
-        [jitter::inside [dict get $row predicted_ps] [dict get $row low_ps] [dict get $row high_ps]]
-} -result {dfxtp_1 rise 1}
+    set row [lindex [report::csv_rows [file join $here cases jitter_small_signal_plain.csv]] 0]
+    set variance [jitter::noise_variance 1.8]
+    set predicted [jitter::predicted_sigma [expr {[dict get $row dt_dv_ps_per_v] * 1e-12}] \
+        [expr {[dict get $row dt_dg_ps_per_v] * 1e-12}] $variance $variance]
+    lassign [jitter::interval [expr {[dict get $row sampled_ps] * 1e-12}] [dict get $row samples]] low high
+    list [dict get $row cell] [dict get $row edge] [format %.2f [expr {$predicted * 1e12}]] \
+        [format %.2f [expr {$low * 1e12}]] [jitter::inside $predicted $low $high]
+} -result {dfxtp_1 rise 19.76 19.84 1}
 
 cleanupTests
