@@ -303,6 +303,17 @@ proc report::jitter_rows {shorts} {
     return [list $edges $stages $missing]
 }
 
+# A markdown table, followed by a blank line.
+proc report::table {header rows} {
+    set rule [lmap name $header {string repeat - [expr {[string length $name] + 2}]}]
+    set lines [list "| [join $header { | }] |" "|[join $rule |]|"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+    lappend lines ""
+    return $lines
+}
+
 # A prediction with its verdict against the interval of the row.
 proc report::judged {row key {low low_ps} {high high_ps}} {
     set value [number $row $key]
@@ -329,48 +340,32 @@ proc report::jitter_section {shorts} {
         lappend lines "The jitter stage was not run for [join $missing {, }] in this build." ""
     }
     lappend lines "Each output edge is sampled 200 times in one noise run whose (dV, dG) pairs are moment-matched: drawn from seed $jitter::seed, shared by every cell, then shifted, decorrelated and scaled so that their mean is zero and their covariance is the population's. The 95 % interval of the sampled sigma judges three predictions. The moment-matched slope of the static 3 by 3 rule is the gate, and the small-signal slope (central differences of 0.01 Vdd) and the simplified closed form are judged the same way, a miss of either standing on signoff/pending. Sigmas are in ps." ""
-    lappend lines "| cell | arc | edge | sampled | interval | moment-matched | small-signal |"
-    lappend lines "|------|-----|------|---------|----------|----------------|--------------|"
-    foreach row $edges {
-        lappend lines [format "| %s | %s | %s | %s | %s to %s | %s | %s |" [dict get $row cell] [dict get $row arc] \
-            [dict get $row edge] [number $row sampled_ps] [number $row low_ps] [number $row high_ps] \
-            [judged $row predicted_ps] [judged $row small_signal_ps]]
-    }
-    lappend lines ""
+    lappend lines {*}[table {cell arc edge sampled interval moment-matched small-signal} [lmap row $edges {
+        list [dict get $row cell] [dict get $row arc] [dict get $row edge] [number $row sampled_ps] \
+            "[number $row low_ps] to [number $row high_ps]" [judged $row predicted_ps] [judged $row small_signal_ps]
+    }]]
 
     lappend lines "Each static slope must lie within 10 % of the larger least-squares slope of the same edge's samples, and the rms of the per-sample residual within 20 % of the sampled sigma. Slopes are in ps/V." ""
-    lappend lines "| cell | arc | edge | dt/dV static | dt/dV samples | dt/dG static | dt/dG samples | bound | residual | pass |"
-    lappend lines "|------|-----|------|--------------|---------------|--------------|---------------|-------|----------|------|"
-    foreach row $edges {
-        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s %% | %s |" [dict get $row cell] \
-            [dict get $row arc] [dict get $row edge] [number $row dt_dv_ps_per_v] [number $row fit_dt_dv_ps_per_v] \
-            [number $row dt_dg_ps_per_v] [number $row fit_dt_dg_ps_per_v] [number $row slope_bound_ps_per_v] \
-            [number $row residual_pct] [number $row pass]]
-    }
-    lappend lines ""
+    lappend lines {*}[table {cell arc edge {dt/dV static} {dt/dV samples} {dt/dG static} {dt/dG samples} bound residual pass} [lmap row $edges {
+        list [dict get $row cell] [dict get $row arc] [dict get $row edge] [number $row dt_dv_ps_per_v] \
+            [number $row fit_dt_dv_ps_per_v] [number $row dt_dg_ps_per_v] [number $row fit_dt_dg_ps_per_v] \
+            [number $row slope_bound_ps_per_v] "[number $row residual_pct] %" [number $row pass]
+    }]]
 
     lappend lines "The closed form describes the clock stage, so it is judged against the jitter of the stage's own output node in the same run, beside the least-squares slopes of those samples. A flip-flop or latch is measured at the rising edges of its clock or gate only, so its stage node is sampled on one edge, 400 times, over the union of two matched sets (variance 398/399 of the population's). The region is where the closed form crosses half supply at nominal rails, and eqs. (6.62) to (6.68) hold in region 3." ""
-    lappend lines "| cell | arc | stage edge | samples | sampled | interval | closed form | region | dt/dV closed | dt/dV samples | dt/dG closed | dt/dG samples |"
-    lappend lines "|------|-----|------------|---------|---------|----------|-------------|--------|--------------|---------------|--------------|---------------|"
-    foreach row $stages {
-        lappend lines [format "| %s | %s | %s | %s | %s | %s to %s | %s | %s | %s | %s | %s | %s |" [dict get $row cell] \
-            [dict get $row arc] [dict get $row stage_edge] [number $row samples] [number $row sampled_ps] \
-            [number $row low_ps] [number $row high_ps] [judged $row closed_form_ps] [number $row closed_region] \
-            [number $row closed_dt_dv_ps_per_v] [number $row fit_dt_dv_ps_per_v] \
-            [number $row closed_dt_dg_ps_per_v] [number $row fit_dt_dg_ps_per_v]]
-    }
-    lappend lines ""
+    lappend lines {*}[table {cell arc {stage edge} samples sampled interval {closed form} region {dt/dV closed} {dt/dV samples} {dt/dG closed} {dt/dG samples}} [lmap row $stages {
+        list [dict get $row cell] [dict get $row arc] [dict get $row stage_edge] [number $row samples] \
+            [number $row sampled_ps] "[number $row low_ps] to [number $row high_ps]" [judged $row closed_form_ps] \
+            [number $row closed_region] [number $row closed_dt_dv_ps_per_v] [number $row fit_dt_dv_ps_per_v] \
+            [number $row closed_dt_dg_ps_per_v] [number $row fit_dt_dg_ps_per_v]
+    }]]
 
     lappend lines "A plain draw from seed $jitter::second_seed, not moment-matched, shows what one draw alone would give. It is not a gate." ""
-    lappend lines "| cell | arc | edge | sampled | interval | moment-matched prediction | residual |"
-    lappend lines "|------|-----|------|---------|----------|---------------------------|----------|"
-    foreach row $edges {
-        lappend lines [format "| %s | %s | %s | %s | %s to %s | %s | %s %% |" [dict get $row cell] [dict get $row arc] \
-            [dict get $row edge] [number $row second_sampled_ps] [number $row second_low_ps] \
-            [number $row second_high_ps] [judged $row predicted_ps second_low_ps second_high_ps] \
-            [number $row second_residual_pct]]
-    }
-    lappend lines ""
+    lappend lines {*}[table {cell arc edge sampled interval {moment-matched prediction} residual} [lmap row $edges {
+        list [dict get $row cell] [dict get $row arc] [dict get $row edge] [number $row second_sampled_ps] \
+            "[number $row second_low_ps] to [number $row second_high_ps]" \
+            [judged $row predicted_ps second_low_ps second_high_ps] "[number $row second_residual_pct] %"
+    }]]
     return $lines
 }
 
