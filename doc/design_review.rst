@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -300,7 +300,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - As finding 53.
      - jitter.test 3.17; the jitter stage in CI
    * - 56
-     - The closed form of every stage misses the interval of its own node (dfrtp_4 stage fall 1.620 ps against 5.429 to 6.238 ps), and without a pending row for each the full build would stop at the jitter stage.
+     - The closed form of every stage misses the interval of its own node (dfrtp_4 CLK to Q rise, stage fall, 1.620 ps against 4.828 to 5.879 ps), and without a pending row for each the full build would stop at the jitter stage.
      - medium
      - Each closed-form miss stands on signoff/pending with its measured figures, from the jitter stage of all six cells.
      - the jitter stage of the full build
@@ -320,9 +320,9 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - The report names every cell whose jitter stage was not run.
      - report.test 4.2
    * - 60
-     - A flip-flop or latch is measured at rising clock or gate edges only, so the closed form of its stage rise is never judged, and its 400 stage samples are the union of two matched sets with 398/399 of the population's variance. Neither was stated.
+     - A flip-flop or latch is measured at rising clock or gate edges only, so the closed form of its stage rise is never judged, and its 400 stage samples were the union of two matched sets with 398/399 of the population's variance. Neither was stated.
      - low
-     - The report and the Supply-Noise Jitter document state both.
+     - The report and the Supply-Noise Jitter document state the first. The second is gone with finding 65.
      - report.test 4.1
    * - 61
      - On the matched draw the flipped dG also pushes the dlclkp_2 fall residual past its bound (22.2 %), so the fault no longer shows a case that only the slope check catches.
@@ -344,6 +344,11 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - low
      - The case holds the first method's slopes and sampled sigma, and the prediction and interval are worked out again by the stage's own procedures.
      - jitter.test 9.1
+   * - 65
+     - The stage samples of a flip-flop were kept by stage edge alone, which mixed the cycles that capture D low and D high. The dfxtp_1 stage node falls in 42.80 ps with D low and 47.36 ps with D high, so the mixed set's sigma read 5.766 ps where the noise alone gives 5.30 ps, and its mean of 45.09 ps missed the model stage's 42.755 ps by 5.5 %.
+     - medium
+     - The stage samples are kept by output edge, each set with its own matched pairs, and a set whose edges follow both input directions stops the stage. The first grouping's result stays as a listed miss.
+     - jitter.test 7.5, 7.5b and 8.3; jitter.test 8.6 (listed miss)
 
 3. Open points
 ==============

@@ -80,7 +80,7 @@ The raw stream is drawn in Tcl from a Gaussian of sigma 0.1 Vdd / 3 (0.06 V), tr
 
 Seed 1 needs one round for every cell, and seed 3, for example, needs two (jitter.test 3.9). For a delay linear in the rails, the sampled sigma over a matched set equals the prediction (jitter.test 3.17), so what is left between them is the part of the delay that is not linear in the rails. The matched pairs are written to the deck with ten significant digits.
 
-The same deck also measures the clock stage's own output node (the cell's output for clkinv_2, the internal net of the cell description otherwise) from each measured input edge, for the closed-form check. A flip-flop or latch is measured at the rising edges of its clock or gate only, so its stage node is sampled on one edge, 400 times, over the union of the two matched sets, whose variance is 398/399 of the population's. The closed form of its stage rise is not judged.
+The same deck also measures the clock stage's own output node (the cell's output for clkinv_2, the internal net of the cell description otherwise) from each measured input edge, for the closed-form check. The stage samples are kept by output edge, like the delays, so each set has the matched pairs of its edge. A flip-flop or latch is measured at the rising edges of its clock or gate only, so its stage node is sampled on its falling edge in the cycles of both output edges, and the closed form of its stage rise is not judged.
 
 A second run of the same deck, with a plain draw from seed 2 and no matching, is reported as a row that is not a gate, to show what one draw alone gives. The two runs go to the pool together, one on each worker.
 
@@ -98,12 +98,12 @@ slope_dv_ps_per_v           yes    abs(static dt/dV - least-squares dt/dV) <= 0.
 slope_dg_ps_per_v           yes    the same for dt/dG
 residual_pct                yes    rms of (t_i - mean t) - (p_i - mean p) is at most 20 % of s
 small_signal_sigma_ps       no     the small-signal prediction lies in the same interval
-closed_form_sigma_ps        no     the closed-form prediction lies in the interval of the stage node's own samples
+closed_form_sigma_ps        no     the closed-form prediction lies in the interval of the stage node's samples in the same cycles
 =========================== ====== ===============================================================================
 
 Here s is the sample sigma of the 200 delays and p_i = (dt/dV) dV_i + (dt/dG) dG_i with the moment-matched slopes. The mean of p is removed because the simulated deviation is taken from the sample mean. The least-squares slopes are those of the delays on the drawn rail shifts of the same samples. A sigma cannot see the sign of a sensitivity, and the residual sees a wrong sign only when its slope is a large part of the delay's variation, so the slope check judges each slope on its own. For n = 200 the interval runs from 0.9107 s to 1.1089 s. The chi-square quantile is found by bisection on the regularised incomplete gamma function.
 
-A miss of a judged method stands on signoff/pending as study:miss:CELL/ARC/EDGE/small_signal_sigma_ps or study:miss:CELL/ARC/stage_EDGE/closed_form_sigma_ps with its measured figures. A row that would excuse a gate fails the check stage.
+A miss of a judged method stands on signoff/pending as study:miss:CELL/ARC/EDGE/small_signal_sigma_ps or study:miss:CELL/ARC/EDGE/closed_form_sigma_ps with its measured figures. A row that would excuse a gate fails the check stage.
 
 6. Results
 ==========
@@ -151,7 +151,22 @@ dlclkp_2 CLK_GCLK fall -127.90 -126.83   -126.29     13.76  13.07     13.42     
 The largest departure of a static slope from its least-squares slope is 0.26 of the bound (dfrtp_4 fall, dt/dG). The small-signal slopes of dfxtp_1 rise, -226.53 and 245.29 ps/V, repeat the first release's central differences (-226.51 and 245.29 ps/V), which were run with separate decks. That release judged them on its one plain draw, where the prediction of 19.764 ps fell 0.4 % below 19.843 to 24.163 ps. The case stays as the listed miss jitter.test 9.1.
 
 7. Closed-Form Prediction
-=========================
+======== ==== ========== ======= ====== ======= ============== =========== ====== ============ ========= ============ =========
+cell     edge stage edge samples delay  sampled interval       closed form region closed dt/dV fit dt/dV closed dt/dG fit dt/dG
+======== ==== ========== ======= ====== ======= ============== =========== ====== ============ ========= ============ =========
+clkinv_2 fall fall       200     65.01  5.500   5.009 to 6.099 1.731       2      28.85        30.67     -4.80        87.70
+clkinv_2 rise rise       200     70.93  5.589   5.090 to 6.198 1.638       3      -4.12        -90.78    -27.37       -25.91
+dfxtp_1  rise fall       200     47.36  5.302   4.829 to 5.880 1.696       2      13.64        26.67     -25.20       85.51
+dfxtp_1  fall fall       200     42.82  5.307   4.833 to 5.885 1.696       2      13.64        25.77     -25.20       85.87
+dfrtp_4  rise fall       200     47.51  5.301   4.828 to 5.879 1.620       2      14.73        26.75     -23.06       85.47
+dfrtp_4  fall fall       200     42.77  5.305   4.831 to 5.882 1.620       2      14.73        25.71     -23.06       85.84
+sdfxtp_1 rise fall       200     47.26  5.304   4.830 to 5.882 1.697       2      13.64        26.69     -25.21       85.54
+sdfxtp_1 fall fall       200     42.83  5.308   4.833 to 5.886 1.697       2      13.64        25.76     -25.21       85.88
+dlxtp_1  rise fall       200     40.31  5.216   4.750 to 5.785 1.757       2      10.61        23.90     -27.72       84.82
+dlxtp_1  fall fall       200     37.72  5.190   4.727 to 5.756 1.757       2      10.61        21.29     -27.72       85.06
+dlclkp_2 rise fall       200     69.05  6.592   6.003 to 7.310 2.129       2      35.01        19.05     -8.23        109.58
+dlclkp_2 fall rise       200     105.19 8.657   7.883 to 9.600 3.863       3      -36.66       -127.37   -54.00       -70.99
+======== ==== ========== ======= ====== ======= ============== =========== ====== ============ ========= ============ =========
 
 The closed form of each clock stage is judged against the sigma of the stage's own output node in the same run. The results are given in the following table, with the mean stage delay, the region of the closed form's crossing and the least-squares slopes of the stage samples.
 
@@ -168,9 +183,9 @@ dlclkp_2 fall       200     69.05  6.592   6.003 to 7.310 2.129       2      35.
 dlclkp_2 rise       200     105.19 8.657   7.883 to 9.600 3.863       3      -36.66       -127.37   -54.00       -70.99
 ======== ========== ======= ====== ======= ============== =========== ====== ============ ========= ============ =========
 
-Every stage edge misses, by a factor of 2.2 to 3.6, and each miss stands on signoff/pending. The simplified delay keeps the terms of the drive and of the starting level, and its dt/dV of a falling output (28.85 ps/V for clkinv_2) lies close to the samples' (30.67 ps/V). It has no term for the input ramp reaching the turn-on level, which a rail shift moves. The inputs are driven from node 0, so a ground shift dG delays the NMOS turn-on by tau dG / Vdd and a supply shift dV advances the PMOS turn-on by tau dV / Vdd, about 81.3 ps/V at the 0.146 ns ramp. Added by hand to the closed form of clkinv_2, this gives dt/dG = 76.50 ps/V on the fall (samples 87.70 ps/V) and dt/dV = -85.42 ps/V on the rise (samples -90.78 ps/V), and sigmas of 4.840 ps and 5.310 ps. The jitter stage does not apply this correction. Six of the eight stage edges cross half supply in region 2, inside the input ramp, where eqs. (6.62) to (6.68) do not hold.
+Every stage edge misses, by a factor of 2.2 to 3.4, and each miss stands on signoff/pending. The simplified delay keeps the terms of the drive and of the starting level, and its dt/dV of a falling output (28.85 ps/V for clkinv_2) lies close to the samples' (30.67 ps/V). It has no term for the input ramp reaching the turn-on level, which a rail shift moves. The inputs are driven from node 0, so a ground shift dG delays the NMOS turn-on by tau dG / Vdd and a supply shift dV advances the PMOS turn-on by tau dV / Vdd, about 81.3 ps/V at the 0.146 ns ramp. Added by hand to the closed form of clkinv_2, this gives dt/dG = 76.50 ps/V on the fall (samples 87.70 ps/V) and dt/dV = -85.42 ps/V on the rise (samples -90.78 ps/V), and sigmas of 4.840 ps and 5.310 ps. The jitter stage does not apply this correction. Six of the eight stage edges cross half supply in region 2, inside the input ramp, where eqs. (6.62) to (6.68) do not hold.
 
-For the flip-flops and the latch the stage is sampled at rising clock or gate edges only (section 4), so their stage rise is not judged. The mean stage delay of dfxtp_1 under the noise (45.09 ps) is compared in jitter.test 8.3 with the model stage's noiseless ngspice run of the same node at the same slew.
+For the flip-flops and the latch the stage is sampled at rising clock or gate edges only (section 4), so their stage rise is not judged. Their stage delay depends on the data the cell captures. The dfxtp_1 stage node falls in 42.80 ps when D is low and in 47.36 ps when D is high (a copy of the noise deck with three repeats and no noise, run outside the stage), so the samples of each output edge are kept apart, and their sigma (5.30 ps) is that of the noise alone. The first grouping kept them by stage edge alone, and the mixed set read 5.766 ps with a mean of 45.09 ps. jitter.test 8.3 compares the mean of the D-low samples (42.82 ps) with the model stage's noiseless run of the same node at the same slew (42.755 ps, D held low), and the first grouping's mean stays as the listed miss jitter.test 8.6.
 
 8. Second Seed
 ==============

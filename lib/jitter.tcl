@@ -969,22 +969,27 @@ proc jitter::noise_job {cell id slew load events rails expected note {stage {}}}
         echo $echo steps [expr {round($stop / $step)}]]
 }
 
-# Per edge: the delays and the rail values of each sample, in sample order.
-# Kind stage groups the stage node's delays by the stage output's edge.
+# Per output edge: the delays and the rail values of each sample, in sample
+# order, with the stage output's edge. Kind stage takes the stage node's
+# delays. They are kept by output edge too, because a flip-flop's stage
+# delay depends on the data it captures (dfxtp_1 42.80 ps with D low, 47.36
+# ps with D high), and each output edge's pairs are matched on their own.
 proc jitter::sample_lists {values events noise {kind delay}} {
     if {[llength $noise] != [llength [measured $events]]} {
         error "[llength $noise] noise pairs for [llength [measured $events]] measured edges"
     }
     set lists {}
+    set stages {}
     foreach event [measured $events] pair $noise {
         set edge [dict get $event edge]
         set name ${kind}_${edge}_s[dict get $event repeat]
-        if {$kind eq "stage"} {
-            set edge [stage_edge $event]
-        }
         if {![dict exists $values $name]} {
             error "noise run: $name is missing"
         }
+        if {[dict exists $stages $edge] && [dict get $stages $edge] ne [stage_edge $event]} {
+            error "noise run: the $edge output edge follows both stage edges"
+        }
+        dict set stages $edge [stage_edge $event]
         lassign $pair supply ground
         dict lappend lists $edge [list [dict get $values $name] $supply $ground]
     }
@@ -999,7 +1004,8 @@ proc jitter::sample_lists {values events noise {kind delay}} {
             lappend supply $v
             lappend ground $g
         }
-        dict set result $edge [dict create delays $delays supply $supply ground $ground]
+        dict set result $edge [dict create delays $delays supply $supply ground $ground \
+            stage_edge [dict get $stages $edge]]
     }
     return $result
 }
@@ -1098,10 +1104,11 @@ proc jitter::table_csv {rows command} {
 
 proc jitter::stage_csv {rows command} {
     set lines [list [generated $command] [join {
-        arc stage_edge samples mean_ps fit_dt_dv_ps_per_v fit_dt_dg_ps_per_v closed_dt_dv_ps_per_v
+        arc edge stage_edge samples mean_ps fit_dt_dv_ps_per_v fit_dt_dg_ps_per_v closed_dt_dv_ps_per_v
         closed_dt_dg_ps_per_v closed_region closed_form_ps sampled_ps low_ps high_ps inside} ,]]
     foreach row $rows {
-        lappend lines [join [list [dict get $row arc] [dict get $row edge] [dict get $row samples] \
+        lappend lines [join [list [dict get $row arc] [dict get $row edge] [dict get $row stage_edge] \
+            [dict get $row samples] \
             [ps [dict get $row mean]] [ps [dict get $row fit_dv]] [ps [dict get $row fit_dg]] \
             [ps [dict get $row dv]] [ps [dict get $row dg]] [dict get $row region] [ps [dict get $row closed]] \
             [ps [dict get $row sampled]] [ps [dict get $row low]] [ps [dict get $row high]] \
@@ -1139,7 +1146,7 @@ proc jitter::check_items {short rows stage_rows} {
             [ps [dict get $row low]] [ps [dict get $row high]] [dict get $row small_inside] 0]
     }
     foreach row $stage_rows {
-        lappend items [item $short/[dict get $row arc]/stage_[dict get $row edge]/closed_form_sigma_ps \
+        lappend items [item $short/[dict get $row arc]/[dict get $row edge]/closed_form_sigma_ps \
             [ps [dict get $row closed]] [ps [dict get $row low]] [ps [dict get $row high]] \
             [dict get $row inside] 0]
     }
@@ -1254,15 +1261,16 @@ proc jitter::run {short} {
 
         dict for {edge data} [dict get $runs stage] {
             set delays [dict get $data delays]
+            set stage_edge [dict get $data stage_edge]
             set n [count_check $delays $samples "$edge stage delay list"]
             set s [util::sigma $delays]
             lassign [interval $s $n $confidence] low high
             lassign [regression $delays [dict get $data supply] [dict get $data ground]] fit_dv fit_dg
-            lassign [closed_form $cell $edge $slew $load] dv dg region
+            lassign [closed_form $cell $stage_edge $slew $load] dv dg region
             set closed [predicted_sigma $dv $dg $variance $variance]
-            lappend stage_rows [dict create arc $id edge $edge samples $n mean [util::mean $delays] \
-                sampled $s low $low high $high fit_dv $fit_dv fit_dg $fit_dg dv $dv dg $dg \
-                region $region closed $closed inside [inside $closed $low $high]]
+            lappend stage_rows [dict create arc $id edge $edge stage_edge $stage_edge samples $n \
+                mean [util::mean $delays] sampled $s low $low high $high fit_dv $fit_dv fit_dg $fit_dg \
+                dv $dv dg $dg region $region closed $closed inside [inside $closed $low $high]]
         }
     }
 
@@ -1280,8 +1288,8 @@ proc jitter::run {short} {
             [expr {[dict get $second low] * 1e12}] [expr {[dict get $second high] * 1e12}]]
     }
     foreach row $stage_rows {
-        util::say [format "%s %s stage %s: closed form %.3f ps (crossing in region %d), sampled %.3f ps in \[%.3f, %.3f\] over %d samples" \
-            $short [dict get $row arc] [dict get $row edge] [expr {[dict get $row closed] * 1e12}] \
+        util::say [format "%s %s %s, stage %s: closed form %.3f ps (crossing in region %d), sampled %.3f ps in \[%.3f, %.3f\] over %d samples" \
+            $short [dict get $row arc] [dict get $row edge] [dict get $row stage_edge] [expr {[dict get $row closed] * 1e12}] \
             [dict get $row region] [expr {[dict get $row sampled] * 1e12}] [expr {[dict get $row low] * 1e12}] \
             [expr {[dict get $row high] * 1e12}] [dict get $row samples]]
     }

@@ -352,9 +352,9 @@ proc report::jitter_section {shorts} {
             [number $row slope_bound_ps_per_v] "[number $row residual_pct] %" [number $row pass]
     }]]
 
-    lappend lines "The closed form describes the clock stage, so it is judged against the jitter of the stage's own output node in the same run, beside the least-squares slopes of those samples. A flip-flop or latch is measured at the rising edges of its clock or gate only, so its stage node is sampled on one edge, 400 times, over the union of two matched sets (variance 398/399 of the population's). The region is where the closed form crosses half supply at nominal rails, and eqs. (6.62) to (6.68) hold in region 3." ""
-    lappend lines {*}[table {cell arc {stage edge} samples sampled interval {closed form} region {dt/dV closed} {dt/dV samples} {dt/dG closed} {dt/dG samples}} [lmap row $stages {
-        list [dict get $row cell] [dict get $row arc] [dict get $row stage_edge] [number $row samples] \
+    lappend lines "The closed form describes the clock stage, so it is judged against the jitter of the stage's own output node in the same run, in the cycles of each output edge, beside the least-squares slopes of those samples. A flip-flop or latch is measured at the rising edges of its clock or gate only, so its stage node is sampled on one stage edge, separately for the cycles of each output edge, because the stage delay depends on the data the cell captures. The region is where the closed form crosses half supply at nominal rails, and eqs. (6.62) to (6.68) hold in region 3." ""
+    lappend lines {*}[table {cell arc edge {stage edge} samples sampled interval {closed form} region {dt/dV closed} {dt/dV samples} {dt/dG closed} {dt/dG samples}} [lmap row $stages {
+        list [dict get $row cell] [dict get $row arc] [dict get $row edge] [dict get $row stage_edge] [number $row samples] \
             [number $row sampled_ps] "[number $row low_ps] to [number $row high_ps]" [judged $row closed_form_ps] \
             [number $row closed_region] [number $row closed_dt_dv_ps_per_v] [number $row fit_dt_dv_ps_per_v] \
             [number $row closed_dt_dg_ps_per_v] [number $row fit_dt_dg_ps_per_v]

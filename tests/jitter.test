@@ -630,7 +630,7 @@ test jitter-7.4 {a missing noise sample fails} -body {
         [dict get $timeline events] {{0 0} {0 0} {0 0} {0 0}}
 } -returnCodes error -result {noise run: delay_rise_s1 is missing}
 
-test jitter-7.5 {stage samples are grouped by the stage edge, each with its pair} -body {
+test jitter-7.5 {stage samples are kept by output edge, each group with its stage edge and pairs} -body {
     set steps {{CLK 1 settle} {CLK 0 -} {D 1 -} {CLK 1 rise} {CLK 0 -} {D 0 -} {CLK 1 fall}}
     set events [dict get [jitter::timeline {CLK 0 D 0} $steps 1e-10 5e-10 2] events]
     set values {}
@@ -640,8 +640,14 @@ test jitter-7.5 {stage samples are grouped by the stage edge, each with its pair
         incr k
     }
     set lists [jitter::sample_lists $values $events {{0.1 0.0} {0.2 0.0} {0.3 0.0} {0.4 0.0}} stage]
-    list [dict keys $lists] [lmap value [dict get $lists fall delays] {format %.0e $value}] [dict get $lists fall supply]
-} -result {fall {2e-11 2e-11 2e-11 2e-11} {0.1 0.2 0.3 0.4}}
+    list [dict keys $lists] [dict get $lists rise stage_edge] [dict get $lists fall stage_edge] \
+        [lmap value [dict get $lists fall delays] {format %.0e $value}] [dict get $lists fall supply]
+} -result {{rise fall} fall fall {2e-11 2e-11} {0.2 0.4}}
+
+test jitter-7.5b {an output edge that follows both input directions fails} -body {
+    set events [dict get [jitter::timeline {A 0} {{A 1 rise} {A 0 rise}} 1e-10 3e-10 1] events]
+    jitter::sample_lists {stage_rise_s0 1e-11} $events {{0 0} {0 0}} stage
+} -returnCodes error -result {noise run: the rise output edge follows both stage edges}
 
 test jitter-7.6 {fewer pairs than measured edges fail} -body {
     set timeline [jitter::timeline {A 0} {{A 1 fall} {A 0 rise}} 1e-10 3e-10 2]
@@ -719,7 +725,7 @@ proc jitter_test::fault_copy {name patch} {
 }
 
 # Gate items end in pass 1 and gate 1.
-# The stage node of clkinv_2 is its output, so each stage edge must give the
+# The stage node of clkinv_2 is its output, so each stage row must give the
 # sigma of the arc edge that the same input edge drives, which a swapped
 # stage edge would not (5.50 ps fall against 5.59 ps rise).
 test jitter-8.1 {clkinv_2 passes every gate on both edges, its stage rows equal its arc rows} -body {
@@ -732,12 +738,13 @@ test jitter-8.1 {clkinv_2 passes every gate on both edges, its stage rows equal 
     }
     set same {}
     foreach row [report::csv_rows [file join $build jitter clkinv_2.stage.csv]] {
-        lappend same [expr {[dict get $row sampled_ps] == [dict get $arcs [dict get $row stage_edge]]}]
+        lappend same [dict get $row edge] [dict get $row stage_edge] \
+            [expr {[dict get $row sampled_ps] == [dict get $arcs [dict get $row edge]]}]
     }
     list $code [regexp -all -line {,1,1$} $text] [regexp -all -line {,0,1$} $text] $same
 } -cleanup {
     removeDirectory jitter_build
-} -result {0 10 0 {1 1}}
+} -result {0 10 0 {fall fall 1 rise rise 1}}
 
 test jitter-8.2 {the supply sensitivity sign flipped in a copy fails on the residual} -body {
     set copy [jitter_test::fault_copy jitter_fault_copy dv_sign_flipped.patch]
@@ -750,25 +757,45 @@ test jitter-8.2 {the supply sensitivity sign flipped in a copy fails on the resi
     removeDirectory jitter_fault_build
 } -result {1 1 0}
 
-# The mean stage delay under zero-mean noise is compared with the model
-# stage's own ngspice run of the internal node at the same slew, a second
-# simulation of the stage node that the noise deck measures.
+# The model stage runs the internal node with D held low, so the stage
+# samples of the cycles that capture D low (Q falls) are compared with it at
+# the same slew, a second simulation of the node the noise deck measures.
+proc jitter_test::model_delay {short edge slew_ps} {
+    foreach row [report::csv_rows [file join $::root build model $short.csv]] {
+        if {[dict get $row edge] eq $edge && abs([dict get $row slew_ps] - $slew_ps) < 0.01} {
+            return [dict get $row spice_delay_ps]
+        }
+    }
+    error "no $edge model row at $slew_ps ps"
+}
+
 test jitter-8.3 {dfxtp_1 passes every gate, its stage delay agrees with the model stage's run} -body {
     set build [jitter_test::with_fit [jitter_test::scratch_build jitter_flop_build] dfxtp_1]
     lassign [jitter_test::run_stage $root $build jitter dfxtp_1] code output
     set text [util::slurp [file join $build check dfxtp_1.jitter.csv]]
-    set stage [lindex [report::csv_rows [file join $build jitter dfxtp_1.stage.csv]] 0]
-    set direct {}
-    foreach row [report::csv_rows [file join $root build model dfxtp_1.csv]] {
-        if {[dict get $row edge] eq [dict get $stage stage_edge] && abs([dict get $row slew_ps] - 87.803) < 0.01} {
-            set direct [dict get $row spice_delay_ps]
-        }
+    foreach row [report::csv_rows [file join $build jitter dfxtp_1.stage.csv]] {
+        dict set stages [dict get $row edge] $row
     }
-    list $code [regexp -all -line {,1,1$} $text] [regexp -all -line {,0,1$} $text] [dict get $stage stage_edge] \
-        [expr {abs([dict get $stage mean_ps] / $direct - 1.0) < 0.02}]
+    set low [dict get $stages fall]
+    set direct [jitter_test::model_delay dfxtp_1 [dict get $low stage_edge] 87.803]
+    list $code [regexp -all -line {,1,1$} $text] [regexp -all -line {,0,1$} $text] [dict get $low stage_edge] \
+        [expr {abs([dict get $low mean_ps] / $direct - 1.0) < 0.02}]
 } -cleanup {
     removeDirectory jitter_flop_build
 } -result {0 10 0 fall 1}
+
+# The first grouping kept the stage samples by stage edge alone, so the
+# dfxtp_1 set mixed the cycles that capture D low and D high in equal parts,
+# and its mean was the mean of the two groups.
+test jitter-8.6 {the stage samples grouped by stage edge alone agree with the model stage's run} -body {
+    set build [jitter_test::with_fit [jitter_test::scratch_build jitter_mixed_build] dfxtp_1]
+    jitter_test::run_stage $root $build jitter dfxtp_1
+    set means [lmap row [report::csv_rows [file join $build jitter dfxtp_1.stage.csv]] {dict get $row mean_ps}]
+    set mixed [expr {[tcl::mathop::+ {*}$means] / [llength $means]}]
+    expr {abs($mixed / [jitter_test::model_delay dfxtp_1 fall 87.803] - 1.0) < 0.02}
+} -cleanup {
+    removeDirectory jitter_mixed_build
+} -result 1
 
 test jitter-8.4 {the ground sensitivity sign flipped in a copy fails on the dlclkp_2 fall slope} -body {
     set copy [jitter_test::fault_copy jitter_dg_copy dg_sign_flipped.patch]
