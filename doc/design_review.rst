@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3, and finding 66 from a second reading of the pending rows against the check stage. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -349,6 +349,11 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - medium
      - The stage samples are kept by output edge, each set with its own matched pairs, and a set whose edges follow both input directions stops the stage. The first grouping's result stays as a listed miss.
      - jitter.test 7.5, 7.5b and 8.3; jitter.test 8.6 (listed miss)
+   * - 66
+     - The check stage takes any row whose key starts with study:miss:CELL/ARC as the row of a left-out arc, so a closed-form row under study:miss:clkinv_2/A_Y/fall would have passed for the row of a left-out clkinv_2 A to Y arc or a left-out clkinv_2.
+     - medium
+     - Method misses stand under study:miss:jitter/, as the fit's stand under study:miss:fit/, and the jitter stage looks them up only there.
+     - check.test 1.14; jitter.test 7.7 to 7.11
 
 3. Open points
 ==============

@@ -103,7 +103,7 @@ closed_form_sigma_ps        no     the closed-form prediction lies in the interv
 
 Here s is the sample sigma of the 200 delays and p_i = (dt/dV) dV_i + (dt/dG) dG_i with the moment-matched slopes. The mean of p is removed because the simulated deviation is taken from the sample mean. The least-squares slopes are those of the delays on the drawn rail shifts of the same samples. A sigma cannot see the sign of a sensitivity, and the residual sees a wrong sign only when its slope is a large part of the delay's variation, so the slope check judges each slope on its own. For n = 200 the interval runs from 0.9107 s to 1.1089 s. The chi-square quantile is found by bisection on the regularised incomplete gamma function.
 
-A miss of a judged method stands on signoff/pending as study:miss:CELL/ARC/EDGE/small_signal_sigma_ps or study:miss:CELL/ARC/EDGE/closed_form_sigma_ps with its measured figures. A row that would excuse a gate fails the check stage.
+A miss of a judged method stands on signoff/pending as study:miss:jitter/CELL/ARC/EDGE/small_signal_sigma_ps or study:miss:jitter/CELL/ARC/EDGE/closed_form_sigma_ps with its measured figures. The jitter/ prefix keeps such a row from passing for the row of a left-out cell or arc, which the check stage matches by the start of its key. A row that would excuse a gate fails the check stage.
 
 6. Results
 ==========

@@ -1176,7 +1176,9 @@ proc jitter::miss_line {item} {
 }
 
 # Failure lines: every missed gate, every method miss that no pending row
-# lists, and every row that lists a method item which passes.
+# lists, and every row that lists a method item which passes. A method miss
+# stands as study:miss:jitter/ITEM, so that no jitter row can pass for the
+# row of a left-out cell or arc.
 proc jitter::verdicts {items rows} {
     set failures {}
     set listed {}
@@ -1186,7 +1188,7 @@ proc jitter::verdicts {items rows} {
         }
         if {[dict get $item gate]} {
             lappend failures [miss_line $item]
-        } elseif {[check::listed_item $rows [dict get $item name]]} {
+        } elseif {[check::listed_item $rows jitter/[dict get $item name]]} {
             lappend listed [miss_line $item]
         } else {
             lappend failures "[miss_line $item], on no pending row"
@@ -1199,7 +1201,7 @@ proc jitter::verdicts {items rows} {
         set covers 0
         set misses 0
         foreach item $items {
-            if {[dict get $item gate] || ![string match $key study:miss:[dict get $item name]]} {
+            if {[dict get $item gate] || ![string match $key study:miss:jitter/[dict get $item name]]} {
                 continue
             }
             incr covers

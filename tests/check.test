@@ -72,6 +72,16 @@ test check-1.13 {a left-out arc with no row of its own fails} -body {
     check::cells clkinv_2 $rows {included clkinv_2 left_out {}}
 } -result {{clkinv_2 A_Y is left out for 4 held-out misses and has no study:miss:clkinv_2/A_Y row}}
 
+test check-1.14 {a jitter method row does not list a left-out arc or cell} -body {
+    put_status clkinv_2 1 {}
+    set status [util::read_dict [util::build check clkinv_2.status]]
+    dict set status left_out A_Y {misses 4 worst {}}
+    util::write_dict [util::build check clkinv_2.status] $status
+    set jitter_rows [dict create study:miss:jitter/clkinv_2/A_Y/fall/closed_form_sigma_ps "1.731 ps"]
+    list [check::cells clkinv_2 $jitter_rows {included clkinv_2 left_out {}}] \
+        [check::listed $jitter_rows study:miss:clkinv_2]
+} -result {{{clkinv_2 A_Y is left out for 4 held-out misses and has no study:miss:clkinv_2/A_Y row}} 0}
+
 test check-1.8 {a cell with no status fails} -body {
     check::cells dlxtp_1 $rows {included {} left_out {}}
 } -returnCodes error -match glob -result {dlxtp_1 has no read-back status*}

@@ -667,8 +667,9 @@ proc jitter_test::items {} {
 }
 
 test jitter-7.7 {a missed gate fails even when listed, a listed method miss stands} -body {
-    jitter::verdicts [jitter_test::items] [dict create study:miss:c/A_Y/fall/* x \
-        study:miss:c/A_Y/stage_fall/closed_form_sigma_ps y study:miss:* z]
+    jitter::verdicts [jitter_test::items] [dict create study:miss:jitter/c/A_Y/fall/* x \
+        study:miss:jitter/c/A_Y/stage_fall/closed_form_sigma_ps y study:miss:* z \
+        study:miss:c/A_Y/fall/sigma_ps w]
 } -result {{{c/A_Y/fall/sigma_ps 5.0, bound 5.1 to 6.1}} {{c/A_Y/fall/small_signal_sigma_ps 5.0, bound 5.1 to 6.1} {c/A_Y/stage_fall/closed_form_sigma_ps 1.7, bound 5.1 to 6.1}}}
 
 test jitter-7.8 {a method miss on no row fails} -body {
@@ -677,14 +678,19 @@ test jitter-7.8 {a method miss on no row fails} -body {
 
 test jitter-7.9 {a row that lists a passing method item fails, one for another cell does not} -body {
     lindex [jitter::verdicts [lrange [jitter_test::items] 1 end] [dict create \
-        study:miss:c/A_Y/*/small_signal_sigma_ps x study:miss:c/A_Y/stage_fall/closed_form_sigma_ps y \
-        study:miss:rise/A_Y/rise/small_signal_sigma_ps z]] 0
+        study:miss:jitter/c/A_Y/*/small_signal_sigma_ps x study:miss:jitter/c/A_Y/stage_fall/closed_form_sigma_ps y \
+        study:miss:jitter/rise/A_Y/rise/small_signal_sigma_ps z]] 0
 } -result {}
 
 test jitter-7.10 {a row whose only item passes is stale} -body {
     lindex [jitter::verdicts [lrange [jitter_test::items] 3 3] [dict create \
-        study:miss:c/A_Y/rise/small_signal_sigma_ps x]] 0
-} -result {{pending row study:miss:c/A_Y/rise/small_signal_sigma_ps lists no miss of this run}}
+        study:miss:jitter/c/A_Y/rise/small_signal_sigma_ps x]] 0
+} -result {{pending row study:miss:jitter/c/A_Y/rise/small_signal_sigma_ps lists no miss of this run}}
+
+test jitter-7.11 {a method miss listed without the jitter prefix is on no row} -body {
+    lindex [jitter::verdicts [lrange [jitter_test::items] 4 4] [dict create \
+        study:miss:c/A_Y/stage_fall/closed_form_sigma_ps x]] 0
+} -result {{c/A_Y/stage_fall/closed_form_sigma_ps 1.7, bound 5.1 to 6.1, on no pending row}}
 
 # ------------------------------------------------------------------------------
 # Stage runs (ngspice through the pool, deck cache shared)

@@ -41,7 +41,7 @@ The project is set up and run by two commands.
 | command      | result                                                         |
 |--------------|----------------------------------------------------------------|
 | `make`       | every cell from ngspice, the merged library, the study stages, `signoff run` and the report, outside CI |
-| `make test`  | unit tests, the CI sample (clkinv_2 and dfxtp_1) rebuilt from ngspice, the own accuracy gates, `signoff run`, and the pending list |
+| `make test`  | unit tests, the CI sample (clkinv_2 and dfxtp_1, and the jitter stage of dlclkp_2) rebuilt from ngspice, the own accuracy gates, `signoff run`, and the pending list |
 
 Make runs the stages in order through `tclsh exalt.tcl STAGE CELL...`, and any stage can be rerun alone that way. CI runs `make test` through `.ci/run` with an empty HOME.
 
