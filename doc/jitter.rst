@@ -151,6 +151,10 @@ dlclkp_2 CLK_GCLK fall -127.90 -126.83   -126.29     13.76  13.07     13.42     
 The largest departure of a static slope from its least-squares slope is 0.26 of the bound (dfrtp_4 fall, dt/dG). The small-signal slopes of dfxtp_1 rise, -226.53 and 245.29 ps/V, repeat the first release's central differences (-226.51 and 245.29 ps/V), which were run with separate decks. That release judged them on its one plain draw, where the prediction of 19.764 ps fell 0.4 % below 19.843 to 24.163 ps. The case stays as the listed miss jitter.test 9.1.
 
 7. Closed-Form Prediction
+=========================
+
+The closed form of each clock stage is judged against the sigma of the stage's own output node in the same run, in the cycles of each output edge. The results are given in the following table, with the mean stage delay, the region of the closed form's crossing and the least-squares slopes of the stage samples.
+
 ======== ==== ========== ======= ====== ======= ============== =========== ====== ============ ========= ============ =========
 cell     edge stage edge samples delay  sampled interval       closed form region closed dt/dV fit dt/dV closed dt/dG fit dt/dG
 ======== ==== ========== ======= ====== ======= ============== =========== ====== ============ ========= ============ =========
@@ -168,22 +172,7 @@ dlclkp_2 rise fall       200     69.05  6.592   6.003 to 7.310 2.129       2    
 dlclkp_2 fall rise       200     105.19 8.657   7.883 to 9.600 3.863       3      -36.66       -127.37   -54.00       -70.99
 ======== ==== ========== ======= ====== ======= ============== =========== ====== ============ ========= ============ =========
 
-The closed form of each clock stage is judged against the sigma of the stage's own output node in the same run. The results are given in the following table, with the mean stage delay, the region of the closed form's crossing and the least-squares slopes of the stage samples.
-
-======== ========== ======= ====== ======= ============== =========== ====== ============ ========= ============ =========
-cell     stage edge samples delay  sampled interval       closed form region closed dt/dV fit dt/dV closed dt/dG fit dt/dG
-======== ========== ======= ====== ======= ============== =========== ====== ============ ========= ============ =========
-clkinv_2 fall       200     65.01  5.500   5.009 to 6.099 1.731       2      28.85        30.67     -4.80        87.70
-clkinv_2 rise       200     70.93  5.589   5.090 to 6.198 1.638       3      -4.12        -90.78    -27.37       -25.91
-dfxtp_1  fall       400     45.09  5.766   5.392 to 6.196 1.696       2      13.64        26.22     -25.20       85.69
-dfrtp_4  fall       400     45.14  5.805   5.429 to 6.238 1.620       2      14.73        26.23     -23.06       85.66
-sdfxtp_1 fall       400     45.04  5.744   5.372 to 6.172 1.697       2      13.64        26.22     -25.21       85.71
-dlxtp_1  fall       400     39.02  5.356   5.009 to 5.755 1.757       2      10.61        22.60     -27.72       84.94
-dlclkp_2 fall       200     69.05  6.592   6.003 to 7.310 2.129       2      35.01        19.05     -8.23        109.58
-dlclkp_2 rise       200     105.19 8.657   7.883 to 9.600 3.863       3      -36.66       -127.37   -54.00       -70.99
-======== ========== ======= ====== ======= ============== =========== ====== ============ ========= ============ =========
-
-Every stage edge misses, by a factor of 2.2 to 3.4, and each miss stands on signoff/pending. The simplified delay keeps the terms of the drive and of the starting level, and its dt/dV of a falling output (28.85 ps/V for clkinv_2) lies close to the samples' (30.67 ps/V). It has no term for the input ramp reaching the turn-on level, which a rail shift moves. The inputs are driven from node 0, so a ground shift dG delays the NMOS turn-on by tau dG / Vdd and a supply shift dV advances the PMOS turn-on by tau dV / Vdd, about 81.3 ps/V at the 0.146 ns ramp. Added by hand to the closed form of clkinv_2, this gives dt/dG = 76.50 ps/V on the fall (samples 87.70 ps/V) and dt/dV = -85.42 ps/V on the rise (samples -90.78 ps/V), and sigmas of 4.840 ps and 5.310 ps. The jitter stage does not apply this correction. Six of the eight stage edges cross half supply in region 2, inside the input ramp, where eqs. (6.62) to (6.68) do not hold.
+Every row misses, by a factor of 2.2 to 3.4, and each miss stands on signoff/pending. The simplified delay keeps the terms of the drive and of the starting level, and its dt/dV of a falling output (28.85 ps/V for clkinv_2) lies close to the samples' (30.67 ps/V). It has no term for the input ramp reaching the turn-on level, which a rail shift moves. The inputs are driven from node 0, so a ground shift dG delays the NMOS turn-on by tau dG / Vdd and a supply shift dV advances the PMOS turn-on by tau dV / Vdd, about 81.3 ps/V at the 0.146 ns ramp. Added by hand to the closed form of clkinv_2, this gives dt/dG = 76.50 ps/V on the fall (samples 87.70 ps/V) and dt/dV = -85.42 ps/V on the rise (samples -90.78 ps/V), and sigmas of 4.840 ps and 5.310 ps. The jitter stage does not apply this correction. On ten of the twelve rows the closed form crosses half supply in region 2, inside the input ramp, where eqs. (6.62) to (6.68) do not hold.
 
 For the flip-flops and the latch the stage is sampled at rising clock or gate edges only (section 4), so their stage rise is not judged. Their stage delay depends on the data the cell captures. The dfxtp_1 stage node falls in 42.80 ps when D is low and in 47.36 ps when D is high (a copy of the noise deck with three repeats and no noise, run outside the stage), so the samples of each output edge are kept apart, and their sigma (5.30 ps) is that of the noise alone. The first grouping kept them by stage edge alone, and the mixed set read 5.766 ps with a mean of 45.09 ps. jitter.test 8.3 compares the mean of the D-low samples (42.82 ps) with the model stage's noiseless run of the same node at the same slew (42.755 ps, D held low), and the first grouping's mean stays as the listed miss jitter.test 8.6.
 
