@@ -125,7 +125,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - Sensitivities from central differences of ±0.01 Vdd give the slope at zero shift, but the rail noise spans ±0.1 Vdd. For the dfxtp_1 rising edge the prediction fell 0.4 % below the 95 % interval (19.764 ps against 19.843 to 24.163 ps), because the delay bends over the noise range.
      - high
      - The central difference uses a step of √3 times the rail noise sigma (0.103 V at 1.8 V). For Gaussian noise this gives the mean slope over the noise, which is the slope of the best linear predictor, up to fifth-order terms. The bound and the sample set are unchanged. dfxtp_1 then gives 20.223 ps inside 19.842 to 24.162 ps, and clkinv_2 still passes.
-     - jitter.test 4.5 and 8.1 to 8.3; the jitter stage for both CI cells. The ±0.01 Vdd result on the plain draw stays as the listed miss jitter.test 9.1, and the small-signal prediction is judged on every run beside the gate.
+     - jitter.test 4.5 and 8.1 to 8.3; the jitter stage for both CI cells. The ±0.01 Vdd result on the plain draw stays as the listed miss jitter.test 9.1, the small-signal prediction is judged on every run beside the gate, and jitter.test 8.7 compares its slopes with the first release's own deck.
    * - 22
      - With a 1 ps maximum step and corner times on a round grid, ngspice 45 aborted at the stop time of 2 of 24 trial decks near 12.1 ns with "Timestep too small", and a 1 µs noise deck aborted at 281 ns with corner times written to six digits.
      - high

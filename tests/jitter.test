@@ -822,6 +822,20 @@ test jitter-8.5 {the stage fails by name when the cell has no fit} -body {
     removeDirectory jitter_nofit_build
 } -result {1 1}
 
+# The first release took the same central differences in a deck of its own
+# with five points, so its slopes are a second simulation of the small-signal
+# slopes. A swapped rail or a factor of two would move them by 100 ps/V or more.
+test jitter-8.7 {dfxtp_1 rise small-signal slopes repeat the first release's own deck} -body {
+    set first [lindex [report::csv_rows [file join $here cases jitter_small_signal_plain.csv]] 0]
+    foreach row [report::csv_rows [file join $root build jitter dfxtp_1.csv]] {
+        if {[dict get $row edge] eq "rise"} {
+            set now $row
+        }
+    }
+    list [expr {abs([dict get $now small_dt_dv_ps_per_v] - [dict get $first dt_dv_ps_per_v]) < 0.5}] \
+         [expr {abs([dict get $now small_dt_dg_ps_per_v] - [dict get $first dt_dg_ps_per_v]) < 0.5}]
+} -result {1 1}
+
 # ------------------------------------------------------------------------------
 # Earlier method
 # ------------------------------------------------------------------------------
