@@ -1,5 +1,5 @@
 # ==============================================================================
-# constraint.tcl : setup, hold, recovery and removal by bisection
+# constraint.tcl : setup, hold, recovery and removal by a safeguarded search
 # ==============================================================================
 
 package require Tcl 8.6
@@ -22,7 +22,7 @@ namespace eval constraint {
     variable tail     0.6e-9
     variable least    18
     variable rules    {edge still latch}
-    variable rounds   2
+    variable rounds   4
     variable predict_abs 15e-12
     variable predict_pct 10.0
 
@@ -643,6 +643,32 @@ proc constraint::within_pushout {delay relaxed} {
     return [expr {$delay <= (1.0 + $pushout / 100.0) * $relaxed}]
 }
 
+# The quantity of an edge or latch trial that ends on the other rail with a
+# delay: the delay less the pushout share over the relaxed trial's, in
+# seconds, which is at most zero exactly when the trial passes and rises
+# smoothly toward the point where the output stops switching. A trial that
+# misses a level, and every still trial, whose departure from its rail is a
+# step, carry none.
+proc constraint::quantity {rule start outcome relaxed vdd} {
+    variable pushout
+    if {$rule eq "still"} {
+        return none
+    }
+    if {$rule ni {edge latch}} {
+        error "unknown pass rule '$rule'"
+    }
+    set band [rail_band $start $outcome {start final high low} $vdd]
+    if {abs([dict get $outcome final] - (1 - $start) * $vdd) > $band} {
+        return none
+    }
+    set delay [dict get $outcome delay]
+    if {![util::is_number $delay]} {
+        return none
+    }
+    within_pushout $delay $relaxed
+    return [expr {$delay - (1.0 + $pushout / 100.0) * $relaxed}]
+}
+
 # The relaxed trial sets the reference delay, so it must start on its rail,
 # end on the other one and have crossed in between.
 proc constraint::relaxed_problem {start outcome vdd} {
@@ -662,7 +688,7 @@ proc constraint::relaxed_problem {start outcome vdd} {
 }
 
 # ------------------------------------------------------------------------------
-# Lock-step bisection
+# Lock-step search
 # ------------------------------------------------------------------------------
 
 proc constraint::nanoseconds {value} {
@@ -671,18 +697,22 @@ proc constraint::nanoseconds {value} {
 
 # sides: key -> early (passes while the constrained pin moves early enough)
 # or late. evaluate is a command prefix that takes a list of {key offset
-# bracket} and returns one record per request, each a dict with pass. Every
+# bracket} and returns one record per request, each a dict with pass and,
+# where the trial carries one, quantity (see constraint::quantity). Every
 # search advances on the same call, so each call is one step of decks.
-# brackets: key -> {low high}, a first bracket predicted for that search;
-# others start from the inner bracket. A predicted bracket that does not
-# straddle the boundary steps out by four of its widths, then to the inner
-# and outer brackets. Bisection then runs until the bracket is as narrow as
-# twelve steps make the inner one, and never more than twelve steps.
+# brackets: key -> {low high}, a first bracket predicted for that search.
+# A search with no predicted bracket tries both ends of the inner bracket.
+# A predicted search tries the bracket's centre first and then the end on
+# the side where the centre says the boundary lies, so a bracket that
+# straddles costs one trial less than both ends. A bracket that does not
+# straddle steps out by four of its widths, then to the inner and outer
+# brackets. The bracket is then narrowed (constraint::narrow) until it is as
+# narrow as twelve steps make the inner one, never in more than twelve steps,
+# and never in more trials than bisection from the same bracket.
 # Returns key -> {status ok|failed reason pass fail trials}.
 proc constraint::bisect {sides evaluate {brackets {}}} {
     variable steps
     variable inner
-    variable outer
     set resolution [expr {2.0 * $inner / (1 << $steps)}]
     set state {}
     dict for {key side} $sides {
@@ -701,18 +731,35 @@ proc constraint::bisect {sides evaluate {brackets {}}} {
         dict set state $key $search
     }
 
-    # bracket ends
+    # both ends of an inner bracket, the centre of a predicted one
     set requests {}
     dict for {key search} $state {
         lassign [dict get $search bracket] low high
-        lappend requests [list $key $low [list $low $high]] [list $key $high [list $low $high]]
+        if {[dict get $search predicted]} {
+            lappend requests [list $key [expr {($low + $high) / 2.0}] [list $low $high]]
+        } else {
+            lappend requests [list $key $low [list $low $high]] [list $key $high [list $low $high]]
+        }
     }
     set state [record $state $requests [{*}$evaluate $requests]]
+    set closing {}
     dict for {key search} $state {
-        lassign [dict get $search trials] first second
         lassign [dict get $search bracket] low high
+        set early [expr {[dict get $search side] eq "early"}]
+        if {[dict get $search predicted]} {
+            # the end toward the boundary: the failing side after a pass
+            set centre [lindex [dict get $search trials] 0]
+            if {[dict get $centre pass] == $early} {
+                set end $high
+            } else {
+                set end $low
+            }
+            lappend closing [list $key $end [list $low $high]]
+            continue
+        }
+        lassign [dict get $search trials] first second
         # the end on the passing side first
-        if {[dict get $search side] eq "early"} {
+        if {$early} {
             lassign [list $low $high [dict get $first pass] [dict get $second pass]] near far near_pass far_pass
         } else {
             lassign [list $high $low [dict get $second pass] [dict get $first pass]] near far near_pass far_pass
@@ -733,6 +780,34 @@ proc constraint::bisect {sides evaluate {brackets {}}} {
             {0 1} {
                 dict set state $key status failed
                 dict set state $key reason "passes only on the wrong side of the related edge ([nanoseconds $near] fails, [nanoseconds $far] passes)"
+            }
+        }
+    }
+
+    # a predicted search's second trial closes its bracket or sends it out
+    if {[llength $closing]} {
+        set state [record $state $closing [{*}$evaluate $closing]]
+        foreach request $closing {
+            lassign $request key end
+            lassign [dict get $state $key trials] centre last
+            lassign [dict get $state $key bracket] low high
+            set middle [expr {($low + $high) / 2.0}]
+            if {[dict get $centre pass] != [dict get $last pass]} {
+                if {[dict get $centre pass]} {
+                    dict set state $key pass $middle
+                    dict set state $key fail $end
+                } else {
+                    dict set state $key pass $end
+                    dict set state $key fail $middle
+                }
+                # bisection from the whole bracket would halve it once more
+                dict set state $key budget [expr {min($steps, [needed [expr {$high - $low}] $resolution])}]
+            } elseif {[dict get $last pass]} {
+                dict set state $key pass $end
+                dict set state $key origin $end
+            } else {
+                dict set state $key fail $end
+                dict set state $key origin $end
             }
         }
     }
@@ -776,7 +851,145 @@ proc constraint::bisect {sides evaluate {brackets {}}} {
         }
     }
 
-    return [halve $state $evaluate $resolution $steps]
+    return [narrow $state $evaluate $resolution $steps]
+}
+
+# Halvings that bring a bracket of this width down to the resolution.
+proc constraint::needed {width resolution} {
+    if {!($width > 0) || !($resolution > 0)} {
+        error "width $width or resolution $resolution is not positive"
+    }
+    return [expr {max(0, int(ceil(log($width / $resolution) / log(2.0) - 1e-9)))}]
+}
+
+# The quantity of a trial record: a number, or none when it carries none.
+proc constraint::record_quantity {record} {
+    if {![dict exists $record quantity]} {
+        return none
+    }
+    set quantity [dict get $record quantity]
+    if {$quantity eq "none" || [util::is_number $quantity]} {
+        return $quantity
+    }
+    error "trial quantity '$quantity' is neither a number nor none"
+}
+
+# The offset where the line through the two latest trials' quantities
+# crosses zero, or "" when either carries none or the two are level.
+proc constraint::secant {trials} {
+    if {[llength $trials] < 2} {
+        return ""
+    }
+    lassign [lrange $trials end-1 end] older latest
+    set q1 [record_quantity $older]
+    set q2 [record_quantity $latest]
+    if {$q1 eq "none" || $q2 eq "none" || $q1 == $q2} {
+        return ""
+    }
+    set x1 [dict get $older offset]
+    set x2 [dict get $latest offset]
+    return [expr {$x2 - $q2 * ($x2 - $x1) / ($q2 - $q1)}]
+}
+
+# The trial that a secant estimate suggests inside the bracket pass..fail:
+# just across the estimate from the bracket end nearer to it, a quarter of
+# the resolution past the estimate and at least half of it from that end, so
+# that a good estimate closes the bracket onto that end. "" when the estimate
+# lies outside the bracket or the trial would not lie strictly inside.
+proc constraint::aim {estimate pass fail resolution} {
+    set low [expr {min($pass, $fail)}]
+    set high [expr {max($pass, $fail)}]
+    if {$estimate eq "" || $estimate < $low || $estimate > $high} {
+        return ""
+    }
+    if {abs($estimate - $pass) <= abs($fail - $estimate)} {
+        set near $pass
+        set far $fail
+    } else {
+        set near $fail
+        set far $pass
+    }
+    set direction [expr {$far > $near ? 1.0 : -1.0}]
+    set target [expr {$estimate + $direction * $resolution / 4.0}]
+    if {$direction * ($target - $near) < $resolution / 2.0} {
+        set target [expr {$near + $direction * $resolution / 2.0}]
+    }
+    if {$direction * ($far - $target) <= 0} {
+        return ""
+    }
+    return $target
+}
+
+# Narrows the interval between the pass and the fail of every open search
+# until it is no wider than resolution. Each search may take as many trials
+# as bisection would from its bracket (its budget, else the halvings of its
+# interval, never more than limit). Where its two latest trials both carry a
+# quantity, a search tries the secant step (constraint::aim) when the worse
+# of its two outcomes still leaves the interval narrow enough for the trials
+# left, the safe part of the interval; otherwise it halves. Each request
+# carries the interval as its bracket.
+proc constraint::narrow {state evaluate resolution limit} {
+    dict for {key search} $state {
+        if {[dict get $search status] ne "open"} {
+            continue
+        }
+        set width [expr {abs([dict get $search pass] - [dict get $search fail])}]
+        set left [expr {min($limit, [needed $width $resolution])}]
+        if {[dict exists $search budget]} {
+            set left [expr {max($left, min($limit, [dict get $search budget]))}]
+        }
+        dict set state $key left $left
+        dict set state $key secant_steps 0
+    }
+    while 1 {
+        set requests {}
+        dict for {key search} $state {
+            if {[dict get $search status] ne "open"} {
+                continue
+            }
+            set pass [dict get $search pass]
+            set fail [dict get $search fail]
+            set left [dict get $search left]
+            if {$left == 0 || [needed [expr {abs($pass - $fail)}] $resolution] == 0} {
+                continue
+            }
+            set next [expr {($pass + $fail) / 2.0}]
+            set target [aim [secant [dict get $search trials]] $pass $fail $resolution]
+            if {$target ne ""} {
+                set worse [expr {max(abs($target - $pass), abs($fail - $target))}]
+                if {1 + [needed $worse $resolution] <= $left} {
+                    set next $target
+                    dict set state $key secant_steps [expr {[dict get $search secant_steps] + 1}]
+                }
+            }
+            lappend requests [list $key $next [lsort -real [list $pass $fail]]]
+        }
+        if {[llength $requests] == 0} {
+            break
+        }
+        set state [record $state $requests [{*}$evaluate $requests]]
+        foreach request $requests {
+            lassign $request key next
+            if {[dict get [lindex [dict get $state $key trials] end] pass]} {
+                dict set state $key pass $next
+            } else {
+                dict set state $key fail $next
+            }
+            dict set state $key left [expr {[dict get $state $key left] - 1}]
+        }
+    }
+
+    set result {}
+    dict for {key search} $state {
+        if {[dict get $search status] eq "open"} {
+            dict set search status ok
+        }
+        foreach field {bracket predicted origin left budget} {
+            dict unset search $field
+        }
+        dict set result $key $search
+    }
+    return $result
 }
 
 # Halves the interval between the pass and the fail of every open search
@@ -969,6 +1182,7 @@ proc constraint::evaluate {cell searches requests} {
             error "trial of [describe $search]: $passed"
         }
         dict set result pass $passed
+        dict set result quantity [quantity [dict get $search rule] [dict get $search start] $result $reference $vdd]
         lappend records $result
     }
     return $records
@@ -1313,6 +1527,33 @@ proc constraint::refine {axes choices} {
     return $axes
 }
 
+# 1 when another round of refinement follows round pass, which missed at
+# missed held-out points: refinement goes on while points miss, up to the
+# round limit.
+proc constraint::more_rounds {missed pass} {
+    variable rounds
+    foreach value [list $missed $pass] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "round count '$value' is not a count"
+        }
+    }
+    return [expr {$missed > 0 && $pass < $rounds}]
+}
+
+# id -> worst miss of every constraint whose held-out items (id -> list)
+# still miss after round pass, each named as it is left out.
+proc constraint::left_out {short items pass} {
+    set left_out {}
+    dict for {id list} $items {
+        set summary [missed $list]
+        if {[dict get $summary misses]} {
+            dict set left_out $id $summary
+            util::say "$short $id is left out: [dict get $summary misses] held-out misses after $pass rounds"
+        }
+    }
+    return $left_out
+}
+
 # Names every held-out item that misses its bound and returns their count.
 proc constraint::say_misses {items} {
     set missed 0
@@ -1507,7 +1748,7 @@ proc constraint::run {short} {
         set items [compare $short $constraints $values]
         set missed [say_misses [concat {*}[dict values $items]]]
         util::say "$short round $pass: $missed of [llength [concat {*}[dict values $items]]] held-out constraint comparisons miss"
-        if {$missed == 0 || $pass == $rounds} {
+        if {![more_rounds $missed $pass]} {
             break
         }
         lassign [line_choices $axes $items] crossed lined
@@ -1540,13 +1781,7 @@ proc constraint::run {short} {
 
     set left_out {}
     if {![llength $failures]} {
-        dict for {id list} $items {
-            set summary [missed $list]
-            if {[dict get $summary misses]} {
-                dict set left_out $id $summary
-                util::say "$short $id is left out: [dict get $summary misses] held-out misses after $pass rounds"
-            }
-        }
+        set left_out [left_out $short $items $pass]
         dict set result held_out $values
     }
     dict set result load $load
