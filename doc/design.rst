@@ -66,7 +66,9 @@ The fit stage takes each cell's clock stage whole, every finger at its own W and
 7. Constraints
 ==============
 
-Setup, hold, recovery and removal are found by bisection of the constrained pin's arrival against the clock edge. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. A search on the start grid begins from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. Twelve steps then resolve 0.25 ps. Every later search begins from a bracket of ±max(15 ps, 10 %) around the value interpolated from the grid found before it. When that bracket does not straddle the boundary, it steps out by four of its widths and then to the ±0.5 ns and ±2 ns ends, and it is bisected to the same 0.25 ps. All searches of a cell advance together, one deck per step. Trials take a largest time step of 2 ps at every slew, because the pass rule compares delays at a 10 % pushout, and at that step a trial costs about a third of one at the delay decks' step, while its delays move by less than 0.1 ps (constraint.test step-1.1).
+Setup, hold, recovery and removal are found by a search on the constrained pin's arrival against the clock edge. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. The pass flag decides every trial. A search on the start grid begins from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. Every later search begins from a bracket of ±max(15 ps, 10 %) around the value interpolated from the grid found before it. It tries the centre of that bracket first and then the end on the side where the centre puts the boundary, so a bracket that straddles the boundary costs one trial less than trying both ends. A bracket that does not straddle steps out by four of its widths and then to the ±0.5 ns and ±2 ns ends, and a search whose trials still agree tries the ±2 ns end on the other side, so that a pass rule on the wrong side of the clock edge fails by that name. All searches of a cell advance together, one trial each per step and one deck per step, whether they are closing, widening or narrowing their brackets. Trials take a largest time step of 2 ps at every slew, because the pass rule compares delays at a 10 % pushout, and at that step a trial costs about a third of one at the delay decks' step, while its delays move by less than 0.1 ps (constraint.test step-1.1).
+
+The bracket is then narrowed until it is 1 ns / 4096 (0.244 ps) or less, and its passing end is written. A bracket widened to ±2 ns takes up to fourteen halvings for that, where the first release stopped after twelve (0.37 ps from 0.5 to 2 ns). An edge or latch trial that ends on the other rail with a delay carries a quantity, its delay less 110 % of the relaxed trial's delay. The quantity is at most zero exactly when the trial passes and rises smoothly toward the offset where the output stops switching. A trial that misses a level (an output short of its rail, or one whose first and last crossings of half supply toward the new rail differ, so it fell back in between) fails and carries none, and so does every still-rule trial, whose departure from the rail is a step. Where the two latest trials of a search both carry a quantity, the search takes the secant through them and tries the offset a quarter of the resolution past its zero, seen from the bracket end nearer to that zero and at least half the resolution from it, so that a good estimate closes the bracket onto that end. Each search may take as many trials as bisection from the same bracket would (twelve halvings from the inner bracket, seven after a straddling ±15 ps bracket), and the secant trial is kept only when the worse of its two outcomes still leaves a bracket that the remaining trials can halve to the resolution. That is the safe part of the bracket here. Dekker's rule (between the bracket's midpoint and its passing end) keeps the secant well inside the bracket, but gives no bound on the count. Otherwise the search halves. A search from the inner bracket has no trial to spare and halves throughout, and the trial that a predicted search saves at its centre pays for its first secant step (constraint.test search-1.1 to search-1.5, and search-1.3 for the bound on 360 made-up searches).
 
 Each case of a cell description names one of three pass rules, given in the following table. The rail band is 10 % of the supply (0.18 V). The relaxed trial, which sets the reference delay, places the constrained pin on the passing side, half the sum of both full swings plus 0.5 ns from the related edge.
 
@@ -82,9 +84,9 @@ still the output never leaves its starting rail by more than the band      dlxtp
 
 A flip-flop hold case first stores the level opposite to the one its clock edge captures, so the captured value makes an output edge and the hold is judged by that edge's pushout, as setup is. The clock gate's hold with GATE falling starts enabled, so GCLK must give its whole pulse.
 
-The grid starts on the kit's constraint index with the first interval of each axis halved and its first half halved again, because the sky130 tables bend sharply below about 0.13 ns of either slew (0.01, 0.1325, 0.255, 0.5 and 1.5 ns, 5 by 5 points). A kit index that does not rise strictly fails. The midpoint of every interval of one axis, crossed with every interval of the other, is searched directly and compared with bilinear interpolation of the written table, as OpenSTA reads it. The bound is max(5 % of the searched value, 2 ps), and a written value below the searched one is optimistic, since it lets the constrained pin move closer to the clock edge than the cell allows. Every point searched in an earlier round that is still off the grid in one axis or both is compared again, because a refinement of one axis leaves a held-out point on a grid line but still between grid points. For each failing point off the grid in both axes, the four edge points beside it (its midpoint on one axis at the two grid values of the other) are searched too. An axis whose edge points err by more than half the bound gains the failing point's midpoint, and both axes do when neither or both of them err. A failing point on a grid line gains its midpoint on the other axis. At most two rounds of refinement are run. A constraint that still misses is left out of both written files and must stand on the pending list as study:miss:CELL/ID with its worst error. The validate stage reads the tables back from the written file and writes each comparison to build/check/CELL.constraints.csv, and the check stage fails on any miss of a written table.
+The grid starts on the kit's constraint index with the first interval of each axis halved and its first half halved again, because the sky130 tables bend sharply below about 0.13 ns of either slew (0.01, 0.1325, 0.255, 0.5 and 1.5 ns, 5 by 5 points). A kit index that does not rise strictly fails. The midpoint of every interval of one axis, crossed with every interval of the other, is searched directly and compared with bilinear interpolation of the written table, as OpenSTA reads it. The bound is max(5 % of the searched value, 2 ps), and a written value below the searched one is optimistic, since it lets the constrained pin move closer to the clock edge than the cell allows. Every point searched in an earlier round that is still off the grid in one axis or both is compared again, because a refinement of one axis leaves a held-out point on a grid line but still between grid points. For each failing point off the grid in both axes, the four edge points beside it (its midpoint on one axis at the two grid values of the other) are searched too. An axis whose edge points err by more than half the bound gains the failing point's midpoint, and both axes do when neither or both of them err. A failing point on a grid line gains its midpoint on the other axis. Refinement goes on while compared points miss, for at most four rounds (``constraint::rounds``). A constraint that still misses is left out of both written files and must stand on the pending list as study:miss:CELL/ID with its worst error. The validate stage reads the tables back from the written file and writes each comparison to build/check/CELL.constraints.csv, and the check stage fails on any miss of a written table.
 
-The following table gives the constraints stage of each cell, run on 2026-12-20 in separate builds with the committed method, the sdfxtp_1 stage on four workers and the others on two. The worst is the largest error at a compared point of a written table, as a share of its bound.
+The following table gives the constraints stage of each cell, run on 2026-12-20 in separate builds with the first release's bisection, the sdfxtp_1 stage on four workers and the others on two. The committed constraint tables in liberty/ are those of the full build of README section 5, which ran the same method. The worst is the largest error at a compared point of a written table, as a share of its bound.
 
 ========= ====================================== =========== ====== ============ ====== ===== ======================================
 cell      final grids, related by constrained    comparisons misses worst        trials steps left out

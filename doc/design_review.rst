@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3, and finding 66 from a second reading of the pending rows against the check stage. Findings 67 to 72 are findings 18 to 21 of the plan's second review round, on the library as its users meet it, split where one finding had several parts. Finding 73 came from the step check added with the reset path, and finding 74 from the first held-out runs of the pulse widths. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3, and finding 66 from a second reading of the pending rows against the check stage. Findings 67 to 72 are findings 18 to 21 of the plan's second review round, on the library as its users meet it, split where one finding had several parts. Finding 73 came from the step check added with the reset path, and finding 74 from the first held-out runs of the pulse widths. Findings 75 to 82 are findings 27 to 34 of the plan's third review round, on the constraint search and the remaining SG13G2 cells, and finding 83 came from running the plan's safeguard on the made-up quantities of the new search's tests. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -394,6 +394,51 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - medium
      - Every interval midpoint is searched and compared with the linear interpolation of the table, and a failing interval gains its midpoint, for at most two rounds, as in the constraint tables. A table that still misses is left out and stands on the pending list. The width still bends near 0.07 ns, between two midpoints that pass in dfxtp_1 (a probe found +8.67 ps against 5.05 ps high and +16.20 ps against 7.01 ps low there, both pessimistic). Starting the index with its first interval halved twice, as the constraint grid does, would put that point in the first round, and is not built.
      - pulse.test held-out cases; doc/design.rst section 7.1; the pending rows of the sdfxtp_1 and dlclkp_2 pulse tables
+   * - 75
+     - The clock gate's NAND2 model counts only the output node in Ct. At 16.5 ps the node between the series devices holds 1.37 V before the fall and takes 0.77 fC of the 5.23 fC delivered before the rising 50 % crossing, and raising Ct by 15 % moves the numerical rise error from -19.2 % to -9.3 % and the fall from -17.1 % to -7.6 %.
+     - medium
+     - The stack node becomes a capacitance of its own, as in the NAND model of "Timing Uncertainty in Sigma-Delta Analog-to-Digital Converters", section 6.2.2. Not built yet, so the dlclkp_2 model rows of the report are those of the output node alone.
+     - none yet
+   * - 76
+     - A misspelt top-level key in a cell description (``constraint`` for ``constraints``) exits 0 and writes a complete constraints result with no constraints, which the write stage trusts, so a flip-flop would be written without setup or hold.
+     - high
+     - The description reader is to reject unknown keys and check each value's type and range. Not built yet.
+     - none yet
+   * - 77
+     - A cache entry that parses but lacks one measurement fails with a bare dictionary error, because a cache hit skips the result checks, and make does not rebuild after util.tcl (the bound) or table.tcl (interpolation) change.
+     - medium
+     - A cache hit is to be checked as a fresh result, and every rule is to depend on the packages it uses. Not built yet.
+     - none yet
+   * - 78
+     - A pushout quantity that drops the level condition reads a runt (a trial that crosses at 1.05 times the relaxed delay and falls back) as a pass, so a search converges on the edge of the runt region and writes an optimistic hold. The dlclkp_2 hold with GATE falling has such runts.
+     - high
+     - The pass flag decides every trial. A trial that misses a level fails and carries no quantity, so no secant step passes through it.
+     - constraint.test search-1.5 (a runt region past the boundary, both sides) and search-1.6 (a recorded runt)
+   * - 79
+     - The still rule's quantity is a step (about -0.15 V on every pass, +1.62 V on every fail), so a secant step lands 8.5 % into the bracket and a start-grid search needs about 20 trials against bisection's 14.
+     - medium
+     - Still-rule trials carry no quantity, a secant runs only through two latest trials that both carry one, and no search takes more trials than bisection from its bracket.
+     - constraint.test search-1.2 (a step-shaped quantity from ±0.5 ns, 14 trials) and search-1.3
+   * - 80
+     - The cost target did not follow from the method. At about 11 trials a search, 40 % of the dfxtp_1 stage's 2,060 worker-seconds leaves 4.4 trials a search with the relaxed trial included, and the SG13G2 set holds 84 constraint groups, so it needs about 45 hours on two workers.
+     - medium
+     - The target is 60 % of the bisection's worker-seconds, measured side by side on dfxtp_1.
+     - the side-by-side run of README section 5.2
+   * - 81
+     - A latch recovery while the latch is transparent (sg13g2_dlhr_1 RESET_B, released 0.531 ns before GATE falls) launches Q from RESET_B, so the delay from GATE is about -0.38 ns and the relaxed check stops the stage.
+     - medium
+     - Such a search takes the latch rule with its delay measured from the constrained pin's edge. Not built yet, since no SG13G2 cell is characterised.
+     - none yet (next:sg13g2 rows of the pending list)
+   * - 82
+     - The kit's sdfbbp_1 tables put the unsafe window between the SET_B and RESET_B releases at -98 to -78 ps (0.0186/0.0186 ns), wholly before RESET_B's release, so a rule judged by the state that the order of release gives has two roots, and both searches fail at both ends of the widened bracket.
+     - medium
+     - Each non-sequential search is to judge against one fixed end state from clear_preset_var1 and clear_preset_var2. Not built yet.
+     - none yet (next:sg13g2 rows of the pending list)
+   * - 83
+     - The plan's safeguard keeps a secant step between the bracket's midpoint and its passing end, but a step there that passes leaves at least half of the bracket, so the count is not bounded. On the made-up concave quantity of constraint.test (5 ps (1 - exp(-d / 5 ps)) at a distance d past the boundary) from a straddling ±15 ps bracket, that rule takes 13 trials against bisection's 9.
+     - medium
+     - Each search holds the trial count of bisection from its bracket, and a secant trial is kept only when the worse of its two outcomes leaves a bracket that the remaining trials can halve to the resolution. The search from the inner bracket then has no trial to spare and halves throughout.
+     - constraint.test search-1.3 (360 made-up searches, five shapes, both sides, three starts) and search-1.1b
 
 3. Open points
 ==============

@@ -13,7 +13,10 @@ package require exalt::table
 package provide exalt::constraint 1.0
 
 namespace eval constraint {
+    # The inner bracket halves to the resolution in twelve steps, and a
+    # bracket widened toward the outer one may need up to fourteen.
     variable steps    12
+    variable halvings 14
     variable inner    0.5e-9
     variable outer    2e-9
     variable pushout  10.0
@@ -458,8 +461,9 @@ proc constraint::trial_lines {search timing n} {
     if {[dict get $search rule] ne "still"} {
         set direction [expr {[dict get $search start] ? "fall" : "rise"}]
         lappend lines "meas tran oc$suffix when v($output)=$out_mid $direction=1 td=$ready"
-        lappend expect oc$suffix
-        lappend optional oc$suffix
+        lappend lines "meas tran ol$suffix when v($output)=$out_mid $direction=LAST td=$ready"
+        lappend expect oc$suffix ol$suffix
+        lappend optional oc$suffix ol$suffix
     }
     return [list $lines $expect $optional $echo]
 }
@@ -568,12 +572,19 @@ proc constraint::outcome {rule values absent n} {
         return $result
     }
     if {"oc$suffix" in $absent} {
+        if {"ol$suffix" ni $absent} {
+            error "measurement ol$suffix is present without oc$suffix"
+        }
         dict set result delay absent
+        dict set result recrossed 0
         return $result
     }
     set crossing [measured $values oc$suffix]
+    set last [measured $values ol$suffix]
     set reference [expr {$rule eq "latch" ? [dict get $result data] : [dict get $result related]}]
     dict set result delay [expr {$crossing - $reference}]
+    # a first and a last crossing that differ mean the output fell back between them
+    dict set result recrossed [expr {abs($last - $crossing) > 1e-14}]
     return $result
 }
 
@@ -596,7 +607,7 @@ proc constraint::judge {rule start outcome relaxed vdd} {
             return [expr {$departure <= $band}]
         }
         edge - latch {
-            if {abs([dict get $outcome final] - (1 - $start) * $vdd) > $band} {
+            if {abs([dict get $outcome final] - (1 - $start) * $vdd) > $band || [recrossed $outcome]} {
                 return 0
             }
             if {![dict exists $outcome delay]} {
@@ -658,7 +669,7 @@ proc constraint::quantity {rule start outcome relaxed vdd} {
         error "unknown pass rule '$rule'"
     }
     set band [rail_band $start $outcome {start final high low} $vdd]
-    if {abs([dict get $outcome final] - (1 - $start) * $vdd) > $band} {
+    if {abs([dict get $outcome final] - (1 - $start) * $vdd) > $band || [recrossed $outcome]} {
         return none
     }
     set delay [dict get $outcome delay]
@@ -667,6 +678,15 @@ proc constraint::quantity {rule start outcome relaxed vdd} {
     }
     within_pushout $delay $relaxed
     return [expr {$delay - (1.0 + $pushout / 100.0) * $relaxed}]
+}
+
+# 1 when the output crossed half supply more than once toward its new rail,
+# so it fell back after its first crossing.
+proc constraint::recrossed {outcome} {
+    if {![dict exists $outcome recrossed] || [dict get $outcome recrossed] ni {0 1}} {
+        error "trial outcome lacks its crossing count"
+    }
+    return [dict get $outcome recrossed]
 }
 
 # The relaxed trial sets the reference delay, so it must start on its rail,
@@ -679,6 +699,9 @@ proc constraint::relaxed_problem {start outcome vdd} {
     }
     if {abs([dict get $outcome final] - (1 - $start) * $vdd) > $band} {
         return "ends at [dict get $outcome final] V, short of the other rail"
+    }
+    if {[recrossed $outcome]} {
+        return "crosses half supply, falls back and crosses again"
     }
     set delay [dict get $outcome delay]
     if {![util::is_number $delay] || $delay <= 0} {
@@ -699,27 +722,31 @@ proc constraint::nanoseconds {value} {
 # or late. evaluate is a command prefix that takes a list of {key offset
 # bracket} and returns one record per request, each a dict with pass and,
 # where the trial carries one, quantity (see constraint::quantity). Every
-# search advances on the same call, so each call is one step of decks.
+# search advances on each call, so each call is one step of decks.
 # brackets: key -> {low high}, a first bracket predicted for that search.
 # A search with no predicted bracket tries both ends of the inner bracket.
 # A predicted search tries the bracket's centre first and then the end on
-# the side where the centre says the boundary lies, so a bracket that
-# straddles costs one trial less than both ends. A bracket that does not
-# straddle steps out by four of its widths, then to the inner and outer
-# brackets. The bracket is then narrowed (constraint::narrow) until it is as
-# narrow as twelve steps make the inner one, never in more than twelve steps,
-# and never in more trials than bisection from the same bracket.
-# Returns key -> {status ok|failed reason pass fail trials}.
+# the side where the centre puts the boundary, so a bracket that straddles
+# costs one trial less than both ends. A bracket that does not straddle
+# steps out by four of its widths, then to the inner and outer brackets, and
+# a search whose ends still agree tries the outer end on the other side
+# before it fails. The bracket is then narrowed until it is no wider than
+# the resolution, never in more trials than bisection from the same bracket
+# (constraint::next_offset). Returns key -> {status ok|failed reason pass
+# fail trials secant_steps}.
 proc constraint::bisect {sides evaluate {brackets {}}} {
     variable steps
     variable inner
+    variable outer
+    variable halvings
     set resolution [expr {2.0 * $inner / (1 << $steps)}]
     set state {}
     dict for {key side} $sides {
         if {$side ni {early late}} {
             error "search $key has unknown side '$side'"
         }
-        set search [dict create status open side $side trials {} bracket [list -$inner $inner] predicted 0]
+        set search [dict create status open side $side trials {} bracket [list -$inner $inner] \
+            predicted 0 secant_steps 0]
         if {[dict exists $brackets $key]} {
             lassign [lsort -real [dict get $brackets $key]] low high
             if {!($high > $low)} {
@@ -742,19 +769,15 @@ proc constraint::bisect {sides evaluate {brackets {}}} {
         }
     }
     set state [record $state $requests [{*}$evaluate $requests]]
-    set closing {}
     dict for {key search} $state {
         lassign [dict get $search bracket] low high
         set early [expr {[dict get $search side] eq "early"}]
         if {[dict get $search predicted]} {
-            # the end toward the boundary: the failing side after a pass
-            set centre [lindex [dict get $search trials] 0]
-            if {[dict get $centre pass] == $early} {
-                set end $high
+            if {[dict get [lindex [dict get $search trials] 0] pass] == $early} {
+                dict set state $key end $high
             } else {
-                set end $low
+                dict set state $key end $low
             }
-            lappend closing [list $key $end [list $low $high]]
             continue
         }
         lassign [dict get $search trials] first second
@@ -779,79 +802,146 @@ proc constraint::bisect {sides evaluate {brackets {}}} {
             }
             {0 1} {
                 dict set state $key status failed
-                dict set state $key reason "passes only on the wrong side of the related edge ([nanoseconds $near] fails, [nanoseconds $far] passes)"
+                dict set state $key reason [wrong_side $near $far]
             }
         }
     }
 
-    # a predicted search's second trial closes its bracket or sends it out
-    if {[llength $closing]} {
-        set state [record $state $closing [{*}$evaluate $closing]]
-        foreach request $closing {
-            lassign $request key end
-            lassign [dict get $state $key trials] centre last
-            lassign [dict get $state $key bracket] low high
-            set middle [expr {($low + $high) / 2.0}]
-            if {[dict get $centre pass] != [dict get $last pass]} {
-                if {[dict get $centre pass]} {
-                    dict set state $key pass $middle
-                    dict set state $key fail $end
-                } else {
-                    dict set state $key pass $end
-                    dict set state $key fail $middle
-                }
-                # bisection from the whole bracket would halve it once more
-                dict set state $key budget [expr {min($steps, [needed [expr {$high - $low}] $resolution])}]
-            } elseif {[dict get $last pass]} {
-                dict set state $key pass $end
-                dict set state $key origin $end
-            } else {
-                dict set state $key fail $end
-                dict set state $key origin $end
-            }
-        }
-    }
-
-    # widening until each open search holds a pass and a fail
+    # closing, widening and narrowing, every search one trial per call
     while 1 {
         set requests {}
+        set kinds {}
         dict for {key search} $state {
-            if {[dict get $search status] ne "open" || ([dict exists $search pass] && [dict exists $search fail])} {
+            if {[dict get $search status] ne "open"} {
                 continue
             }
             set early [expr {[dict get $search side] eq "early"}]
-            if {[dict exists $search pass]} {
-                set known [dict get $search pass]
-                set direction [expr {$early ? 1 : -1}]
-                set words passes
-            } else {
-                set known [dict get $search fail]
-                set direction [expr {$early ? -1 : 1}]
-                set words fails
-            }
-            set next [widened $search $known $direction]
-            if {$next eq ""} {
-                dict set state $key status failed
-                dict set state $key reason "$words at both ends of the widened bracket ([nanoseconds [dict get $search origin]] and [nanoseconds $known])"
+            if {[dict exists $search end]} {
+                lappend requests [list $key [dict get $search end] [dict get $search bracket]]
+                lappend kinds close
                 continue
             }
-            lappend requests [list $key $next [lsort -real [list $known $next]]]
+            if {[dict exists $search check]} {
+                set other [dict get $search check]
+                lappend requests [list $key $other [lsort -real [list $other [dict get $search known]]]]
+                lappend kinds check
+                continue
+            }
+            if {!([dict exists $search pass] && [dict exists $search fail])} {
+                if {[dict exists $search pass]} {
+                    set known [dict get $search pass]
+                    set direction [expr {$early ? 1 : -1}]
+                } else {
+                    set known [dict get $search fail]
+                    set direction [expr {$early ? -1 : 1}]
+                }
+                set next [widened $search $known $direction]
+                if {$next eq ""} {
+                    # ends that agree out to the outer end: the other outer end tells a wrong side
+                    dict set state $key check [expr {-$direction * $outer}]
+                    dict set state $key known $known
+                    set other [dict get $state $key check]
+                    lappend requests [list $key $other [lsort -real [list $other $known]]]
+                    lappend kinds check
+                    continue
+                }
+                lappend requests [list $key $next [lsort -real [list $known $next]]]
+                lappend kinds widen
+                continue
+            }
+            set pass [dict get $search pass]
+            set fail [dict get $search fail]
+            if {![dict exists $search left]} {
+                set left [needed [expr {abs($pass - $fail)}] $resolution]
+                if {[dict exists $search budget]} {
+                    set left [expr {max($left, [dict get $search budget])}]
+                }
+                set left [expr {min($halvings, $left)}]
+                dict set state $key left $left
+                dict set search left $left
+            }
+            lassign [next_offset [dict get $search trials] $pass $fail [dict get $search left] $resolution] next secant
+            if {$next eq ""} {
+                continue
+            }
+            lappend requests [list $key $next [lsort -real [list $pass $fail]]]
+            lappend kinds [expr {$secant ? "secant" : "halve"}]
         }
         if {[llength $requests] == 0} {
             break
         }
         set state [record $state $requests [{*}$evaluate $requests]]
-        foreach request $requests {
+        foreach request $requests kind $kinds {
             lassign $request key next
-            if {[dict get [lindex [dict get $state $key trials] end] pass]} {
-                dict set state $key pass $next
-            } else {
-                dict set state $key fail $next
+            set search [dict get $state $key]
+            set passed [dict get [lindex [dict get $search trials] end] pass]
+            switch -- $kind {
+                close {
+                    lassign [dict get $search bracket] low high
+                    set centre [lindex [dict get $search trials] 0]
+                    set middle [expr {($low + $high) / 2.0}]
+                    dict unset search end
+                    if {[dict get $centre pass] != $passed} {
+                        if {$passed} {
+                            dict set search pass $next
+                            dict set search fail $middle
+                        } else {
+                            dict set search pass $middle
+                            dict set search fail $next
+                        }
+                        # bisection from the whole bracket would halve it once more
+                        dict set search budget [needed [expr {$high - $low}] $resolution]
+                    } elseif {$passed} {
+                        dict set search pass $next
+                        dict set search origin $next
+                    } else {
+                        dict set search fail $next
+                        dict set search origin $next
+                    }
+                }
+                check {
+                    set known [dict get $search known]
+                    set words [expr {[dict exists $search pass] ? "passes" : "fails"}]
+                    dict set search status failed
+                    if {$passed != [dict exists $search pass]} {
+                        set early [expr {[dict get $search side] eq "early"}]
+                        set near [expr {$early ? min($next, $known) : max($next, $known)}]
+                        set far [expr {$early ? max($next, $known) : min($next, $known)}]
+                        dict set search reason [wrong_side $near $far]
+                    } else {
+                        dict set search reason "$words at both ends of the widened bracket ([nanoseconds [dict get $search origin]] and [nanoseconds $known])"
+                    }
+                }
+                widen {
+                    dict set search [expr {$passed ? "pass" : "fail"}] $next
+                }
+                secant - halve {
+                    dict set search [expr {$passed ? "pass" : "fail"}] $next
+                    dict set search left [expr {[dict get $search left] - 1}]
+                    if {$kind eq "secant"} {
+                        dict incr search secant_steps
+                    }
+                }
             }
+            dict set state $key $search
         }
     }
 
-    return [narrow $state $evaluate $resolution $steps]
+    set result {}
+    dict for {key search} $state {
+        if {[dict get $search status] eq "open"} {
+            dict set search status ok
+        }
+        foreach field {bracket predicted origin left budget end check known} {
+            dict unset search $field
+        }
+        dict set result $key $search
+    }
+    return $result
+}
+
+proc constraint::wrong_side {near far} {
+    return "passes only on the wrong side of the related edge ([nanoseconds $near] fails, [nanoseconds $far] passes)"
 }
 
 # Halvings that bring a bracket of this width down to the resolution.
@@ -860,6 +950,27 @@ proc constraint::needed {width resolution} {
         error "width $width or resolution $resolution is not positive"
     }
     return [expr {max(0, int(ceil(log($width / $resolution) / log(2.0) - 1e-9)))}]
+}
+
+# The next offset of a search holding a pass and a fail with left trials,
+# as {offset secant}, or {} once the bracket is no wider than resolution or
+# no trial is left. Where its two latest trials both carry a quantity, the
+# search tries the secant step (constraint::aim) when the worse of its two
+# outcomes leaves a bracket that the remaining trials can still halve to the
+# resolution, the safe part of the bracket. Otherwise it halves.
+proc constraint::next_offset {trials pass fail left resolution} {
+    set width [expr {abs($pass - $fail)}]
+    if {$left <= 0 || [needed $width $resolution] == 0} {
+        return {}
+    }
+    set target [aim [secant $trials] $pass $fail $resolution]
+    if {$target ne ""} {
+        set worse [expr {max(abs($target - $pass), abs($fail - $target))}]
+        if {1 + [needed $worse $resolution] <= $left} {
+            return [list $target 1]
+        }
+    }
+    return [list [expr {($pass + $fail) / 2.0}] 0]
 }
 
 # The quantity of a trial record: a number, or none when it carries none.
@@ -918,78 +1029,6 @@ proc constraint::aim {estimate pass fail resolution} {
         return ""
     }
     return $target
-}
-
-# Narrows the interval between the pass and the fail of every open search
-# until it is no wider than resolution. Each search may take as many trials
-# as bisection would from its bracket (its budget, else the halvings of its
-# interval, never more than limit). Where its two latest trials both carry a
-# quantity, a search tries the secant step (constraint::aim) when the worse
-# of its two outcomes still leaves the interval narrow enough for the trials
-# left, the safe part of the interval; otherwise it halves. Each request
-# carries the interval as its bracket.
-proc constraint::narrow {state evaluate resolution limit} {
-    dict for {key search} $state {
-        if {[dict get $search status] ne "open"} {
-            continue
-        }
-        set width [expr {abs([dict get $search pass] - [dict get $search fail])}]
-        set left [expr {min($limit, [needed $width $resolution])}]
-        if {[dict exists $search budget]} {
-            set left [expr {max($left, min($limit, [dict get $search budget]))}]
-        }
-        dict set state $key left $left
-        dict set state $key secant_steps 0
-    }
-    while 1 {
-        set requests {}
-        dict for {key search} $state {
-            if {[dict get $search status] ne "open"} {
-                continue
-            }
-            set pass [dict get $search pass]
-            set fail [dict get $search fail]
-            set left [dict get $search left]
-            if {$left == 0 || [needed [expr {abs($pass - $fail)}] $resolution] == 0} {
-                continue
-            }
-            set next [expr {($pass + $fail) / 2.0}]
-            set target [aim [secant [dict get $search trials]] $pass $fail $resolution]
-            if {$target ne ""} {
-                set worse [expr {max(abs($target - $pass), abs($fail - $target))}]
-                if {1 + [needed $worse $resolution] <= $left} {
-                    set next $target
-                    dict set state $key secant_steps [expr {[dict get $search secant_steps] + 1}]
-                }
-            }
-            lappend requests [list $key $next [lsort -real [list $pass $fail]]]
-        }
-        if {[llength $requests] == 0} {
-            break
-        }
-        set state [record $state $requests [{*}$evaluate $requests]]
-        foreach request $requests {
-            lassign $request key next
-            if {[dict get [lindex [dict get $state $key trials] end] pass]} {
-                dict set state $key pass $next
-            } else {
-                dict set state $key fail $next
-            }
-            dict set state $key left [expr {[dict get $state $key left] - 1}]
-        }
-    }
-
-    set result {}
-    dict for {key search} $state {
-        if {[dict get $search status] eq "open"} {
-            dict set search status ok
-        }
-        foreach field {bracket predicted origin left budget} {
-            dict unset search $field
-        }
-        dict set result $key $search
-    }
-    return $result
 }
 
 # Halves the interval between the pass and the fail of every open search
@@ -1079,6 +1118,10 @@ proc constraint::record {state requests records {value_name offset}} {
         lassign $request key value
         if {![dict exists $record pass] || [dict get $record pass] ni {0 1}} {
             error "trial of $key at [nanoseconds $value] has no pass or fail"
+        }
+        set quantity [record_quantity $record]
+        if {$quantity ne "none" && ($quantity <= 0) != [dict get $record pass]} {
+            error "trial of $key at [nanoseconds $value] has quantity $quantity against its pass flag [dict get $record pass]"
         }
         dict set record $value_name $value
         set trials [dict get $state $key trials]
