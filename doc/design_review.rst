@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3, and finding 66 from a second reading of the pending rows against the check stage. Findings 67 to 72 are findings 18 to 21 of the plan's second review round, on the library as its users meet it, split where one finding had several parts. Finding 73 came from the step check added with the reset path, and finding 74 from the first held-out runs of the pulse widths. Findings 75 to 82 are findings 27 to 34 of the plan's third review round, on the constraint search and the remaining SG13G2 cells, and finding 83 came from running the plan's safeguard on the made-up quantities of the new search's tests. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3, and finding 66 from a second reading of the pending rows against the check stage. Findings 67 to 72 are findings 18 to 21 of the plan's second review round, on the library as its users meet it, split where one finding had several parts. Finding 73 came from the step check added with the reset path, and finding 74 from the first held-out runs of the pulse widths. Findings 75 to 82 are findings 27 to 34 of the plan's third review round, on the constraint search and the remaining SG13G2 cells, and finding 83 came from running the plan's safeguard on the made-up quantities of the new search's tests. The new search was then given to a reviewer with no part in it, with only the plan's section 8, findings 30 to 32 of its third round, the search requirements and the code change, and findings 84 to 90 are that reviewer's. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -439,6 +439,41 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - medium
      - Each search holds the trial count of bisection from its bracket, and a secant trial is kept only when the worse of its two outcomes leaves a bracket that the remaining trials can halve to the resolution. The search from the inner bracket then has no trial to spare and halves throughout.
      - constraint.test search-1.3 (360 made-up searches, five shapes, both sides, three starts) and search-1.1b
+   * - 84
+     - A predicted search whose pass rule lies on the wrong side of the clock edge (early, but passing from -125 ps on, bracket -140 to -110 ps) passed at its centre and its closing end, stepped out to 10 ps, 0.5 ns and 2 ns and failed after 5 trials as "passes at both ends of the widened bracket", where the first release failed it after 2 trials as a wrong side.
+     - medium
+     - A search whose trials still agree at the outer end tries the outer end on the other side, and fails as a wrong side when that one disagrees.
+     - constraint.test search-1.12
+   * - 85
+     - A predicted search closed its bracket in a call of its own, and a search from the inner bracket in the same batch sat idle during it, so a batch could take one call (one step of decks) more than bisection.
+     - low
+     - Every search takes one trial in every call, whether it is closing, widening or narrowing its bracket. A predicted search that uses its whole budget still takes one call more than bisection from both ends, because its centre and closing end are two calls.
+     - constraint.test search-1.13 and bisect-1.8
+   * - 86
+     - A quantity was read only when a secant used it, so a garbled quantity on another trial, a search whose every quantity was garbled, and a quantity whose sign contradicted the pass flag were all accepted.
+     - medium
+     - Every recorded trial is checked as it is recorded. Its quantity must be none or a number that is at most zero exactly when the trial passes.
+     - constraint.test search-1.8 and search-1.8b
+   * - 87
+     - The safe part of the bracket is not the plan's (between the midpoint and the passing end). In 72 made-up predicted searches, 90 secant trials fell on the failing side of the midpoint.
+     - low
+     - None needed. The plan's rule gives no bound on the count (finding 83), and the safe part is defined by that bound, as doc/design.rst section 7 states.
+     - constraint.test search-1.3
+   * - 88
+     - A search widened to ±2 ns stopped after twelve halvings, at 0.37 ps (0.5 to 2 ns), in the first release and in the first secant version alike, although the answer must be resolved to 0.25 ps.
+     - low
+     - Every search halves to the resolution, in up to fourteen halvings, so a widened search takes one or two trials more than the first release did there.
+     - constraint.test bisect-1.3
+   * - 89
+     - The crossing of a trial was its first one, so an output that crossed half supply, fell back and crossed again before the end of the window passed on the first crossing's delay, and its quantity entered a secant.
+     - medium
+     - Each trial also measures its last crossing toward the new rail, and a trial whose first and last crossings differ fails and carries no quantity. The pulse stage still measures its first crossing only.
+     - constraint.test outcome-1.7 to outcome-1.9
+   * - 90
+     - The test's reference count for bisection was built from the search's own procedures, a runt was never tied to a recorded trial, and nothing counted the calls of a mixed batch.
+     - low
+     - The reference is worked out in the test apart from the search, and the runt and call-count cases were added. The round limit is tested on its decision and on the left-out names, and the loop of the stage runs it only in a stage run.
+     - constraint.test search-1.3, outcome-1.7, search-1.13 and rounds-1.1 to rounds-1.3
 
 3. Open points
 ==============
