@@ -19,11 +19,21 @@ PRESENT      := $(FROM_NGSPICE) $(COMMITTED)
 EXALT_STEP_LIMIT ?= 40000000
 export EXALT_STEP_LIMIT
 
+# Each stage depends on the packages and templates it reads (build/deps.mk)
+# and the header on the kit files it resolved (build/kit/paths.txt), both
+# refreshed by tclsh exalt.tcl deps as make reads this file.
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+DEPS_ERROR   := $(shell $(EXALT) deps 2>&1)
+ifneq ($(DEPS_ERROR),)
+$(error $(DEPS_ERROR))
+endif
+include build/deps.mk
+endif
+
 LIBRARY      := build/lib/tt/exalt_tt.lib
 NGSPICE_LIBS := $(patsubst %,build/lib/cells/$(KIT)%.lib,$(FROM_NGSPICE))
 KEPT_LIBS    := $(patsubst %,build/lib/cells/$(KIT)%.lib,$(COMMITTED))
 STATUS       := $(patsubst %,build/check/%.status,$(PRESENT))
-SOURCES      := $(wildcard lib/*.tcl) exalt.tcl
 
 .PHONY: all sample library study check test unit signoff report reports pending liberty clean
 .SECONDARY:
@@ -41,23 +51,23 @@ sample: library check study $(FAULTED)
 # Characterisation
 # ------------------------------------------------------------------------------
 
-build/kit/header.tcl: lib/kit.tcl lib/liberty.tcl
+build/kit/header.tcl: build/kit/paths.txt $(DEPS_header)
 	$(EXALT) header
 
-build/pins/%.tcl: cells/%.tcl decks/capacitance.sp decks/receiver.sp build/kit/header.tcl lib/pins.tcl
+build/pins/%.tcl: cells/%.tcl build/kit/header.tcl $(DEPS_pins)
 	$(EXALT) pins $*
 
-build/arcs/%.tcl: cells/%.tcl decks/arc_grid.sp build/kit/header.tcl lib/arcs.tcl lib/deck.tcl lib/pool.tcl
+build/arcs/%.tcl: cells/%.tcl build/kit/header.tcl $(DEPS_arcs)
 	$(EXALT) arcs $*
 
-$(NGSPICE_LIBS): build/lib/cells/$(KIT)%.lib: build/arcs/%.tcl build/pins/%.tcl lib/write.tcl
+$(NGSPICE_LIBS): build/lib/cells/$(KIT)%.lib: build/arcs/%.tcl build/pins/%.tcl $(DEPS_write)
 	$(EXALT) write $*
 
 # sequential cells carry their setup, hold, recovery and removal tables
 CONSTRAINED  := $(filter $(SEQUENTIAL),$(FROM_NGSPICE))
 $(patsubst %,build/lib/cells/$(KIT)%.lib,$(CONSTRAINED)): build/lib/cells/$(KIT)%.lib: build/constraints/%.tcl
 
-build/constraints/%.tcl: cells/%.tcl decks/constraint.sp build/kit/header.tcl lib/constraint.tcl
+build/constraints/%.tcl: cells/%.tcl build/kit/header.tcl $(DEPS_constraints)
 	$(EXALT) constraints $*
 
 # clock, gate and reset pins carry their min_pulse_width groups
@@ -65,12 +75,10 @@ PULSED       := $(filter $(SEQUENTIAL),$(FROM_NGSPICE))
 $(patsubst %,build/lib/cells/$(KIT)%.lib,$(PULSED)): build/lib/cells/$(KIT)%.lib: build/pulse/%.tcl
 
 # a pulse table left out must stand on the pending list
-build/pulse/%.tcl: cells/%.tcl decks/pulse_width.sp build/kit/header.tcl lib/pulse.tcl lib/constraint.tcl \
-                   lib/kit.tcl lib/liberty.tcl lib/cells.tcl lib/deck.tcl lib/pool.tcl lib/util.tcl \
-                   lib/check.tcl lib/table.tcl signoff/pending
+build/pulse/%.tcl: cells/%.tcl build/kit/header.tcl $(DEPS_pulse) signoff/pending
 	$(EXALT) pulse $*
 
-$(patsubst %,build/check/%.status,$(FROM_NGSPICE)): build/check/%.status: build/lib/cells/$(KIT)%.lib lib/validate.tcl
+$(patsubst %,build/check/%.status,$(FROM_NGSPICE)): build/check/%.status: build/lib/cells/$(KIT)%.lib $(DEPS_validate)
 	$(EXALT) validate $*
 
 # committed cells keep the files and read-back status of their last full build
@@ -83,7 +91,7 @@ $(patsubst %,build/check/%.status,$(COMMITTED)): build/check/%.status: liberty/%
 	mkdir -p $(dir $@)
 	cp $< $@
 
-$(LIBRARY): $(STATUS) $(NGSPICE_LIBS) $(KEPT_LIBS) lib/merge.tcl
+$(LIBRARY): $(STATUS) $(NGSPICE_LIBS) $(KEPT_LIBS) $(DEPS_merge)
 	$(EXALT) merge $(PRESENT)
 
 library: $(LIBRARY)
@@ -94,21 +102,20 @@ library: $(LIBRARY)
 
 STUDY        ?= $(FROM_NGSPICE)
 
-build/fit/%.tcl: cells/%.tcl decks/iv_sweep.sp decks/bias_caps.sp build/kit/header.tcl lib/fit.tcl signoff/pending
+build/fit/%.tcl: cells/%.tcl build/kit/header.tcl $(DEPS_fit) signoff/pending
 	$(EXALT) fit $*
 
-build/model/%.csv: build/fit/%.tcl build/arcs/%.tcl decks/stage_transient.sp lib/model.tcl
+build/model/%.csv: build/fit/%.tcl build/arcs/%.tcl $(DEPS_model)
 	$(EXALT) model $*
 
-build/check/%.playback.csv: build/lib/cells/$(KIT)%.lib build/pins/clkinv_2.tcl build/arcs/%.tcl decks/playback.sp lib/playback.tcl
+build/check/%.playback.csv: build/lib/cells/$(KIT)%.lib build/pins/clkinv_2.tcl build/arcs/%.tcl $(DEPS_playback)
 	$(EXALT) playback $*
 
-build/check/paths.csv: $(LIBRARY) synth/shift_register.v synth/map.tcl sta/time_shift_register.tcl lib/paths.tcl decks/path.sp
+build/check/paths.csv: $(LIBRARY) synth/shift_register.v synth/map.tcl sta/time_shift_register.tcl $(DEPS_paths)
 	$(EXALT) paths $(PRESENT)
 
 # the closed-form column reads the cell's fit through the model
-build/check/%.jitter.csv: cells/%.tcl build/kit/header.tcl build/fit/%.tcl decks/static_shift.sp decks/noise.sp \
-                          lib/jitter.tcl lib/model.tcl lib/check.tcl signoff/pending
+build/check/%.jitter.csv: cells/%.tcl build/kit/header.tcl build/fit/%.tcl $(DEPS_jitter) signoff/pending
 	$(EXALT) jitter $*
 
 study: $(patsubst %,build/model/%.csv,$(STUDY)) $(patsubst %,build/check/%.playback.csv,$(STUDY)) \

@@ -31,7 +31,7 @@ report      build/check, signoff's report.json      build/report/exalt_report.md
 2. Job Pool
 ===========
 
-The pool runs two ngspice processes at once (``ngspice -b``) through Tcl pipes, each in a run folder of its own process and worker. Every deck sets ``num_threads=1`` and the pool sets ``OMP_NUM_THREADS=1``. A deck's results are cached under the SHA-256 of its full text and the ngspice version line. The deck text holds the model library with its corner, the cell's own subcircuit text, the temperature and every option, so a change to any of them is a cache miss.
+The pool runs as many ngspice processes at once (``ngspice -b``) as ``EXALT_WORKERS`` gives, two when it is unset, through Tcl pipes, each in a run folder of its own process and worker. Every deck sets ``num_threads=1`` and the pool sets ``OMP_NUM_THREADS=1``. A deck's results are cached under the SHA-256 of its full text and the ngspice version line. The deck text holds the model library with its corner, the cell's own subcircuit text, the temperature and every option, so a change to any of them is a cache miss.
 
 A run fails when ngspice exits non-zero, prints an error, aborts a transient, prints a value that is no finite number, leaves out an expected measurement, or echoes a parameter (a load, a slew, a rail) that differs from the one requested by more than 0.1 %. Measurements that a deck may legitimately lack are named in the job. Each stage is held to a count of planned transient steps (``EXALT_STEP_LIMIT``), checked before any deck of a batch runs.
 

@@ -172,7 +172,7 @@ dfxtp_1   +2.0 % fall, +2.8 % rise      4        -9.2 % to -0.5 %              -
 dfrtp_4   +1.8 % fall, +2.7 % rise      4        -6.4 % to -0.2 %              -31.2 % to -2.9 %
 sdfxtp_1  +1.9 % fall, +2.8 % rise      4        -9.1 % to -0.5 %              -35.4 % to -2.6 %
 dlxtp_1   +3.3 % fall, +5.2 % rise      3        -6.5 % to +1.4 %              -38.3 % to -4.8 %
-dlclkp_2  -17.0 % fall, -18.7 % rise    5        -19.2 % to +11.0 %            -31.1 % to -9.6 %
+dlclkp_2  -17.0 % fall, -18.6 % rise    5        -19.2 % to +11.0 %            -31.1 % to -9.6 %
 ========= ============================= ======== ============================= ================================
 
 Only 23 of the 72 points cross in region 3, all at the three steepest slews. From 87.8 ps on, the output of most stages crosses half supply during the ramp. There the closed form's region 2 piece discharges from tn at the current that eq. (6.32) takes with the input held at its region 2 midpoint, (Vdd + VTn) / 2 for LH, while the real input is still near VTn, so the closed form crosses far too early and its delays turn negative (-310 % at worst). The reverse device plays no part in this, because its k2 is 0 at nominal rails in all twelve cell edges (section 7). In region 3 the closed form holds 6.4 % at the median. At three points (clkinv_2 and dfrtp_4 fall at 38.1 ps, dlxtp_1 rise at 87.8 ps) the closed form crosses in region 3 while ngspice crosses in region 2.

@@ -11,6 +11,21 @@ namespace eval cells {
     variable roles {gate flipflop latch clockgate}
     variable senses {positive_unate negative_unate non_unate}
     variable types {combinational rising_edge falling_edge clear preset}
+    variable directions {input output internal}
+
+    # keys a description may hold, by level
+    variable keys {
+        cell       {name role pins rest arcs stage groups attributes constraints pulses}
+        pin        {direction function clock nextstate_type clock_gate_clock_pin clock_gate_enable_pin
+                    clock_gate_out_pin state_function internal_node}
+        arc        {related output timing_type timing_sense least variants settle}
+        variant    {initial steps}
+        stage      {input output kind}
+        constraint {pin related timing_type output prepare rise fall}
+        case       {initial start rule prepare}
+        pulse      {output rise fall}
+        pulse_case {initial prepare start judge end}
+    }
 }
 
 proc cells::all {} {
@@ -25,25 +40,30 @@ proc cells::short {name} {
 
 # Descriptions are Tcl dictionaries with comment lines between entries.
 proc cells::load {short} {
-    variable roles
-    variable senses
-    variable types
     set path [util::root cells $short.tcl]
     if {![file readable $path]} {
         error "no description for cell $short"
     }
+    return [parse $short $path [util::slurp $path]]
+}
+
+proc cells::parse {short path text} {
+    variable roles
+    variable senses
+    variable types
+    variable directions
     set lines {}
-    foreach line [split [util::slurp $path] \n] {
+    foreach line [split $text \n] {
         if {[string match "#*" [string trimleft $line]]} {
             continue
         }
         lappend lines $line
     }
-    set text [join $lines \n]
-    if {[catch {dict size $text}]} {
+    set cell [join $lines \n]
+    if {[catch {dict size $cell}]} {
         error "garbled description in $path"
     }
-    set cell $text
+    known $short description $cell cell
     foreach key {name role pins arcs stage} {
         if {![dict exists $cell $key]} {
             error "description $short has no $key"
@@ -60,11 +80,31 @@ proc cells::load {short} {
             dict set cell $key {}
         }
     }
+    foreach key {pins arcs stage constraints pulses rest} {
+        if {[catch {dict size [dict get $cell $key]}]} {
+            error "$key of $short is not a dictionary"
+        }
+    }
+    dict for {pin entry} [dict get $cell pins] {
+        known $short "pin $pin" $entry pin
+        if {![dict exists $entry direction] || [dict get $entry direction] ni $directions} {
+            error "pin $pin of $short has no direction of [join $directions {, }]"
+        }
+    }
+    dict for {pin value} [dict get $cell rest] {
+        level $short "rest level of $pin" $value
+    }
+    known $short stage [dict get $cell stage] stage
     dict for {id arc} [dict get $cell arcs] {
+        known $short "arc $id" $arc arc
         foreach key {related output timing_type timing_sense least variants} {
             if {![dict exists $arc $key]} {
                 error "arc $id of $short has no $key"
             }
+        }
+        count $short "least of arc $id" [dict get $arc least] 1
+        if {[dict exists $arc settle]} {
+            count $short "settle of arc $id" [dict get $arc settle] 1
         }
         if {[dict get $arc timing_sense] ni $senses} {
             error "arc $id of $short has unknown sense [dict get $arc timing_sense]"
@@ -78,10 +118,59 @@ proc cells::load {short} {
             }
         }
         dict for {label variant} [dict get $arc variants] {
+            known $short "arc $id/$label" $variant variant
             check_variant $short $id $label $variant [dict get $arc related]
         }
     }
+    foreach {what kind case_kind} {constraints constraint case pulses pulse pulse_case} {
+        dict for {id entry} [dict get $cell $what] {
+            known $short "$kind $id" $entry $kind
+            foreach table {rise fall} {
+                if {![dict exists $entry $table]} {
+                    continue
+                }
+                set k 0
+                foreach case [dict get $entry $table] {
+                    known $short "$kind $id/$table case $k" $case $case_kind
+                    if {[dict exists $case start]} {
+                        level $short "start of $kind $id/$table case $k" [dict get $case start]
+                    }
+                    if {[dict exists $case initial]} {
+                        dict for {pin value} [dict get $case initial] {
+                            level $short "initial level of $pin in $kind $id/$table case $k" $value
+                        }
+                    }
+                    incr k
+                }
+            }
+        }
+    }
     return $cell
+}
+
+# Every key of entry must be one that a description may hold at that level.
+proc cells::known {short what entry level} {
+    variable keys
+    if {[catch {dict keys $entry} names]} {
+        error "$what of $short is not a dictionary"
+    }
+    foreach key $names {
+        if {$key ni [dict get $keys $level]} {
+            error "$what of $short has unknown key '$key'"
+        }
+    }
+}
+
+proc cells::count {short what value least} {
+    if {![string is integer -strict $value] || $value < $least} {
+        error "$what of $short is '$value', not a whole number of at least $least"
+    }
+}
+
+proc cells::level {short what value} {
+    if {$value ni {0 1}} {
+        error "$what of $short is '$value', not 0 or 1"
+    }
 }
 
 proc cells::check_variant {short id label variant related} {

@@ -1,5 +1,5 @@
 # ==============================================================================
-# pool.tcl : two-worker ngspice job pool with deck cache
+# pool.tcl : ngspice job pool with deck cache
 # ==============================================================================
 
 package require Tcl 8.6
@@ -125,6 +125,30 @@ proc pool::cached {key} {
     return [util::read_dict $path]
 }
 
+# A cache hit is held to every check of a fresh result, and a bad entry is
+# named with its deck, since deleting it is the way to run the deck again.
+proc pool::checked_entry {key job} {
+    set path [cache_path $key]
+    set advice "delete it to run the deck again"
+    if {[catch {cached $key} entry]} {
+        error "pool: cache entry $path of [dict get $job name] cannot be read ($entry), $advice"
+    }
+    if {$entry eq ""} {
+        return {}
+    }
+    set problems {}
+    if {[catch {dict size $entry}] || ![dict exists $entry values] || ![dict exists $entry absent]
+        || [catch {dict size [dict get $entry values]}]} {
+        lappend problems "it holds no values and absent names"
+    } else {
+        set problems [problems [dict get $entry values] [dict get $entry absent] $job]
+    }
+    if {[llength $problems]} {
+        error "pool: cache entry $path of [dict get $job name] is short or garbled, $advice\n    [join [lrange $problems 0 9] "\n    "]"
+    }
+    return $entry
+}
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -145,7 +169,7 @@ proc pool::run {jobs} {
     set index 0
     foreach job $jobs {
         set key [key [dict get $job deck]]
-        set hit [cached $key]
+        set hit [checked_entry $key $job]
         if {$hit ne ""} {
             dict set results $index [dict merge $hit [dict create key $key]]
             dict incr counts cached
@@ -165,6 +189,8 @@ proc pool::run {jobs} {
     set spent [expr {$spent + $planned}]
     if {[llength $queue]} {
         util::say "pool: [llength $queue] decks to run, [expr {[llength $jobs] - [llength $queue]}] cached, $planned steps planned"
+    } elseif {[llength $jobs]} {
+        util::say "pool: [llength $jobs] decks, all from the cache"
     }
 
     variable busy
@@ -321,13 +347,34 @@ proc pool::parse {text job status} {
     } else {
         lappend errors "ngspice did not exit cleanly, $status"
     }
+    lappend errors {*}[problems $values $absent $job]
+    if {[llength $errors]} {
+        error [join [lrange $errors 0 9] "\n    "]
+    }
+    return [dict create values $values absent [lsort -unique $absent]]
+}
+
+# What a set of results lacks against its job: a value that is no number, an
+# absent name the job does not allow, a missing measurement, a wrong echo.
+proc pool::problems {values absent job} {
+    set errors {}
+    dict for {name value} $values {
+        if {![util::is_number $value]} {
+            lappend errors "value $name is no number: '$value'"
+        }
+    }
+    foreach name $absent {
+        if {$name ni [dict get $job optional]} {
+            lappend errors "measurement $name is absent but not optional"
+        }
+    }
     foreach name [dict get $job expect] {
         if {![dict exists $values $name] && $name ni $absent} {
             lappend errors "measurement $name is missing"
         }
     }
     dict for {name want} [dict get $job echo] {
-        if {![dict exists $values $name]} {
+        if {![dict exists $values $name] || ![util::is_number [dict get $values $name]]} {
             lappend errors "echo $name is missing"
             continue
         }
@@ -336,10 +383,7 @@ proc pool::parse {text job status} {
             lappend errors "echo $name is $got, requested $want"
         }
     }
-    if {[llength $errors]} {
-        error [join [lrange $errors 0 9] "\n    "]
-    }
-    return [dict create values $values absent [lsort -unique $absent]]
+    return $errors
 }
 
 proc pool::counts {} {

@@ -47,4 +47,46 @@ test cells-1.9 {short names drop the library prefix} -body {
     cells::short sky130_fd_sc_hd__dlclkp_2
 } -result dlclkp_2
 
+# dfxtp_1's own description with one change
+proc changed {from to} {
+    set path [util::root cells dfxtp_1.tcl]
+    set text [util::slurp $path]
+    if {[string first $from $text] < 0} {
+        error "'$from' is not in $path"
+    }
+    return [cells::parse dfxtp_1 $path [string map [list $from $to] $text]]
+}
+
+test cells-2.1 {a misspelt top-level key is refused by name} -body {
+    changed "constraints \{" "constraint \{"
+} -returnCodes error -result {description of dfxtp_1 has unknown key 'constraint'}
+
+test cells-2.2 {a least that is no whole number of at least one is refused by cell and key} -body {
+    list [catch {changed "least        20" "least        0"} zero] $zero \
+         [catch {changed "least        20" "least        many"} many] $many
+} -result {1 {least of arc CLK_Q of dfxtp_1 is '0', not a whole number of at least 1} 1 {least of arc CLK_Q of dfxtp_1 is 'many', not a whole number of at least 1}}
+
+test cells-2.3 {unknown keys and levels inside arcs, pins and cases are refused} -body {
+    list [catch {changed "timing_sense non_unate" "timing_sense non_unate\n        lest 3"} one] $one \
+         [catch {changed "D   \{direction input\}" "D   \{direction input clok true\}"} two] $two \
+         [catch {changed "start 0 rule edge" "start 2 rule edge"} three] $three \
+         [catch {changed "rest \{CLK 0 D 0\}" "rest \{CLK 0 D low\}"} four] $four
+} -result {1 {arc CLK_Q of dfxtp_1 has unknown key 'lest'} 1 {pin D of dfxtp_1 has unknown key 'clok'} 1 {start of constraint D_setup/rise case 0 of dfxtp_1 is '2', not 0 or 1} 1 {rest level of D of dfxtp_1 is 'low', not 0 or 1}}
+
+test cells-2.4 {a section that is no dictionary is refused} -body {
+    changed "rest \{CLK 0 D 0\}" "rest \{CLK 0 D\}"
+} -returnCodes error -result {rest of dfxtp_1 is not a dictionary}
+
+# A full kit name reaches the stage, which then fails on the empty build
+# folder, while an unknown name fails before it with the short names.
+test cells-3.1 {the command line takes full kit names and lists the short ones} -body {
+    set build [makeDirectory cells_build]
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    catch {exec env EXALT_BUILD=$build [info nameofexecutable] [file join $root exalt.tcl] validate \
+        sky130_fd_sc_hd__clkinv_2 2>@1} full
+    catch {exec [info nameofexecutable] [file join $root exalt.tcl] validate nokit_inv_1 2>@1} unknown
+    removeDirectory cells_build
+    list [string match "exalt validate: missing file *" $full] [lindex [split $unknown \n] 0]
+} -result {1 {exalt validate: unknown cell nokit_inv_1 (cells: clkinv_2, dfxtp_1, dfrtp_4, sdfxtp_1, dlxtp_1, dlclkp_2)}}
+
 cleanupTests

@@ -100,6 +100,42 @@ print vout_p0
 .end
 }
 
+# Cache entries written here stand for decks that ran before.
+proc entry {job text} {
+    set path [pool::cache_path [pool::key [dict get $job deck]]]
+    file mkdir [file dirname $path]
+    util::spit $path $text
+    return $path
+}
+
+test pool-3.1 {a cache entry cut short names itself and its deck} -body {
+    set job [pool::job short "* short entry\n" {vout_p0}]
+    set path [entry $job "values \{vout_p0 7.5e-01"]
+    catch {pool::run [list $job]} message
+    list [string match "pool: cache entry $path of short cannot be read*delete it to run the deck again" $message]
+} -result 1
+
+test pool-3.2 {a cache entry without one measurement is checked as a fresh result} -body {
+    set job [pool::job lacking "* lacking entry\n" {vout_p0 vref_p0} echo {vref_p0 1.0}]
+    set path [entry $job "values {vout_p0 7.5e-01 vref_p0 1.0} absent {}"]
+    set good [dict get [lindex [pool::run [list $job]] 0] values vout_p0]
+    entry $job "values {vref_p0 1.0} absent {}"
+    catch {pool::run [list $job]} missing
+    entry $job "values {vout_p0 7.5e-01 vref_p0 1.2} absent {}"
+    catch {pool::run [list $job]} echo
+    entry $job "values {vout_p0 7.5e-01 vref_p0 1.0} absent {vout_p0}"
+    catch {pool::run [list $job]} absent
+    list $good [string match "pool: cache entry $path of lacking is short or garbled*measurement vout_p0 is missing" $missing] \
+        [string match "*echo vref_p0 is 1.2, requested 1.0" $echo] \
+        [string match "*measurement vout_p0 is absent but not optional" $absent]
+} -result {7.5e-01 1 1 1}
+
+test pool-3.3 {a batch served wholly from the cache says so} -body {
+    set job [pool::job served "* served entry\n" {vout_p0}]
+    entry $job "values {vout_p0 7.5e-01} absent {}"
+    pool::run [list $job $job]
+} -errorOutput "exalt: pool: 2 decks, all from the cache\n" -match glob -result *
+
 test pool-2.1 {a deck runs and the second run is a cache hit} -constraints ngspice -body {
     set job [pool::job rc $deck vout_p0]
     set first [lindex [pool::run [list $job]] 0]
