@@ -38,14 +38,16 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/exalt.toml` means t
 
 ## 3. Use
 
-The project is set up and run by two commands.
+The project is set up and run by two commands, given in the following table with the wall time of a named run.
 
-| command      | result                                                         |
-|--------------|----------------------------------------------------------------|
-| `make`       | every cell from ngspice, the merged library, the study stages, `signoff run` and the report, outside CI |
-| `make test`  | unit tests, the CI sample (clkinv_2 and dfxtp_1, and the jitter stage of dlclkp_2) rebuilt from ngspice, the own accuracy gates, `signoff run`, and the pending list |
+| command      | result                                                         | wall time |
+|--------------|----------------------------------------------------------------|-----------|
+| `make`       | every cell from ngspice, the merged library build/lib/tt/exalt_tt.lib, the per-cell NLDM files in build/lib/cells/ and ECSM files in build/ecsm/, the study stages, `signoff run` and the report build/report/exalt_report.md, outside CI | 5,056 s on two workers at git 7cff69e (section 5.1) |
+| `make test`  | unit tests, the CI sample (clkinv_2 and dfxtp_1, and the jitter stage of dlclkp_2) rebuilt from ngspice, the own accuracy gates, `signoff run`, and the pending list | 4,960 s in a clean-clone `.ci/run` at git a3a5da5 (doc/design.rst, section 11) |
 
-Make runs the stages in order through `tclsh exalt.tcl STAGE CELL...`, and any stage can be rerun alone that way. CI runs `make test` through `.ci/run` with an empty HOME.
+Smaller targets serve while working. `make library` builds the merged library alone, `make sample` the CI sample with its study stages, and `FROM_NGSPICE="CELL ..."` names the cells rebuilt from ngspice, the others being copied from liberty/. `make liberty` copies the per-cell files of the cells just rebuilt into liberty/, and `make reports` the report into reports/. `EXALT_WORKERS` sets how many ngspice processes the pool runs at once (two when unset, one thread each), and `EXALT_STEP_LIMIT` the transient steps one stage may plan.
+
+Make runs the stages through `tclsh exalt.tcl STAGE CELL...` in the order header, arcs, pins, constraints, pulse, write, validate, merge, then fit, model, playback, jitter, paths, check and report. Any stage can be rerun alone that way, and a cell is named by its short or its full kit name. Each stage's rule depends on the packages and deck templates it reads, and the header on the kit files it resolved, so a change reruns the stage and the deck cache keeps the rerun cheap. CI runs `make test` through `.ci/run` with an empty HOME.
 
 ## 4. Layout
 
