@@ -47,7 +47,7 @@ The project is set up and run by two commands, given in the following table with
 
 Smaller targets serve while working. `make library` builds the merged library alone, `make sample` the CI sample with its study stages, and `FROM_NGSPICE="CELL ..."` names the cells rebuilt from ngspice, the others being copied from liberty/. `make liberty` copies the per-cell files of the cells just rebuilt into liberty/, and `make reports` the report into reports/. `EXALT_WORKERS` sets how many ngspice processes the pool runs at once (two when unset, one thread each), and `EXALT_STEP_LIMIT` the transient steps one stage may plan.
 
-Make runs the stages through `tclsh exalt.tcl STAGE CELL...` in the order header, arcs, pins, constraints, pulse, write, validate, merge, then fit, model, playback, jitter, paths, check and report. Any stage can be rerun alone that way, and a cell is named by its short or its full kit name. Each stage's rule depends on the packages and deck templates it reads, and the header on the kit files it resolved, so a change reruns the stage and the deck cache keeps the rerun cheap. CI runs `make test` through `.ci/run` with an empty HOME.
+Make runs the stages through `tclsh exalt.tcl STAGE CELL...` in the order header, arcs, pins, constraints, pulse, write, validate and merge, then check, then fit, model, playback, jitter and paths, then `signoff run` and report. Any stage can be rerun alone that way, and a cell is named by its short or its full kit name. Each stage's rule depends on the packages and deck templates it reads, and the header on the kit files it resolved, so a change reruns the stage and the deck cache keeps the rerun cheap. CI runs `make test` through `.ci/run` with an empty HOME.
 
 ## 4. Layout
 
