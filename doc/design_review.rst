@@ -402,13 +402,13 @@ The table lists each failing case, its severity, the fix or the reason for none,
    * - 76
      - A misspelt top-level key in a cell description (``constraint`` for ``constraints``) exits 0 and writes a complete constraints result with no constraints, which the write stage trusts, so a flip-flop would be written without setup or hold.
      - high
-     - The description reader is to reject unknown keys and check each value's type and range. Not built yet.
-     - none yet
+     - The description reader refuses a key it does not know at every level (cell, pin, arc, variant, stage, constraint, pulse and their cases) and checks each count (least, settle) and level (rest, initial, start) by cell and key, so ``least 0`` and ``least many`` fail by name.
+     - cells.test 2.1 to 2.4
    * - 77
      - A cache entry that parses but lacks one measurement fails with a bare dictionary error, because a cache hit skips the result checks, and make does not rebuild after util.tcl (the bound) or table.tcl (interpolation) change.
      - medium
-     - A cache hit is to be checked as a fresh result, and every rule is to depend on the packages it uses. Not built yet.
-     - none yet
+     - A cache hit is held to every check of a fresh result, and a bad entry is named with its deck and the advice to delete it. A batch served wholly from the cache says so. ``tclsh exalt.tcl deps`` writes build/deps.mk, the packages and deck templates each stage reads (exalt.tcl included), and build/kit/paths.txt, the kit files with their times, each rewritten only when it changes. Make reads both, so a change to util.tcl or table.tcl reruns the stages that read them and a move of PDK_ROOT rebuilds the header.
+     - pool.test 3.1 to 3.3; make.test 1.1 to 1.5
    * - 78
      - A pushout quantity that drops the level condition reads a runt (a trial that crosses at 1.05 times the relaxed delay and falls back) as a pass, so a search converges on the edge of the runt region and writes an optimistic hold. The dlclkp_2 hold with GATE falling has such runts.
      - high
