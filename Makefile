@@ -21,13 +21,17 @@ export EXALT_STEP_LIMIT
 
 # Each stage depends on the packages and templates it reads (build/deps.mk)
 # and the header on the kit files it resolved (build/kit/paths.txt), both
-# refreshed by tclsh exalt.tcl deps as make reads this file.
-ifeq ($(filter clean,$(MAKECMDGOALS)),)
-DEPS_ERROR   := $(shell $(EXALT) deps 2>&1)
+# refreshed by tclsh exalt.tcl deps as make reads this file, in build/ even
+# when EXALT_BUILD points the stages elsewhere. Goals that run no stage
+# need neither.
+DEPS         := env -u EXALT_BUILD $(EXALT) deps
+STAGE_GOALS  := $(filter-out clean pending reports liberty unit,$(or $(MAKECMDGOALS),all))
+ifneq ($(STAGE_GOALS),)
+DEPS_ERROR   := $(shell $(DEPS) 2>&1)
 ifneq ($(DEPS_ERROR),)
 $(error $(DEPS_ERROR))
 endif
-include build/deps.mk
+-include build/deps.mk
 endif
 
 LIBRARY      := build/lib/tt/exalt_tt.lib
@@ -50,6 +54,10 @@ sample: library check study $(FAULTED)
 # ------------------------------------------------------------------------------
 # Characterisation
 # ------------------------------------------------------------------------------
+
+# after make clean in the same call
+build/kit/paths.txt:
+	$(DEPS)
 
 build/kit/header.tcl: build/kit/paths.txt $(DEPS_header)
 	$(EXALT) header

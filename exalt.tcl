@@ -84,7 +84,7 @@ proc write_deps {stages} {
         util::spit $deps $text
     }
     set kit {}
-    foreach what {models netlist liberty lef verilog} {
+    foreach what {models netlist liberty lef} {
         set path [util::kit_path $what]
         lappend kit "$what $path [file mtime $path]"
     }

@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3, and finding 66 from a second reading of the pending rows against the check stage. Findings 67 to 72 are findings 18 to 21 of the plan's second review round, on the library as its users meet it, split where one finding had several parts. Finding 73 came from the step check added with the reset path, and finding 74 from the first held-out runs of the pulse widths. Findings 75 to 82 are findings 27 to 34 of the plan's third review round, on the constraint search and the remaining SG13G2 cells, and finding 83 came from running the plan's safeguard on the made-up quantities of the new search's tests. The new search was then given to a reviewer with no part in it, with only the plan's section 8, findings 30 to 32 of its third round, the search requirements and the code change, and findings 84 to 90 are that reviewer's. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3, and finding 66 from a second reading of the pending rows against the check stage. Findings 67 to 72 are findings 18 to 21 of the plan's second review round, on the library as its users meet it, split where one finding had several parts. Finding 73 came from the step check added with the reset path, and finding 74 from the first held-out runs of the pulse widths. Findings 75 to 82 are findings 27 to 34 of the plan's third review round, on the constraint search and the remaining SG13G2 cells, and finding 83 came from running the plan's safeguard on the made-up quantities of the new search's tests. The new search was then given to a reviewer with no part in it, with only the plan's section 8, findings 30 to 32 of its third round, the search requirements and the code change, and findings 84 to 90 are that reviewer's. Findings 76 and 77 were then built, with the command line's cell names, and the change was given to a second reviewer with no part in it, with only the requirements of those findings and the code change, and findings 91 to 99 are that reviewer's. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -474,6 +474,51 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - low
      - The reference is worked out in the test apart from the search, and the runt and call-count cases were added. The round limit is tested on its decision and on the left-out names, and the loop of the stage runs it only in a stage run.
      - constraint.test search-1.3, outcome-1.7, search-1.13 and rounds-1.1 to rounds-1.3
+   * - 91
+     - make.test compared the inner make's words with "make: ... is up to date", but under ``make test`` the inner make inherits MAKELEVEL and prints "make[2]: ...", so the unit tests and CI would fail.
+     - high
+     - The tests run the inner make without the outer make's level and flags.
+     - make.test 1.1 to 1.8, run under MAKELEVEL=2
+   * - 92
+     - The description reader did not check an arc variant's initial levels or the pin names of initial levels and rest levels, so ``initial {CLK 0 D 2}`` drove D at 3.6 V, ``D low`` gave a bare Tcl error, and a misspelt held pin left its input without a source.
+     - medium
+     - Every initial and rest level must be 0 or 1 and name a pin of the cell.
+     - cells.test 2.5
+   * - 93
+     - ``make clean library`` read the lists before clean removed them, and then found no rule for build/kit/paths.txt.
+     - medium
+     - The kit stamp has a rule of its own that runs ``tclsh exalt.tcl deps``.
+     - make.test 1.6
+   * - 94
+     - With EXALT_BUILD set, deps wrote its lists there while the Makefile read them from build/, so a fresh tree failed and an old one used stale lists.
+     - low
+     - Make runs deps with EXALT_BUILD unset, because its own targets all lie in build/.
+     - make.test 1.8
+   * - 95
+     - Every goal needed the kit, ``make pending`` and ``make unit`` included, and the kit's Verilog, which no stage reads through the header, was part of the stamp.
+     - low
+     - Goals that run no stage (clean, pending, reports, liberty, unit) skip deps, and the stamp holds the models, netlist, Liberty and LEF.
+     - make.test 1.7
+   * - 96
+     - deps runs as make reads the Makefile, so ``make -n`` with another PDK_ROOT rewrites the kit stamp, and the next real make reruns every stage, its decks coming back from the cache.
+     - low
+     - None. A dry run that must show the header's rebuild has to see the new stamp, and the rerun costs Tcl time only.
+     - make.test 1.4
+   * - 97
+     - A settle of 1.5 or 0 windows works in the deck timeline, but the reader refused every settle that is no whole number of at least one.
+     - low
+     - A settle is any number of windows of at least zero.
+     - cells.test 2.5
+   * - 98
+     - An empty cache entry was read as a miss without a word, and an entry whose absent names are no list gave a bare Tcl error.
+     - low
+     - An entry that exists is always checked, and its absent names must be a list. The retry loop of the constraint and pulse stages reads entries that the same run has just written, without these words.
+     - pool.test 3.2b
+   * - 99
+     - The header is rebuilt when a kit file's time changes, but the cache key holds the model library only by its path, so a new model file at the same path would be served from the cache.
+     - low
+     - None yet. The key would have to hold the model files' contents or times, which changes every key of the cache.
+     - none
 
 3. Open points
 ==============

@@ -93,6 +93,7 @@ proc cells::parse {short path text} {
     }
     dict for {pin value} [dict get $cell rest] {
         level $short "rest level of $pin" $value
+        pin $short $cell rest $pin
     }
     known $short stage [dict get $cell stage] stage
     dict for {id arc} [dict get $cell arcs] {
@@ -104,7 +105,10 @@ proc cells::parse {short path text} {
         }
         count $short "least of arc $id" [dict get $arc least] 1
         if {[dict exists $arc settle]} {
-            count $short "settle of arc $id" [dict get $arc settle] 1
+            set settle [dict get $arc settle]
+            if {![util::is_number $settle] || $settle < 0} {
+                error "settle of arc $id of $short is '$settle', not a number of windows"
+            }
         }
         if {[dict get $arc timing_sense] ni $senses} {
             error "arc $id of $short has unknown sense [dict get $arc timing_sense]"
@@ -119,6 +123,10 @@ proc cells::parse {short path text} {
         }
         dict for {label variant} [dict get $arc variants] {
             known $short "arc $id/$label" $variant variant
+            dict for {pin value} [dict get $variant initial] {
+                level $short "initial level of $pin in arc $id/$label" $value
+                pin $short $cell "arc $id/$label" $pin
+            }
             check_variant $short $id $label $variant [dict get $arc related]
         }
     }
@@ -138,6 +146,7 @@ proc cells::parse {short path text} {
                     if {[dict exists $case initial]} {
                         dict for {pin value} [dict get $case initial] {
                             level $short "initial level of $pin in $kind $id/$table case $k" $value
+                            pin $short $cell "$kind $id/$table case $k" $pin
                         }
                     }
                     incr k
@@ -158,6 +167,12 @@ proc cells::known {short what entry level} {
         if {$key ni [dict get $keys $level]} {
             error "$what of $short has unknown key '$key'"
         }
+    }
+}
+
+proc cells::pin {short cell what pin} {
+    if {![dict exists $cell pins $pin]} {
+        error "$what of $short names unknown pin $pin"
     }
 }
 

@@ -130,15 +130,15 @@ proc pool::cached {key} {
 proc pool::checked_entry {key job} {
     set path [cache_path $key]
     set advice "delete it to run the deck again"
+    if {![file exists $path]} {
+        return {}
+    }
     if {[catch {cached $key} entry]} {
         error "pool: cache entry $path of [dict get $job name] cannot be read ($entry), $advice"
     }
-    if {$entry eq ""} {
-        return {}
-    }
     set problems {}
     if {[catch {dict size $entry}] || ![dict exists $entry values] || ![dict exists $entry absent]
-        || [catch {dict size [dict get $entry values]}]} {
+        || [catch {dict size [dict get $entry values]}] || ![string is list [dict get $entry absent]]} {
         lappend problems "it holds no values and absent names"
     } else {
         set problems [problems [dict get $entry values] [dict get $entry absent] $job]

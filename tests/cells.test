@@ -73,6 +73,14 @@ test cells-2.3 {unknown keys and levels inside arcs, pins and cases are refused}
          [catch {changed "rest \{CLK 0 D 0\}" "rest \{CLK 0 D low\}"} four] $four
 } -result {1 {arc CLK_Q of dfxtp_1 has unknown key 'lest'} 1 {pin D of dfxtp_1 has unknown key 'clok'} 1 {start of constraint D_setup/rise case 0 of dfxtp_1 is '2', not 0 or 1} 1 {rest level of D of dfxtp_1 is 'low', not 0 or 1}}
 
+test cells-2.5 {arc levels, pin names and settle windows are checked} -body {
+    list [catch {changed "initial \{CLK 0 D 0\}\n                steps   \{\{CLK 1 settle\}" \
+                         "initial \{CLK 0 D 2\}\n                steps   \{\{CLK 1 settle\}"} one] $one \
+         [catch {changed "rest \{CLK 0 D 0\}" "rest \{CLK 0 DX 0\}"} two] $two \
+         [catch {changed "least        20" "least        20\n        settle       -1"} three] $three \
+         [dict get [changed "least        20" "least        20\n        settle       1.5"] arcs CLK_Q settle]
+} -result {1 {initial level of D in arc CLK_Q/base of dfxtp_1 is '2', not 0 or 1} 1 {rest of dfxtp_1 names unknown pin DX} 1 {settle of arc CLK_Q of dfxtp_1 is '-1', not a number of windows} 1.5}
+
 test cells-2.4 {a section that is no dictionary is refused} -body {
     changed "rest \{CLK 0 D 0\}" "rest \{CLK 0 D\}"
 } -returnCodes error -result {rest of dfxtp_1 is not a dictionary}

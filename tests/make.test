@@ -22,7 +22,7 @@ proc tree {} {
     foreach file [glob -directory $tree -type f * lib/* cells/* decks/*] {
         file mtime $file $old
     }
-    exec make -C $tree -n build/kit/header.tcl
+    exec env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make -C $tree -n build/kit/header.tcl
     foreach file {build/deps.mk build/kit/paths.txt} {
         file mtime [file join $tree $file] $old
     }
@@ -34,8 +34,11 @@ proc tree {} {
     return $tree
 }
 
+# The make of make test passes down its level and flags, which would change
+# what the inner make prints.
 proc dry {tree target args} {
-    return [exec make -C $tree --no-print-directory -n $target {*}$args 2>@1]
+    return [exec env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make -C $tree --no-print-directory -n $target \
+        {*}$args 2>@1]
 }
 
 test make-1.1 {a stage result newer than its sources is up to date} -body {
@@ -75,6 +78,25 @@ test make-1.5 {make without a kit fails by name} -body {
     catch {dry $tree build/kit/header.tcl PDK_ROOT=} message
     string match "*PDK_ROOT is not set*" $message
 } -result 1
+
+# make clean library reads the lists first, and clean then removes them
+test make-1.6 {the kit stamp is written again after clean in the same call} -body {
+    set tree [tree]
+    exec env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS make -C $tree --no-print-directory clean build/kit/paths.txt
+    list [file exists [file join $tree build kit paths.txt]] [file exists [file join $tree build arcs]]
+} -result {1 0}
+
+test make-1.7 {goals that run no stage need no kit} -body {
+    set tree [tree]
+    string match "*cat signoff/pending*" [dry $tree pending PDK_ROOT=]
+} -result 1
+
+test make-1.8 {a build folder set for the stages leaves make's own lists in build} -body {
+    set tree [tree]
+    set elsewhere [file join $tree elsewhere]
+    set before [dry $tree build/arcs/clkinv_2.tcl EXALT_BUILD=$elsewhere]
+    list $before [file exists [file join $elsewhere deps.mk]]
+} -result {{make: 'build/arcs/clkinv_2.tcl' is up to date.} 0}
 
 removeDirectory make_tree
 cleanupTests

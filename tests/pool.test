@@ -130,6 +130,16 @@ test pool-3.2 {a cache entry without one measurement is checked as a fresh resul
         [string match "*measurement vout_p0 is absent but not optional" $absent]
 } -result {7.5e-01 1 1 1}
 
+test pool-3.2b {an empty entry and an entry whose absent names are no list are named} -body {
+    set job [pool::job empty "* empty entry\n" {vout_p0}]
+    set path [entry $job ""]
+    catch {pool::run [list $job]} empty
+    entry $job {values {vout_p0 7.5e-01} absent "{a}b"}
+    catch {pool::run [list $job]} absent
+    list [string match "pool: cache entry $path of empty is short or garbled*" $empty] \
+        [string match "pool: cache entry $path of empty * garbled*" $absent]
+} -result {1 1}
+
 test pool-3.3 {a batch served wholly from the cache says so} -body {
     set job [pool::job served "* served entry\n" {vout_p0}]
     entry $job "values {vout_p0 7.5e-01} absent {}"
