@@ -86,7 +86,7 @@ A flip-flop hold case first stores the level opposite to the one its clock edge 
 
 The grid starts on the kit's constraint index with the first interval of each axis halved and its first half halved again, because the sky130 tables bend sharply below about 0.13 ns of either slew (0.01, 0.1325, 0.255, 0.5 and 1.5 ns, 5 by 5 points). A kit index that does not rise strictly fails. The midpoint of every interval of one axis, crossed with every interval of the other, is searched directly and compared with bilinear interpolation of the written table, as OpenSTA reads it. The bound is max(5 % of the searched value, 2 ps), and a written value below the searched one is optimistic, since it lets the constrained pin move closer to the clock edge than the cell allows. Every point searched in an earlier round that is still off the grid in one axis or both is compared again, because a refinement of one axis leaves a held-out point on a grid line but still between grid points. For each failing point off the grid in both axes, the four edge points beside it (its midpoint on one axis at the two grid values of the other) are searched too. An axis whose edge points err by more than half the bound gains the failing point's midpoint, and both axes do when neither or both of them err. A failing point on a grid line gains its midpoint on the other axis. Refinement goes on while compared points miss, for at most four rounds (``constraint::rounds``). A constraint that still misses is left out of both written files and must stand on the pending list as study:miss:CELL/ID with its worst error. The validate stage reads the tables back from the written file and writes each comparison to build/check/CELL.constraints.csv, and the check stage fails on any miss of a written table.
 
-The following table gives the constraints stage of each cell, run on 2026-12-20 in separate builds with the first release's bisection, the sdfxtp_1 stage on four workers and the others on two. The committed constraint tables in liberty/ are those of the full build of README section 5, which ran the same method. The worst is the largest error at a compared point of a written table, as a share of its bound.
+The following table gives the constraints stage of each cell, run on 2026-12-20 in separate builds with the first release's bisection, the sdfxtp_1 stage on four workers and the others on two. The committed constraint tables of the other cells in liberty/ are those of the full build of README section 5, which ran the same method, and those of dfxtp_1 come from the new search (below). The worst is the largest error at a compared point of a written table, as a share of its bound.
 
 ========= ====================================== =========== ====== ============ ====== ===== ======================================
 cell      final grids, related by constrained    comparisons misses worst        trials steps left out
@@ -102,6 +102,28 @@ dlclkp_2  GATE_setup 8x7, GATE_hold 8x7          238         0      0.996       
 ========= ====================================== =========== ====== ============ ====== ===== ======================================
 
 The dfxtp_1 stage, which CI runs, spent 2,060 worker-seconds in ngspice while other runs shared the machine. The 13 probe points of tests/cases/constraint_probe_cases.csv, where the kit-grid tables missed at 12, are within the bound in the written dfxtp_1 and dlclkp_2 tables (constraint.test probe-1.2).
+
+The old stage (git ced4fbd) and the new one (git fa85e5c) ran dfxtp_1 side by side on 2026-12-21, each in its own clone from an empty cache on two workers, started together while two other constraints stages on two workers each shared the machine. Their figures are given in the following table. The model loads are the decks run, since every deck loads the models once.
+
+======================= ============== ==============
+figure                  bisection      safeguarded
+======================= ============== ==============
+trials                  5,759          5,323
+searches                513            537
+trials a search         11.23          9.91
+start-grid searches     100, 14.02     100, 14.04
+later searches          413, 9.31      437, 7.74
+secant trials           0              1,322
+steps                   60             66
+decks (model loads)     107            113
+worker-seconds          4,937.2        4,717.5
+wall time               2,738 s        2,667 s
+final grids             9x7, 8x7       9x7, 9x7
+======================= ============== ==============
+
+The new stage needed 95.5 % of the old stage's worker-seconds against the 60 % sought, and the measured ratio stands on the pending list as perf:constraints:dfxtp_1. Each search keeps its relaxed trial, and the hundred searches of the start grid have no trial to spare under bisection's count, so they halve throughout in both stages. Only the later searches gain, by 17 %. The new stage also found one more pessimistic miss in round 0. At D_hold rise 0.3775/0.07125 ns its passing end lay at -19.51 ps against the old search's -19.33 ps, both within the resolution of the boundary, so the table's -17.5 ps there just passed the 2 ps bound for the old stage and just missed it for the new one, and the refinement that followed searched 24 more points. Every grid point that both final grids share (238) agrees within 0.209 ps (D_setup rise at 0.07125/0.01 ns), so no pair differs by more than 0.5 ps. The new stage holds all 285 of its comparisons, worst 0.839 of the bound.
+
+With up to four rounds, the dlxtp_1 stage of git fa85e5c, run alone in a third clone beside the side-by-side run, held all 326 of its comparisons after three rounds (D_setup and D_hold 8x9, 5,700 trials in 69 steps, 3,245.0 worker-seconds), so its setup is written once the full build is repeated. The committed dlxtp_1 and sdfxtp_1 files are still those of the two-round method, and the sdfxtp_1 stage with four rounds had not finished when this was written.
 
 7.1 Minimum Pulse Width
 -----------------------

@@ -104,6 +104,8 @@ Every one of the 12 jitter edges passes its gate items (sample count, sigma insi
 
 No fitted VT lies above 1.0 V (the largest is 0.928 V, the clkinv_2 PMOS network). The closed form is meant for region 3, and most points at the slower slews cross during the ramp (doc/model.rst, section 6).
 
+The constraint search changed after that build, and CI rebuilds dfxtp_1 and compares it with the committed files, so the dfxtp_1 NLDM, ECSM and status files in liberty/ were rebuilt at git fa85e5c in the clone of the side-by-side run below, where the arcs, pins and pulse stages ran beside the new constraints stage and `make FROM_NGSPICE="clkinv_2 dfxtp_1" library` then wrote and validated them. Their arcs and pulse widths are those of the full build to the last digit of the cache, and their constraint tables hold 285 comparisons, worst 0.839 of the bound. The report, the figures above and the other cells' files are still those of the full build, and a new full build from an empty cache has not been run.
+
 ### 5.1 Build time
 
 `make FROM_NGSPICE="clkinv_2 dfxtp_1" library` on an empty build folder at git 7cff69e took 425.7 s on two workers (2026-12-20, on this 8-core machine while a second build ran beside it). Its pool ran 41 decks for 769.6 worker-seconds. A deck that loads only sky130.lib.spice takes 3.38 s (mean of five, ngspice's own netlist loading time), so loading the models took about 139 s, or 18 %, of the ngspice time.
@@ -115,3 +117,18 @@ The build of section 5 ran the sdfxtp_1 constraints stage on two workers for the
 The start at 99af371 took 895 s and ran only the dfrtp_4 playback decks and the timed-path deck, and the start at 180a29f took 1,715 s and ran the held-out pulse searches of the five sequential cells, whose decks on two workers differ from those of the one-worker runs that made the same widths beforehand.
 
 The full `make` of the six cells at git 7cff69e took 5,056 s on two workers, while up to three other builds ran beside it on the same machine, and its pool ran 239 decks for 8,425.5 worker-seconds, so loading the models took about 808 s, or 10 %, of the ngspice time. A clean-clone `.ci/run` with an empty HOME at git 4225f1a spent 2,047 s in `make test` on this machine, while a four-worker probe ran beside it, and printed the dfxtp_1 constraint held-out worst as 0.88 of the bound over 275 items.
+
+### 5.2 Constraint search
+
+The old constraints stage (git ced4fbd, bisection) and the new one (git fa85e5c, the safeguarded secant search of doc/design.rst section 7) ran dfxtp_1 side by side on 2026-12-21, each in its own clone from an empty cache on two workers, started together. Their figures are given in the following table.
+
+| figure                | bisection | safeguarded |
+|-----------------------|-----------|-------------|
+| trials                | 5,759     | 5,323       |
+| trials a search       | 11.23     | 9.91        |
+| steps                 | 60        | 66          |
+| decks (model loads)   | 107       | 113         |
+| worker-seconds        | 4,937.2   | 4,717.5     |
+
+The new stage needs 95.5 % of the old stage's worker-seconds, not the 60 % sought, which stands on signoff/pending as perf:constraints:dfxtp_1. The 238 grid points that both final grids share agree within 0.209 ps.
+
