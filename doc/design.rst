@@ -121,9 +121,21 @@ wall time               2,738 s        2,667 s
 final grids             9x7, 8x7       9x7, 9x7
 ======================= ============== ==============
 
-The new stage needed 95.5 % of the old stage's worker-seconds against the 60 % sought, and the measured ratio stands on the pending list as perf:constraints:dfxtp_1. Each search keeps its relaxed trial, and the hundred searches of the start grid have no trial to spare under bisection's count, so they halve throughout in both stages. Only the later searches gain, by 17 %. The new stage also found one more pessimistic miss in round 0. At D_hold rise 0.3775/0.07125 ns its passing end lay at -19.51 ps against the old search's -19.33 ps, both within the resolution of the boundary, so the table's -17.5 ps there just passed the 2 ps bound for the old stage and just missed it for the new one, and the refinement that followed searched 24 more points. Every grid point that both final grids share (238) agrees within 0.209 ps (D_setup rise at 0.07125/0.01 ns), so no pair differs by more than 0.5 ps. The new stage holds all 285 of its comparisons, worst 0.839 of the bound.
+The new stage needed 95.5 % of the old stage's worker-seconds against the 60 % sought, and the measured ratio stands on the pending list as perf:constraints:dfxtp_1. Each search keeps its relaxed trial, and the hundred searches of the start grid have no trial to spare under bisection's count, so they halve throughout in both stages. Only the later searches gain, by 17 %. The new stage also found one more pessimistic miss in round 0. At D_hold rise 0.3775/0.07125 ns its passing end lay at -19.51 ps against the old search's -19.33 ps, both within the resolution of the boundary, so the table's -17.5 ps there just passed the 2 ps bound for the old stage and just missed it for the new one, and the refinement that followed searched 24 more points. Every grid point that both final grids share (238, compared on the two result files by a short script outside the project) agrees within 0.209 ps (D_setup rise at 0.07125/0.01 ns), so no pair differs by more than 0.5 ps. The new stage holds all 285 of its comparisons, worst 0.839 of the bound.
 
-With up to four rounds, the dlxtp_1 stage of git fa85e5c, run alone in a third clone beside the side-by-side run, held all 326 of its comparisons after three rounds (D_setup and D_hold 8x9, 5,700 trials in 69 steps, 3,245.0 worker-seconds), so its setup is written once the full build is repeated. The committed dlxtp_1 and sdfxtp_1 files are still those of the two-round method, and the sdfxtp_1 stage with four rounds had not finished when this was written.
+The new search was also run on three more cells, each alone in a clone with the same constraint code on two workers, on 2026-12-21 while other stages shared the machine. Their figures are given in the following table, beside the first release's trials from the table above.
+
+========= ================================= =========== ====== ====== ====== ============ ==============
+cell      final grids, related by            comparisons misses rounds trials steps        trials before
+          constrained
+========= ================================= =========== ====== ====== ====== ============ ==============
+dfrtp_4   D_setup 9x7, D_hold 8x7, RESET_B   363         0      2      6,947  66           7,532
+          recovery 10x7, removal 5x5
+dlxtp_1   D_setup 8x9, D_hold 8x9            326         0      3      5,700  69           6,003
+dlclkp_2  GATE_setup 8x7, GATE_hold 8x7      238         0      2      4,451  61           5,042
+========= ================================= =========== ====== ====== ====== ============ ==============
+
+The dlxtp_1 stage (git fa85e5c, 3,245.0 worker-seconds) held all its comparisons after the third round, so with up to four rounds its setup is written once the full build is repeated. The dfrtp_4 and dlclkp_2 stages ran at git f6ac459 (6,994.3 and 2,778.2 worker-seconds). The committed dlxtp_1, dfrtp_4, dlclkp_2 and sdfxtp_1 files are still those of the two-round bisection. A four-round sdfxtp_1 stage was started and stopped after step 5, because it would not have ended within the session, so its SCE hold is still unknown under the new method.
 
 7.1 Minimum Pulse Width
 -----------------------
@@ -233,4 +245,4 @@ dg_sign_flipped         the dlclkp_2 jitter sensitivity                slope che
 
 CI rebuilds clkinv_2 and dfxtp_1 from ngspice with their constraints, fit, models, jitter and playback, and takes the other cells from their committed files under liberty/. It also runs the fit and jitter stages of dlclkp_2, because the dg_sign_flipped fault is planted there. It then runs the unit tests, signoff, the report and prints the pending list. signoff's rebuilt check compares every committed NLDM and ECSM file with the one in build/. For the two CI cells that is the fresh file, and for the other four it is a copy in CI and a fresh file only in a full build.
 
-The budget is set by counts. Each stage may plan at most 40 million transient steps (``EXALT_STEP_LIMIT``), which at 0.18 ms per flip-flop step is the 60 minutes of CI on two workers. A clean-clone run of ``.ci/run`` with an empty HOME at git 4225f1a spent 2,047 s (34.1 minutes) in ``make test`` on this 8-core machine, while a four-worker probe shared the machine for most of the dfxtp_1 constraints stage, which spent 2,491.7 worker-seconds there. Before the constraint held-out check, a run at git 322e4df spent 941 s. On 2026-12-21 a clean-clone run at git a3a5da5 spent 4,960 s (82.7 minutes) in ``make test`` with nothing else running, and passed, and a run at git afe60e9 spent 4,160 s while other runs shared the machine. That day a deck that only loads sky130.lib.spice took 9.1 to 9.9 s of one core against the 3.38 s measured on 2026-12-20, so every deck ran about 2.7 times slower. The pulse stage of dfxtp_1 adds 540 trials to CI. The miss of the 60 minutes stands on signoff/pending as perf:ci-time.
+The budget is set by counts. Each stage may plan at most 40 million transient steps (``EXALT_STEP_LIMIT``), which at 0.18 ms per flip-flop step is the 60 minutes of CI on two workers. A clean-clone run of ``.ci/run`` with an empty HOME at git 4225f1a spent 2,047 s (34.1 minutes) in ``make test`` on this 8-core machine, while a four-worker probe shared the machine for most of the dfxtp_1 constraints stage, which spent 2,491.7 worker-seconds there. Before the constraint held-out check, a run at git 322e4df spent 941 s. On 2026-12-21 a clean-clone run at git a3a5da5 spent 4,960 s (82.7 minutes) in ``make test`` with nothing else running, and passed, a run at git afe60e9 spent 4,160 s while other runs shared the machine, and a run at git f6ac459, with the new constraint search, spent 4,690 s while two constraints stages on two workers each shared the machine for most of it, and passed. That day a deck that only loads sky130.lib.spice took 9.1 to 9.9 s of one core against the 3.38 s measured on 2026-12-20, so every deck ran about 2.7 times slower. The pulse stage of dfxtp_1 adds 540 trials to CI. The miss of the 60 minutes stands on signoff/pending as perf:ci-time.

@@ -201,7 +201,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
    * - 36
      - Midpoint checks cannot see a kink near a grid point. A made-up table that is a V along the related slew, its kink 0.055 ns past the 0.5 ns grid point at 34 ps per ns, is within 1.87 ps at every midpoint and 3.53 ps off at the kink. The dfxtp_1 setup values along the clock slew bend this way.
      - medium
-     - None in this build. The bound is checked at every interval midpoint and at every earlier searched point. A probe of the dfxtp_1 tables at both quarter points of every interval (828 points) found one miss, the setup with D rising at 0.0253/0.01 ns, +2.11 ps against 2.00 ps (pessimistic), and the rest within 0.70 of the bound.
+     - None in this build. The bound is checked at every interval midpoint and at every earlier searched point. A probe of the dfxtp_1 tables at both quarter points of every interval (828 points) found one miss, the setup with D rising at 0.0253/0.01 ns, +2.11 ps against 2.00 ps (pessimistic), and the rest within 0.70 of the bound. With the tables of the new search the same point misses by 2.06 ps (constraint.test probe-1.3 in the clean-clone CI run at git f6ac459).
      - constraint.test held-5.1 and probe-1.3, listed misses
    * - 37
      - The start rule suits the sky130 index, whose bend lies inside the first interval. On a made-up 4-point index of 0.01, 0.03, 1.0 and 1.5 ns it halves the narrow first interval, and a bend near 0.14 ns still misses after two rounds.

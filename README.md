@@ -104,7 +104,7 @@ Every one of the 12 jitter edges passes its gate items (sample count, sigma insi
 
 No fitted VT lies above 1.0 V (the largest is 0.928 V, the clkinv_2 PMOS network). The closed form is meant for region 3, and most points at the slower slews cross during the ramp (doc/model.rst, section 6).
 
-The constraint search changed after that build, and CI rebuilds dfxtp_1 and compares it with the committed files, so the dfxtp_1 NLDM, ECSM and status files in liberty/ were rebuilt at git fa85e5c in the clone of the side-by-side run below, where the arcs, pins and pulse stages ran beside the new constraints stage and `make FROM_NGSPICE="clkinv_2 dfxtp_1" library` then wrote and validated them. Their arcs and pulse widths are those of the full build to the last digit of the cache, and their constraint tables hold 285 comparisons, worst 0.839 of the bound. The report, the figures above and the other cells' files are still those of the full build, and a new full build from an empty cache has not been run.
+The constraint search changed after that build, and CI rebuilds dfxtp_1 and compares it with the committed files, so the dfxtp_1 NLDM, ECSM and status files in liberty/ were rebuilt at git fa85e5c in the clone of the side-by-side run below, where the arcs, pins and pulse stages ran beside the new constraints stage and `make FROM_NGSPICE="clkinv_2 dfxtp_1" library` then wrote and validated them. Their arcs and pulse widths equal those of the full build, with the same cache digest in the file header, and only their constraint groups changed. Those tables hold 285 held-out comparisons, worst 0.839 of the bound. The report, the figures above and the other cells' files are still those of the full build, and a new full build from an empty cache has not been run.
 
 ### 5.1 Build time
 
@@ -130,5 +130,5 @@ The old constraints stage (git ced4fbd, bisection) and the new one (git fa85e5c,
 | decks (model loads)   | 107       | 113         |
 | worker-seconds        | 4,937.2   | 4,717.5     |
 
-The new stage needs 95.5 % of the old stage's worker-seconds, not the 60 % sought, which stands on signoff/pending as perf:constraints:dfxtp_1. The 238 grid points that both final grids share agree within 0.209 ps.
+The new stage needs 95.5 % of the old stage's worker-seconds, not the 60 % sought, which stands on signoff/pending as perf:constraints:dfxtp_1. A clean-clone `.ci/run` with an empty HOME at git f6ac459, the first with the new search, spent 4,690 s in `make test` (4,691 s in all) while two constraints stages on two workers each shared the machine for most of it, and passed with SIGNOFF PASS, so CI still takes longer than its 60 minutes on this day's machine (perf:ci-time). The 238 grid points that both final grids share agree within 0.209 ps, compared on the two result files by a short script outside the project.
 
