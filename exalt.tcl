@@ -78,20 +78,18 @@ proc write_deps {stages} {
         }
         lappend lines "DEPS_$stage := [stage_files [lindex $entry 1]]"
     }
-    set deps [util::build deps.mk]
-    set text "[join $lines \n]\n"
-    if {![file exists $deps] || [util::slurp $deps] ne $text} {
-        util::spit $deps $text
-    }
+    refresh [util::build deps.mk] "[join $lines \n]\n"
     set kit {}
     foreach what {models netlist liberty lef} {
         set path [util::kit_path $what]
         lappend kit "$what $path [file mtime $path]"
     }
-    set stamp [util::build kit paths.txt]
-    set text "[join $kit \n]\n"
-    if {![file exists $stamp] || [util::slurp $stamp] ne $text} {
-        util::spit $stamp $text
+    refresh [util::build kit paths.txt] "[join $kit \n]\n"
+}
+
+proc refresh {path text} {
+    if {![file exists $path] || [util::slurp $path] ne $text} {
+        util::spit $path $text
     }
 }
 

@@ -135,7 +135,7 @@ dlxtp_1   D_setup 8x9, D_hold 8x9            326         0      3      5,700  69
 dlclkp_2  GATE_setup 8x7, GATE_hold 8x7      238         0      2      4,451  61           5,042
 ========= ================================= =========== ====== ====== ====== ============ ==============
 
-The dlxtp_1 stage (git fa85e5c, 3,245.0 worker-seconds) held all its comparisons after the third round, so with up to four rounds its setup is written once the full build is repeated. The dfrtp_4 and dlclkp_2 stages ran at git f6ac459 (6,994.3 and 2,778.2 worker-seconds). The committed dlxtp_1, dfrtp_4, dlclkp_2 and sdfxtp_1 files are still those of the two-round bisection. A four-round sdfxtp_1 stage was started and stopped after step 5, because it would not have ended within the session, so its SCE hold is still unknown under the new method.
+The dlxtp_1 stage (git fa85e5c, 3,245.0 worker-seconds) held all its comparisons after the third round, so with up to four rounds its setup is written once the full build is repeated. The dfrtp_4 and dlclkp_2 stages ran at git f6ac459 (6,994.3 and 2,778.2 worker-seconds). The committed dlxtp_1, dfrtp_4, dlclkp_2 and sdfxtp_1 files are still those of the two-round bisection. A four-round sdfxtp_1 stage was stopped after step 5 of about 60, so its SCE hold is still unknown under the new method.
 
 7.1 Minimum Pulse Width
 -----------------------

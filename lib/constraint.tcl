@@ -821,12 +821,6 @@ proc constraint::bisect {sides evaluate {brackets {}}} {
                 lappend kinds close
                 continue
             }
-            if {[dict exists $search check]} {
-                set other [dict get $search check]
-                lappend requests [list $key $other [lsort -real [list $other [dict get $search known]]]]
-                lappend kinds check
-                continue
-            }
             if {!([dict exists $search pass] && [dict exists $search fail])} {
                 if {[dict exists $search pass]} {
                     set known [dict get $search pass]
@@ -838,9 +832,8 @@ proc constraint::bisect {sides evaluate {brackets {}}} {
                 set next [widened $search $known $direction]
                 if {$next eq ""} {
                     # ends that agree out to the outer end: the other outer end tells a wrong side
-                    dict set state $key check [expr {-$direction * $outer}]
                     dict set state $key known $known
-                    set other [dict get $state $key check]
+                    set other [expr {-$direction * $outer}]
                     lappend requests [list $key $other [lsort -real [list $other $known]]]
                     lappend kinds check
                     continue
@@ -932,7 +925,7 @@ proc constraint::bisect {sides evaluate {brackets {}}} {
         if {[dict get $search status] eq "open"} {
             dict set search status ok
         }
-        foreach field {bracket predicted origin left budget end check known} {
+        foreach field {bracket predicted origin left budget end known} {
             dict unset search $field
         }
         dict set result $key $search
