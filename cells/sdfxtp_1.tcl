@@ -59,8 +59,9 @@ stage {
     kind    inverter
 }
 
-# SCE is searched with D and SCD apart in both orders, so the mux stores
-# either level, and the more demanding case is written.
+# SCD hold is searched with D at both levels, and SCE with D and SCD apart
+# in both orders, so the mux stores either level, and the more demanding
+# case is written.
 constraints {
     D_setup {
         pin         D
@@ -95,8 +96,10 @@ constraints {
         timing_type hold_rising
         output      Q
         prepare     {{CLK 1} {CLK 0}}
-        rise        {{initial {CLK 0 D 0 SCD 1 SCE 1} prepare {{CLK 1} {CLK 0} {SCD 0}} start 1 rule edge}}
-        fall        {{initial {CLK 0 D 1 SCD 0 SCE 1} prepare {{CLK 1} {CLK 0} {SCD 1}} start 0 rule edge}}
+        rise        {{initial {CLK 0 D 0 SCD 1 SCE 1} prepare {{CLK 1} {CLK 0} {SCD 0}} start 1 rule edge}
+                     {initial {CLK 0 D 1 SCD 1 SCE 1} prepare {{CLK 1} {CLK 0} {SCD 0}} start 1 rule edge}}
+        fall        {{initial {CLK 0 D 1 SCD 0 SCE 1} prepare {{CLK 1} {CLK 0} {SCD 1}} start 0 rule edge}
+                     {initial {CLK 0 D 0 SCD 0 SCE 1} prepare {{CLK 1} {CLK 0} {SCD 1}} start 0 rule edge}}
     }
     SCE_setup {
         pin         SCE
