@@ -66,7 +66,9 @@ stage {
 }
 
 # Data searches store the old D with one clock pulse. Reset searches start in
-# reset with D high, so a clock edge that is recovered raises Q.
+# reset with D high, so a clock edge that is recovered raises Q. Probes are
+# points in ns where a search made apart from the stage found the table
+# missing, compared in every round.
 constraints {
     D_setup {
         pin         D
@@ -93,6 +95,7 @@ constraints {
         output      Q
         prepare     {}
         rise        {{initial {CLK 0 D 1 RESET_B 0} start 0 rule edge}}
+        probes      {{1.3937 0.7738}}
     }
     RESET_B_removal {
         pin         RESET_B
@@ -111,6 +114,7 @@ constraints {
 pulses {
     CLK {
         output Q
+        probes {0.1599}
         rise   {{initial {CLK 0 D 0 RESET_B 1} prepare {{CLK 1} {CLK 0} {D 1}} start 0 judge leading end hold}
                 {initial {CLK 0 D 1 RESET_B 1} prepare {{CLK 1} {CLK 0} {D 0}} start 1 judge leading end hold}}
         fall   {{initial {CLK 0 D 0 RESET_B 1} prepare {{CLK 1} {D 1}} start 0 judge trailing end hold}

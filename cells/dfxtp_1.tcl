@@ -47,6 +47,8 @@ stage {
 # A clock pulse first stores a level, so Q starts on the rail given by start.
 # A hold case then sets its pin to the opposite level, so the captured value
 # makes an output edge whose pushout marks the violation, as setup does.
+# Probes are points in ns where a search made apart from the stage found the
+# table missing, compared in every round.
 constraints {
     D_setup {
         pin         D
@@ -56,6 +58,7 @@ constraints {
         prepare     {{CLK 1} {CLK 0}}
         rise        {{initial {CLK 0 D 0} start 0 rule edge}}
         fall        {{initial {CLK 0 D 1} start 1 rule edge}}
+        probes      {{0.0253125 0.01}}
     }
     D_hold {
         pin         D
@@ -75,6 +78,7 @@ constraints {
 pulses {
     CLK {
         output Q
+        probes {0.0689 0.07125}
         rise   {{initial {CLK 0 D 0} prepare {{CLK 1} {CLK 0} {D 1}} start 0 judge leading end hold}
                 {initial {CLK 0 D 1} prepare {{CLK 1} {CLK 0} {D 0}} start 1 judge leading end hold}}
         fall   {{initial {CLK 0 D 0} prepare {{CLK 1} {D 1}} start 0 judge trailing end hold}

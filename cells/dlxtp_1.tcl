@@ -81,10 +81,13 @@ constraints {
 
 # A high GATE pulse is judged at its rising edge, where the opened latch must
 # pass the new D to Q, and Q must keep it after GATE falls. A low pulse only
-# closes the latch and moves no output, so it has no table.
+# closes the latch and moves no output, so it has no table. Probes are
+# transitions in ns where a search made apart from the stage found the table
+# missing, compared in every round.
 pulses {
     GATE {
         output Q
+        probes {0.2328}
         rise   {{initial {GATE 0 D 0} prepare {{GATE 1} {GATE 0} {D 1}} start 0 judge leading end hold}
                 {initial {GATE 0 D 1} prepare {{GATE 1} {GATE 0} {D 0}} start 1 judge leading end hold}}
     }

@@ -84,7 +84,7 @@ still the output never leaves its starting rail by more than the band      dlxtp
 
 A flip-flop hold case first stores the level opposite to the one its clock edge captures, so the captured value makes an output edge and the hold is judged by that edge's pushout, as setup is. The clock gate's hold with GATE falling starts enabled, so GCLK must give its whole pulse.
 
-The grid starts on the kit's constraint index with the first interval of each axis halved and its first half halved again, because the sky130 tables bend sharply below about 0.13 ns of either slew (0.01, 0.1325, 0.255, 0.5 and 1.5 ns, 5 by 5 points). A kit index that does not rise strictly fails. The midpoint of every interval of one axis, crossed with every interval of the other, is searched directly and compared with bilinear interpolation of the written table, as OpenSTA reads it. The bound is max(5 % of the searched value, 2 ps), and a written value below the searched one is optimistic, since it lets the constrained pin move closer to the clock edge than the cell allows. Every point searched in an earlier round that is still off the grid in one axis or both is compared again, because a refinement of one axis leaves a held-out point on a grid line but still between grid points. For each failing point off the grid in both axes, the four edge points beside it (its midpoint on one axis at the two grid values of the other) are searched too. An axis whose edge points err by more than half the bound gains the failing point's midpoint, and both axes do when neither or both of them err. A failing point on a grid line gains its midpoint on the other axis. Refinement goes on while compared points miss, for at most four rounds (``constraint::rounds``). A constraint that still misses is left out of both written files and must stand on the pending list as study:miss:CELL/ID with its worst error. The validate stage reads the tables back from the written file and writes each comparison to build/check/CELL.constraints.csv, and the check stage fails on any miss of a written table.
+The grid starts on the kit's constraint index with the first interval of each axis halved and its first half halved again, because the sky130 tables bend sharply below about 0.13 ns of either slew (0.01, 0.1325, 0.255, 0.5 and 1.5 ns, 5 by 5 points). A kit index that does not rise strictly fails. In every cell of the grid the midpoint and the two quarter points on its rising diagonal are searched directly and compared with bilinear interpolation of the written table, as OpenSTA reads it, so every interval of either axis is seen at a quarter, a half and three quarters of its width. A table that bends near one end of an interval can hold at the midpoint and miss at a quarter point (constraint.test bend-2.1). The probe points that a cell description names, where a search made apart from the stage found a table missing, are compared in the same way. The bound is max(5 % of the searched value, 2 ps), and a written value below the searched one is optimistic, since it lets the constrained pin move closer to the clock edge than the cell allows. Every point searched in an earlier round that is still off the grid in one axis or both is compared again, because a refinement of one axis leaves a held-out point on a grid line but still between grid points. For each failing point off the grid in both axes, the four edge points beside it (its coordinate on one axis at the two grid values of the other) are searched too. An axis whose edge points err by more than half the bound gains the midpoint of the interval that holds the failing point, and both axes do when neither or both of them err. A failing point on a grid line gains the midpoint of its interval on the other axis. A quarter point is the midpoint of one half of its interval, so once the interval is split it is that half's midpoint and keeps its searched value. Refinement goes on while compared points miss, for at most four rounds (``constraint::rounds``). A constraint that still misses is left out of both written files and must stand on the pending list as study:miss:CELL/ID with its worst error. The validate stage reads the tables back from the written file and writes each comparison to build/check/CELL.constraints.csv, and the check stage fails on any miss of a written table.
 
 The following table gives the constraints stage of each cell, run on 2026-12-20 in separate builds with the first release's bisection, the sdfxtp_1 stage on four workers and the others on two. The committed constraint tables of the other cells in liberty/ are those of the full build of README section 5, which ran the same method, and those of dfxtp_1 come from the new search (below). The worst is the largest error at a compared point of a written table, as a share of its bound.
 
@@ -161,7 +161,7 @@ dlclkp_2  CLK     low   trailing  GCLK rises and stays high            the latch
 
 Each direction of Q is a case (and, for sdfxtp_1, the data and the scan input), and the widest case is written. A search tries 2 ps and the full swing plus 0.5 ns first, moves its wide end once to the full swing plus 2 ns, and fails by name when its two ends agree. It is then bisected until its bracket is 0.25 ps or less, in at most twelve steps (0.73 ps at 1.5 ns), and the passing end is written. All searches of a cell advance together, with the constraint trials' 2 ps largest step and their rerun factors. A step's trials are split over the two workers when each deck gets at least six, because a trial runs about 1.7 s against 3.4 s of model loading.
 
-The index points are searched first, in decks of their own, so the decks of a run on the kit's index serve again from the cache. The arithmetic midpoint of every interval of the index is then searched in the same way, every case from the same bracket, and its widest case is compared with the linear interpolation of the table at that transition, as OpenSTA reads a one-axis table. The bound is max(5 % of the searched width, 2 ps). A written width below the searched one is optimistic, because it lets a pulse pass that the cell cannot take. The high and low tables of a pin share one index, as in the kit, so an interval that misses in either table gains its midpoint in both, with the searched widths, and the midpoints of its two halves are searched next. Intervals are split worst first, at most two rounds of refinement are run, and an index holds at most 12 transitions. Every searched point still between index values is compared again in each round.
+The index points and, in the same decks, the quarter, half and three-quarter points of every interval of the index and the probe transitions of the cell description are searched, every case from the same bracket, and the widest case of each point off the index is compared with the linear interpolation of the table at that transition, as OpenSTA reads a one-axis table. The bound is max(5 % of the searched width, 2 ps). A written width below the searched one is optimistic, because it lets a pulse pass that the cell cannot take. The high and low tables of a pin share one index, as in the kit, so an interval that misses at any of its points in either table gains its midpoint in both, with the searched widths, and the quarter points of its two halves are searched next. Intervals are split worst first, at most four rounds of refinement are run, as in the constraints stage, because a bend near one end of an interval is seen at a quarter point and needs one halving more than a midpoint miss, and an index holds at most 12 transitions. Every searched point still between index values is compared again in each round.
 
 Each comparison of the last round is written to build/check/CELL.pulse.csv under the name CELL/PIN/high or low/TRANSITION, with its side, and the result file records for each pin and pulse whether its table passed and its largest error as a share of the bound. A table that still misses is left out of both written files, and a pin with neither table gets no min_pulse_width group. It must stand on the pending list as study:miss:CELL/PIN_pulse_high or study:miss:CELL/PIN_pulse_low with its worst error, and the pulse stage fails on a left-out table without its row.
 

@@ -21,9 +21,9 @@ namespace eval cells {
         arc        {related output timing_type timing_sense least variants settle}
         variant    {initial steps}
         stage      {input output kind}
-        constraint {pin related timing_type output prepare rise fall}
+        constraint {pin related timing_type output prepare rise fall probes}
         case       {initial start rule prepare}
-        pulse      {output rise fall}
+        pulse      {output rise fall probes}
         pulse_case {initial prepare start judge end}
     }
 }

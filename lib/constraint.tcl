@@ -112,6 +112,14 @@ proc constraint::check_entry {cell id entry} {
             error "constraint $id of $short has a garbled prepare step '$step'"
         }
     }
+    if {[dict exists $entry probes]} {
+        foreach point [dict get $entry probes] {
+            if {[llength $point] != 2 || ![util::is_number [lindex $point 0]] || ![util::is_number [lindex $point 1]]
+                || [lindex $point 0] <= 0 || [lindex $point 1] <= 0} {
+                error "constraint $id of $short has a garbled probe point '$point'"
+            }
+        }
+    }
     foreach table $tables {
         set cases [dict get $entry $table]
         if {[llength $cases] == 0} {
@@ -222,10 +230,43 @@ proc constraint::grid_points {first second} {
     return $points
 }
 
-# The midpoint of every interval of one axis crossed with every interval of
-# the other, so each lies off the grid in both axes.
+# In every cell of the grid the midpoint and the two quarter points on its
+# rising diagonal, so each lies off the grid in both axes and every interval
+# of either axis is seen at a quarter, a half and three quarters of its width.
 proc constraint::held_out_points {first second} {
-    return [grid_points [table::midpoints $first] [table::midpoints $second]]
+    set points {}
+    foreach across [table::quarters $first] {
+        foreach along [table::quarters $second] {
+            foreach x $across y $along {
+                lappend points [list $x $y]
+            }
+        }
+    }
+    return $points
+}
+
+# The probe points of every entry in seconds, id -> list of {related
+# constrained}. Each must lie on its start grid's span, because refinement
+# can only split an interval that holds it.
+proc constraint::probe_points {cell axes} {
+    set short [cells::short [dict get $cell name]]
+    set probes {}
+    dict for {id entry} [dict get $cell constraints] {
+        set list {}
+        if {[dict exists $entry probes]} {
+            foreach point [dict get $entry probes] {
+                set point [lmap value $point {expr {$value * 1e-9}}]
+                foreach value $point grid [dict get $axes $id] {
+                    if {![table::spans $grid $value]} {
+                        error "probe point [point_name {*}$point] of $short $id lies outside its grid"
+                    }
+                }
+                lappend list $point
+            }
+        }
+        dict set probes $id $list
+    }
+    return $probes
 }
 
 # The sky130 tables bend sharply below about 0.13 ns of either slew, inside
@@ -1432,8 +1473,8 @@ proc constraint::failing {items} {
     return $list
 }
 
-# A failing point on a grid line of one axis is the midpoint of an interval
-# of the other, so that axis gains it without edge searches. Returns
+# A failing point on a grid line of one axis lies inside an interval of the
+# other, so that axis gains the interval's midpoint without edge searches. Returns
 # {crossed choices}: the failing items off the grid in both axes, and id ->
 # list of {x y related constrained} for the rest.
 proc constraint::line_choices {axes items} {
@@ -1476,16 +1517,16 @@ proc constraint::compare {short tables values} {
     return $items
 }
 
-# Beside a failing held-out point lie four edge points, each the middle of
-# one interval at a grid value of the other axis: two along the related axis
+# Beside a failing held-out point lie four edge points, each at one of its
+# coordinates and a grid value of the other axis: two along the related axis
 # and two along the constrained one. Returns {table related constrained}.
 proc constraint::edges_of {axes id item} {
     lassign [dict get $axes $id] first second
     lassign [dict get $item point] x y
-    set i [table::midpoint_interval $first $x]
-    set j [table::midpoint_interval $second $y]
+    set i [table::holding $first $x]
+    set j [table::holding $second $y]
     if {$i < 0 || $j < 0} {
-        error "held-out point [dict get $item name] is no interval midpoint"
+        error "held-out point [dict get $item name] lies inside no grid cell"
     }
     return [list [lindex [split [dict get $item name] /] 2] \
         [list [list $x [lindex $second $j]] [list $x [lindex $second $j+1]]] \
@@ -1545,20 +1586,24 @@ proc constraint::failing_axes {axes tables items edge_values} {
     return $choices
 }
 
-# Each chosen axis of a failing point gains that point's midpoint.
+# Each chosen axis of a failing point gains the midpoint of the interval
+# that holds the point, split on the axis as it stood before this round.
 proc constraint::refine {axes choices} {
     dict for {id list} $choices {
         lassign [dict get $axes $id] first second
+        set related_added {}
+        set constrained_added {}
         foreach choice $list {
             lassign $choice x y related constrained
             if {$related} {
-                lappend first $x
+                lappend related_added [table::split_point $first $x]
             }
             if {$constrained} {
-                lappend second $y
+                lappend constrained_added [table::split_point $second $y]
             }
         }
-        dict set axes $id [list [lsort -unique -real $first] [lsort -unique -real $second]]
+        dict set axes $id [list [lsort -unique -real [concat $first $related_added]] \
+            [lsort -unique -real [concat $second $constrained_added]]]
     }
     return $axes
 }
@@ -1739,6 +1784,7 @@ proc constraint::run {short} {
     }
     set load [output_load $cell]
     set axes [start_axes $cell]
+    set probes [probe_points $cell $axes]
     set found {}
     set relaxed {}
     set round 0
@@ -1750,7 +1796,8 @@ proc constraint::run {short} {
         set points {}
         dict for {id axis} $axes {
             dict set grid $id [grid_points {*}$axis]
-            dict set points $id [concat [dict get $grid $id] [held_out_points {*}$axis]]
+            dict set points $id [concat [dict get $grid $id] [held_out_points {*}$axis] \
+                [dict get $probes $id]]
         }
         set searches [searches $cell $load $points]
         set phases [list [keys_at $searches $points]]

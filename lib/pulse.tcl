@@ -29,7 +29,7 @@ namespace eval pulse {
     variable judges     {leading trailing}
     variable ends       {hold follow}
     variable keys       {initial prepare start judge end}
-    variable rounds     2
+    variable rounds     4
     variable axis_limit 12
 
     variable relaxed {}
@@ -65,12 +65,19 @@ proc pulse::check_entry {cell pin entry} {
         error "pulse width of $pin on $short is garbled"
     }
     foreach key [dict keys $entry] {
-        if {$key ni {output rise fall}} {
+        if {$key ni {output rise fall probes}} {
             error "pulse width of $pin on $short has unknown key $key"
         }
     }
     if {![dict exists $entry output]} {
         error "pulse width of $pin on $short has no output"
+    }
+    if {[dict exists $entry probes]} {
+        foreach slew [dict get $entry probes] {
+            if {![util::is_number $slew] || $slew <= 0} {
+                error "pulse width of $pin on $short has a garbled probe slew '$slew'"
+            }
+        }
     }
     set output [dict get $entry output]
     if {![dict exists $cell pins $output] || [dict get $cell pins $output direction] ne "output"} {
@@ -617,6 +624,23 @@ proc pulse::tables {cell searches found {indices {}}} {
 
 # Linear interpolation of a one-axis table. A slew outside the index takes
 # the line of the end interval, as OpenSTA reads it.
+# The probe slews of a pin in seconds. Each must lie on the span of the
+# pin's index, because refinement can only split an interval that holds it.
+proc pulse::probes {short pin entry index} {
+    if {![dict exists $entry probes]} {
+        return {}
+    }
+    set slews {}
+    foreach value [dict get $entry probes] {
+        set slew [expr {$value * 1e-9}]
+        if {![table::spans $index $slew]} {
+            error "probe slew [point_name $slew] of $short $pin lies outside its index"
+        }
+        lappend slews $slew
+    }
+    return $slews
+}
+
 proc pulse::lookup {index values slew} {
     if {[llength $values] != [llength $index]} {
         error "pulse-width table has [llength $values] values for [llength $index] slews"
@@ -690,9 +714,9 @@ proc pulse::splits {index items} {
         if {[dict get $item pass]} {
             continue
         }
-        set i [table::midpoint_interval $index [dict get $item slew]]
+        set i [table::holding $index [dict get $item slew]]
         if {$i < 0} {
-            error "held-out point [dict get $item name] is no interval midpoint"
+            error "held-out point [dict get $item name] lies inside no interval"
         }
         set ratio [expr {abs([dict get $item error]) / [dict get $item bound]}]
         if {![dict exists $worst $i] || [dict get $worst $i] < $ratio} {
@@ -710,33 +734,36 @@ proc pulse::splits {index items} {
     return $added
 }
 
-# Searches the index points, then the midpoint of every interval, compares
+# Searches the index points and, in the same decks, the quarter, half and
+# three-quarter points of every interval and the pin's probe slews, compares
 # and refines, for at most rounds rounds. Every searched point off the index
-# is compared in each round. The index points go to measure on their own, so
-# the decks of a run on the kit's index still serve from the cache. measure
-# is a command prefix that takes the searches and a list of keys and returns
-# key -> finished search, as bisect does. Returns the indices, tables, last
-# items, rounds run and the failure lines of failed searches.
+# is compared in each round. measure is a command prefix that takes the
+# searches and a list of keys and returns key -> finished search, as bisect
+# does. Returns the indices, tables, last items, rounds run and the failure
+# lines of failed searches.
 proc pulse::characterise {cell load measure} {
     variable rounds
     set name [dict get $cell name]
     set short [cells::short $name]
     set indices {}
+    set probes {}
     dict for {pin entry} [entries $cell] {
-        dict set indices $pin [index $name $pin]
+        set index [index $name $pin]
+        dict set probes $pin [probes $short $pin $entry $index]
+        dict set indices $pin $index
     }
     set searches {}
     set found {}
     set items {}
     for {set pass 0} {1} {incr pass} {
-        set middles {}
+        set between {}
         dict for {pin index} $indices {
-            dict set middles $pin [table::midpoints $index]
+            dict set between $pin [concat {*}[table::quarters $index] [dict get $probes $pin]]
         }
 
         # index and held-out points bisect in the same decks
         set wanted {}
-        foreach {what points} [list index $indices held-out $middles] {
+        foreach {what points} [list index $indices held-out $between] {
             set fresh [searches $cell $load $points]
             set count 0
             foreach key [dict keys $fresh] {

@@ -88,6 +88,50 @@ proc table::midpoint_interval {axis value} {
     return -1
 }
 
+# The quarter, half and three-quarter points of every interval, one list
+# per interval. Each quarter point is computed as the midpoint of a half, so
+# it equals the midpoint that a split of the interval brings.
+proc table::quarters {axis} {
+    set points {}
+    for {set i 1} {$i < [llength $axis]} {incr i} {
+        set low [lindex $axis $i-1]
+        set high [lindex $axis $i]
+        set middle [expr {($low + $high) / 2.0}]
+        lappend points [list [expr {($low + $middle) / 2.0}] $middle [expr {($middle + $high) / 2.0}]]
+    }
+    return $points
+}
+
+# Index of the interval that holds value strictly inside, or -1.
+proc table::holding {axis value} {
+    for {set i 1} {$i < [llength $axis]} {incr i} {
+        set low [lindex $axis $i-1]
+        set high [lindex $axis $i]
+        set margin [expr {1e-9 * ($high - $low)}]
+        if {$value > $low + $margin && $value < $high - $margin} {
+            return [expr {$i - 1}]
+        }
+    }
+    return -1
+}
+
+# 1 when value lies on the span of a rising axis, ends included to within a
+# rounding of the unit conversion.
+proc table::spans {axis value} {
+    set low [lindex $axis 0]
+    set high [lindex $axis end]
+    return [expr {$value >= $low - 1e-9 * abs($low) && $value <= $high + 1e-9 * abs($high)}]
+}
+
+# The midpoint of the interval that holds value, which a refinement adds.
+proc table::split_point {axis value} {
+    set i [holding $axis $value]
+    if {$i < 0} {
+        error "$value lies inside no interval of the axis"
+    }
+    return [expr {([lindex $axis $i] + [lindex $axis $i+1]) / 2.0}]
+}
+
 proc table::insert {axis value} {
     return [lsort -real -unique [concat $axis [list $value]]]
 }

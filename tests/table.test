@@ -100,6 +100,28 @@ test table-2.3 {a grid value is no midpoint} -body {
     table::midpoint_interval {0.0 1.0 4.0} 1.0
 } -result -1
 
+test table-2.5 {quarter points of unequal intervals, each a midpoint of a half} -body {
+    set quarters [table::quarters {0.0 1.0 4.0}]
+    list $quarters [expr {[lindex $quarters 1 0] == [lindex [table::midpoints {1.0 2.5}] 0]}]
+} -result {{{0.25 0.5 0.75} {1.75 2.5 3.25}} 1}
+
+test table-2.6 {the interval that holds a point, first and last, none on or past the axis} -body {
+    lmap value {0.25 0.999 3.25 1.0 0.0 4.0 -0.5 4.5} {table::holding {0.0 1.0 4.0} $value}
+} -result {0 0 1 -1 -1 -1 -1 -1}
+
+test table-2.7 {a point splits its interval at the midpoint, in either interval} -body {
+    list [table::split_point {0.0 1.0 4.0} 1.75] [table::split_point {0.0 1.0 4.0} 0.9] \
+         [table::split_point {0.0 1.0 4.0} 2.5]
+} -result {2.5 0.5 2.5}
+
+test table-2.8 {a point on the axis or past its ends splits nothing} -body {
+    list [catch {table::split_point {0.0 1.0 4.0} 1.0} one] $one [catch {table::split_point {0.0 1.0 4.0} 5.0} two] $two
+} -result {1 {1.0 lies inside no interval of the axis} 1 {5.0 lies inside no interval of the axis}}
+
+test table-2.9 {the span holds both ends to within a rounding, and nothing past them} -body {
+    lmap value {1e-11 1.5000000000000002e-9 7e-10 9.9e-12 1.51e-09} {table::spans {1e-11 5e-10 1.5e-09} $value}
+} -result {1 1 1 0 0}
+
 test table-2.4 {insert keeps the axis sorted and unique} -body {
     table::insert {0.0 1.0 4.0} 2.5
 } -result {0.0 1.0 2.5 4.0}
