@@ -84,7 +84,7 @@ still the output never leaves its starting rail by more than the band      dlxtp
 
 A flip-flop hold case first stores the level opposite to the one its clock edge captures, so the captured value makes an output edge and the hold is judged by that edge's pushout, as setup is. The clock gate's hold with GATE falling starts enabled, so GCLK must give its whole pulse.
 
-The grid starts on the kit's constraint index with the first interval of each axis halved and its first half halved again, because the sky130 tables bend sharply below about 0.13 ns of either slew (0.01, 0.1325, 0.255, 0.5 and 1.5 ns, 5 by 5 points). A kit index that does not rise strictly fails. In every cell of the grid the midpoint and the two quarter points on its rising diagonal are searched directly and compared with bilinear interpolation of the written table, as OpenSTA reads it, so every interval of either axis is seen at a quarter, a half and three quarters of its width. A table that bends near one end of an interval can hold at the midpoint and miss at a quarter point (constraint.test bend-2.1). The probe points that a cell description names, where a search made apart from the stage found a table missing, are compared in the same way. The bound is max(5 % of the searched value, 2 ps), and a written value below the searched one is optimistic, since it lets the constrained pin move closer to the clock edge than the cell allows. Every point searched in an earlier round that is still off the grid in one axis or both is compared again, because a refinement of one axis leaves a held-out point on a grid line but still between grid points. For each failing point off the grid in both axes, the four edge points beside it (its coordinate on one axis at the two grid values of the other) are searched too. An axis whose edge points err by more than half the bound gains the midpoint of the interval that holds the failing point, and both axes do when neither or both of them err. A failing point on a grid line gains the midpoint of its interval on the other axis. A quarter point is the midpoint of one half of its interval, so once the interval is split it is that half's midpoint and keeps its searched value. Refinement goes on while compared points miss, for at most four rounds (``constraint::rounds``). A constraint that still misses is left out of both written files and must stand on the pending list as study:miss:CELL/ID with its worst error. The validate stage reads the tables back from the written file and writes each comparison to build/check/CELL.constraints.csv, and the check stage fails on any miss of a written table.
+The grid starts on the kit's constraint index with the first interval of each axis halved and its first half halved again, because the sky130 tables bend sharply below about 0.13 ns of either slew (0.01, 0.1325, 0.255, 0.5 and 1.5 ns, 5 by 5 points). A kit index that does not rise strictly fails. In every cell of the grid the midpoint, the two quarter points of the related interval at the constrained midpoint and the two quarter points of the constrained interval at the related midpoint are searched directly and compared with bilinear interpolation of the written table, as OpenSTA reads it, so every interval of either axis is seen at a quarter, a half and three quarters of its width across the middle of the other. A table that bends between two midpoints that pass can miss there (constraint.test bend-2.1). The probe points that a cell description names, where a search made apart from the stage found a table missing, are compared in the same way. The bound is max(5 % of the searched value, 2 ps), and a written value below the searched one is optimistic, since it lets the constrained pin move closer to the clock edge than the cell allows. Every point searched in an earlier round that is still off the grid in one axis or both is compared again, because a refinement of one axis leaves a held-out point on a grid line but still between grid points. For each failing point off the grid in both axes, the four edge points beside it (its coordinate on one axis at the two grid values of the other) are searched too. An axis whose edge points err by more than half the bound gains the midpoint of the interval that holds the failing point, and both axes do when neither or both of them err. A failing point on a grid line gains the midpoint of its interval on the other axis. A quarter point is the midpoint of one half of its interval, so once the interval is split it is that half's midpoint and keeps its searched value. Refinement goes on while compared points miss, for at most four rounds (``constraint::rounds``). A constraint that still misses is left out of both written files and must stand on the pending list as study:miss:CELL/ID with its worst error. The validate stage reads the tables back from the written file and writes each comparison to build/check/CELL.constraints.csv, and the check stage fails on any miss of a written table.
 
 The following table gives the constraints stage of each cell, run on 2026-12-20 in separate builds with the first release's bisection, the sdfxtp_1 stage on four workers and the others on two. The committed constraint tables of the other cells in liberty/ are those of the full build of README section 5, which ran the same method, and those of dfxtp_1 come from the new search (below). The worst is the largest error at a compared point of a written table, as a share of its bound.
 

@@ -230,16 +230,19 @@ proc constraint::grid_points {first second} {
     return $points
 }
 
-# In every cell of the grid the midpoint and the two quarter points on its
-# rising diagonal, so each lies off the grid in both axes and every interval
-# of either axis is seen at a quarter, a half and three quarters of its width.
+# In every cell of the grid the midpoint, the quarter points of the related
+# interval at the constrained midpoint and those of the constrained interval
+# at the related midpoint, so each lies off the grid in both axes and every
+# interval of either axis is seen at a quarter, a half and three quarters of
+# its width across the middle of the other.
 proc constraint::held_out_points {first second} {
     set points {}
     foreach across [table::quarters $first] {
+        lassign $across x_low x_middle x_high
         foreach along [table::quarters $second] {
-            foreach x $across y $along {
-                lappend points [list $x $y]
-            }
+            lassign $along y_low y_middle y_high
+            lappend points [list $x_low $y_middle] [list $x_middle $y_low] [list $x_middle $y_middle] \
+                [list $x_middle $y_high] [list $x_high $y_middle]
         }
     }
     return $points
@@ -247,7 +250,8 @@ proc constraint::held_out_points {first second} {
 
 # The probe points of every entry in seconds, id -> list of {related
 # constrained}. Each must lie on its start grid's span, because refinement
-# can only split an interval that holds it.
+# can only split an interval that holds it, and a coordinate that a halving
+# reaches takes the halving's own value, so it is searched once.
 proc constraint::probe_points {cell axes} {
     set short [cells::short [dict get $cell name]]
     set probes {}
@@ -261,7 +265,7 @@ proc constraint::probe_points {cell axes} {
                         error "probe point [point_name {*}$point] of $short $id lies outside its grid"
                     }
                 }
-                lappend list $point
+                lappend list [lmap value $point grid [dict get $axes $id] {table::snap $grid $value}]
             }
         }
         dict set probes $id $list

@@ -622,10 +622,10 @@ proc pulse::tables {cell searches found {indices {}}} {
 # Held-out points and refinement
 # ------------------------------------------------------------------------------
 
-# Linear interpolation of a one-axis table. A slew outside the index takes
-# the line of the end interval, as OpenSTA reads it.
 # The probe slews of a pin in seconds. Each must lie on the span of the
-# pin's index, because refinement can only split an interval that holds it.
+# pin's index, because refinement can only split an interval that holds it,
+# and a slew that a halving reaches takes the halving's own value, so it is
+# searched once.
 proc pulse::probes {short pin entry index} {
     if {![dict exists $entry probes]} {
         return {}
@@ -636,11 +636,13 @@ proc pulse::probes {short pin entry index} {
         if {![table::spans $index $slew]} {
             error "probe slew [point_name $slew] of $short $pin lies outside its index"
         }
-        lappend slews $slew
+        lappend slews [table::snap $index $slew]
     }
     return $slews
 }
 
+# Linear interpolation of a one-axis table. A slew outside the index takes
+# the line of the end interval, as OpenSTA reads it.
 proc pulse::lookup {index values slew} {
     if {[llength $values] != [llength $index]} {
         error "pulse-width table has [llength $values] values for [llength $index] slews"

@@ -123,6 +123,36 @@ proc table::spans {axis value} {
     return [expr {$value >= $low - 1e-9 * abs($low) && $value <= $high + 1e-9 * abs($high)}]
 }
 
+# The value that repeated halving of the axis reaches within a rounding of
+# value, computed as the halving computes it, or value itself when no
+# halving down to depth levels reaches it.
+proc table::snap {axis value {depth 20}} {
+    foreach grid $axis {
+        if {abs($grid - $value) <= 1e-9 * abs($grid)} {
+            return $grid
+        }
+    }
+    set i [holding $axis $value]
+    if {$i < 0} {
+        return $value
+    }
+    set low [lindex $axis $i]
+    set high [lindex $axis $i+1]
+    set margin [expr {1e-9 * ($high - $low)}]
+    for {set level 0} {$level < $depth} {incr level} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {abs($value - $middle) <= $margin} {
+            return $middle
+        }
+        if {$value < $middle} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $value
+}
+
 # The midpoint of the interval that holds value, which a refinement adds.
 proc table::split_point {axis value} {
     set i [holding $axis $value]

@@ -122,6 +122,21 @@ test table-2.9 {the span holds both ends to within a rounding, and nothing past 
     lmap value {1e-11 1.5000000000000002e-9 7e-10 9.9e-12 1.51e-09} {table::spans {1e-11 5e-10 1.5e-09} $value}
 } -result {1 1 1 0 0}
 
+# 0.19375 and 0.0253125 ns are reached by halving the kit's first interval
+# three and five times, and 0.0689 ns by no halving. 0.19375 ns converted to
+# seconds differs from the halving's value in its last digit.
+test table-2.10 {a value that halving reaches takes the halving's own value} -body {
+    set axis [list [expr {0.01 * 1e-9}] [expr {0.5 * 1e-9}] [expr {1.5 * 1e-9}]]
+    set half [lindex [table::quarters $axis] 0 1]
+    set eighth [lindex [table::quarters [list [lindex $axis 0] $half]] 0 0]
+    set late [lindex [table::quarters [list [lindex $axis 0] $half]] 0 2]
+    set deep [lindex [table::quarters [list [lindex $axis 0] $eighth]] 0 0]
+    list [expr {[table::snap $axis [expr {0.19375 * 1e-9}]] == $late}] [expr {0.19375 * 1e-9 == $late}] \
+         [expr {[table::snap $axis [expr {0.0253125 * 1e-9}]] == $deep}] \
+         [table::snap $axis 6.89e-11] [expr {[table::snap $axis [expr {1.5 * 1e-9}]] == [lindex $axis end]}] \
+         [table::snap $axis 1.6e-9]
+} -result {1 0 1 6.89e-11 1 1.6e-9}
+
 test table-2.4 {insert keeps the axis sorted and unique} -body {
     table::insert {0.0 1.0 4.0} 2.5
 } -result {0.0 1.0 2.5 4.0}
