@@ -70,7 +70,7 @@ Setup, hold, recovery and removal are found by a search on the constrained pin's
 
 The bracket is then narrowed until it is 1 ns / 4096 (0.244 ps) or less, and its passing end is written. A bracket widened to ±2 ns takes up to fourteen halvings for that, where the first release stopped after twelve (0.37 ps from 0.5 to 2 ns). An edge or latch trial that ends on the other rail with a delay carries a quantity, its delay less 110 % of the relaxed trial's delay. The quantity is at most zero exactly when the trial passes and rises smoothly toward the offset where the output stops switching. A trial that misses a level (an output short of its rail, or one whose first and last crossings of half supply toward the new rail differ, so it fell back in between) fails and carries none, and so does every still-rule trial, whose departure from the rail is a step. Where the two latest trials of a search both carry a quantity, the search takes the secant through them and tries the offset a quarter of the resolution past its zero, seen from the bracket end nearer to that zero and at least half the resolution from it, so that a good estimate closes the bracket onto that end. Each search may take as many trials as bisection from the same bracket would (twelve halvings from the inner bracket, seven after a straddling ±15 ps bracket), and the secant trial is kept only when the worse of its two outcomes still leaves a bracket that the remaining trials can halve to the resolution. That is the safe part of the bracket here. Dekker's rule (between the bracket's midpoint and its passing end) keeps the secant well inside the bracket, but gives no bound on the count. Otherwise the search halves. A search from the inner bracket has no trial to spare and halves throughout, and the trial that a predicted search saves at its centre pays for its first secant step (constraint.test search-1.1 to search-1.5, and search-1.3 for the bound on 360 made-up searches).
 
-Each case of a cell description names one of three pass rules, given in the following table. The rail band is 10 % of the supply (0.18 V). The relaxed trial, which sets the reference delay, places the constrained pin on the passing side, half the sum of both full swings plus 0.5 ns from the related edge.
+Each case of a cell description names one of three pass rules, given in the following table. The rail band is 10 % of the supply (0.18 V). The relaxed trial, which sets the reference delay, places the constrained pin on the passing side, half the sum of both full swings plus 0.5 ns from the related edge. Every trial loads the output with the smallest load of the kit's arc from the related pin (0.5 fF).
 
 ===== =================================================================== ==================================================================
 rule  a trial passes when                                                  used by
@@ -155,7 +155,9 @@ flip-flop CLK     low   trailing  Q takes the new D and keeps it       the maste
 dfrtp_4   RESET_B low   leading   Q falls to 0 and stays there         the pulse must clear both latches before RESET_B returns, with CLK
                                                                        low and with CLK high
 dlxtp_1   GATE    high  leading   Q takes the new D and keeps it       the opened latch must pass D and hold it when GATE falls
-dlclkp_2  CLK     high  leading   GCLK reaches the high rail           with GATE latched high GCLK follows CLK, so it falls again with CLK
+dlclkp_2  CLK     high  leading   GCLK at 0.5 fF reaches the high rail with GATE latched high GCLK follows CLK, so it falls again with CLK
+                                  (a heavier GCLK load needs a wider
+                                  pulse)
 dlclkp_2  CLK     low   trailing  GCLK rises and stays high            the latch must take the new GATE while CLK is low
 ========= ======= ===== ========= ==================================== ===================================================================
 

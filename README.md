@@ -17,7 +17,7 @@ The cell set is given in the following table.
 
 The clock pins of the flip-flops and the clock gate, the latch's GATE and the RESET_B of dfrtp_4 also carry min_pulse_width groups. Where side states change an arc, each of delay, slew and every crossing time takes its latest value over the states. The ECSM files follow the layout of public ECSM 2.0 libraries (doc/playback.rst, section 3).
 
-Every number in the written files comes from the project's own ngspice runs on the kit's transistor netlists and its combined device models. The shipped tt Liberty file is read for its header, its index values and as the reference that signoff compares against.
+Every number in the written files comes from the project's own ngspice runs on the kit's transistor netlists and its combined device models. These are the kit's plain (schematic) netlists, without layout parasitics. The Magic-extracted view is not characterised yet, so the written timing is faster than the laid-out cells. The shipped tt Liberty file is read for its header, its index values and as the reference that signoff compares against.
 
 ## 2. Tools
 
