@@ -15,6 +15,10 @@ namespace eval deck {
     variable fast_settle 0.4e-9
     variable lead        0.1e-9
     variable fractions   {0.05 0.10 0.20 0.30 0.40 0.50 0.60 0.70 0.80 0.90 0.95}
+
+    # ngspice keeps every transient of a deck in memory, and a run costs
+    # more the more runs its deck holds, so no deck holds more than this.
+    variable most        300
 }
 
 # ------------------------------------------------------------------------------
@@ -317,13 +321,15 @@ proc deck::input_lines {net direction td suffix} {
 # ------------------------------------------------------------------------------
 
 # Splits points over the workers, never below the template's least count per
-# deck, so model loading stays a small share of each deck's time.
+# deck, so model loading stays a small share of each deck's time, and never
+# above the most count, so the pool queues the extra decks.
 proc deck::split_points {points least {workers 2}} {
+    variable most
     set count [llength $points]
     if {$count == 0} {
         return {}
     }
-    set decks [expr {min($workers, max(1, $count / $least))}]
+    set decks [expr {max(min($workers, max(1, $count / $least)), int(ceil($count / double($most))))}]
     set size [expr {int(ceil($count / double($decks)))}]
     set groups {}
     for {set i 0} {$i < $count} {incr i $size} {

@@ -94,6 +94,13 @@ test deck-4.3 {one short of two decks stays one} -body {
     lmap group [deck::split_points [lrepeat 39 p] 20] {llength $group}
 } -result 39
 
+test deck-4.5 {a step past the most count is cut into decks of at most that count, for any worker count} -body {
+    list [lmap group [deck::split_points [lrepeat 1566 p] 18 2] {llength $group}] \
+         [lmap group [deck::split_points [lrepeat 1566 p] 18 8] {llength $group}] \
+         [lmap group [deck::split_points [lrepeat 600 p] 18 2] {llength $group}] \
+         [lmap group [deck::split_points [lrepeat 601 p] 18 2] {llength $group}]
+} -result {{261 261 261 261 261 261} {196 196 196 196 196 196 196 194} {300 300} {201 201 199}}
+
 test deck-4.4 {no points gives no decks} -body {
     deck::split_points {} 20
 } -result {}
