@@ -66,7 +66,7 @@ The fit stage takes each cell's clock stage whole, every finger at its own W and
 7. Constraints
 ==============
 
-Setup, hold, recovery and removal are found by a search on the constrained pin's arrival against the clock edge. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. The pass flag decides every trial. A search on the start grid begins from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. Every later search begins from a bracket of ±max(15 ps, 10 %) around the value interpolated from the grid found before it. It tries the centre of that bracket first and then the end on the side where the centre puts the boundary, so a bracket that straddles the boundary costs one trial less than trying both ends. A bracket that does not straddle steps out by four of its widths and then to the ±0.5 ns and ±2 ns ends, and a search whose trials still agree tries the ±2 ns end on the other side, so that a pass rule on the wrong side of the clock edge fails by that name. All searches of a cell advance together, one trial each per step and one deck per step, whether they are closing, widening or narrowing their brackets. Trials take a largest time step of 2 ps at every slew, because the pass rule compares delays at a 10 % pushout, and at that step a trial costs about a third of one at the delay decks' step, while its delays move by less than 0.1 ps (constraint.test step-1.1).
+Setup, hold, recovery and removal are found by a search on the constrained pin's arrival against the clock edge. Every trial records the output level at the end of its window and its largest departure from the starting rail, and the clock-to-output delay may be absent. The pass flag decides every trial. A search on the start grid begins from a ±0.5 ns bracket, widened once to ±2 ns, and a search whose ends still agree fails by name. Every later search begins from a bracket of ±max(15 ps, 10 %) around the value interpolated from the grid found before it. It tries the centre of that bracket first and then the end on the side where the centre puts the boundary, so a bracket that straddles the boundary costs one trial less than trying both ends. A bracket that does not straddle steps out by four of its widths and then to the ±0.5 ns and ±2 ns ends, and a search whose trials still agree tries the ±2 ns end on the other side, so that a pass rule on the wrong side of the clock edge fails by that name. All searches of a cell advance together, one trial each per step, whether they are closing, widening or narrowing their brackets. A step's trials are split over the workers, and no deck holds more than 300 trials, because ngspice keeps every transient of a deck in memory and a trial costs more the more its deck holds (in the dfxtp_1 stage of git f8e20fb on two workers, 1.30 worker-seconds a trial in two decks of 783 against 0.6 to 0.9 in decks of 150 to 400). Trials take a largest time step of 2 ps at every slew, because the pass rule compares delays at a 10 % pushout, and at that step a trial costs about a third of one at the delay decks' step, while its delays move by less than 0.1 ps (constraint.test step-1.1).
 
 The bracket is then narrowed until it is 1 ns / 4096 (0.244 ps) or less, and its passing end is written. A bracket widened to ±2 ns takes up to fourteen halvings for that, where the first release stopped after twelve (0.37 ps from 0.5 to 2 ns). An edge or latch trial that ends on the other rail with a delay carries a quantity, its delay less 110 % of the relaxed trial's delay. The quantity is at most zero exactly when the trial passes and rises smoothly toward the offset where the output stops switching. A trial that misses a level (an output short of its rail, or one whose first and last crossings of half supply toward the new rail differ, so it fell back in between) fails and carries none, and so does every still-rule trial, whose departure from the rail is a step. Where the two latest trials of a search both carry a quantity, the search takes the secant through them and tries the offset a quarter of the resolution past its zero, seen from the bracket end nearer to that zero and at least half the resolution from it, so that a good estimate closes the bracket onto that end. Each search may take as many trials as bisection from the same bracket would (twelve halvings from the inner bracket, seven after a straddling ±15 ps bracket), and the secant trial is kept only when the worse of its two outcomes still leaves a bracket that the remaining trials can halve to the resolution. That is the safe part of the bracket here. Dekker's rule (between the bracket's midpoint and its passing end) keeps the secant well inside the bracket, but gives no bound on the count. Otherwise the search halves. A search from the inner bracket has no trial to spare and halves throughout, and the trial that a predicted search saves at its centre pays for its first secant step (constraint.test search-1.1 to search-1.5, and search-1.3 for the bound on 360 made-up searches).
 
@@ -161,7 +161,7 @@ dlclkp_2  CLK     high  leading   GCLK at 0.5 fF reaches the high rail with GATE
 dlclkp_2  CLK     low   trailing  GCLK rises and stays high            the latch must take the new GATE while CLK is low
 ========= ======= ===== ========= ==================================== ===================================================================
 
-Each direction of Q is a case (and, for sdfxtp_1, the data and the scan input), and the widest case is written. A search tries 2 ps and the full swing plus 0.5 ns first, moves its wide end once to the full swing plus 2 ns, and fails by name when its two ends agree. It is then bisected until its bracket is 0.25 ps or less, in at most twelve steps (0.73 ps at 1.5 ns), and the passing end is written. All searches of a cell advance together, with the constraint trials' 2 ps largest step and their rerun factors. A step's trials are split over the two workers when each deck gets at least six, because a trial runs about 1.7 s against 3.4 s of model loading.
+Each direction of Q is a case (and, for sdfxtp_1, the data and the scan input), and the widest case is written. A search tries 2 ps and the full swing plus 0.5 ns first, moves its wide end once to the full swing plus 2 ns, and fails by name when its two ends agree. It is then bisected until its bracket is 0.25 ps or less, in at most twelve steps (0.73 ps at 1.5 ns), and the passing end is written. All searches of a cell advance together, with the constraint trials' 2 ps largest step and their rerun factors. A step's trials are split over the workers when each deck gets at least six, because a trial runs about 1.7 s against 3.4 s of model loading, and into more decks than workers past 300 trials a deck.
 
 The index points and, in the same decks, the quarter, half and three-quarter points of every interval of the index and the probe transitions of the cell description are searched, every case from the same bracket, and the widest case of each point off the index is compared with the linear interpolation of the table at that transition, as OpenSTA reads a one-axis table. The bound is max(5 % of the searched width, 2 ps). A written width below the searched one is optimistic, because it lets a pulse pass that the cell cannot take. The high and low tables of a pin share one index, as in the kit, so an interval that misses at any of its points in either table gains its midpoint in both, with the searched widths, and the quarter points of its two halves are searched next. Intervals are split worst first, at most four rounds of refinement are run, as in the constraints stage, because a bend near one end of an interval is seen at a quarter point and needs one halving more than a midpoint miss, and an index holds at most 12 transitions. Every searched point still between index values is compared again in each round.
 

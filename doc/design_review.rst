@@ -5,7 +5,7 @@ Design Review
 1. Scope
 ========
 
-Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3, and finding 66 from a second reading of the pending rows against the check stage. Findings 67 to 72 are findings 18 to 21 of the plan's second review round, on the library as its users meet it, split where one finding had several parts. Finding 73 came from the step check added with the reset path, and finding 74 from the first held-out runs of the pulse widths. Findings 75 to 82 are findings 27 to 34 of the plan's third review round, on the constraint search and the remaining SG13G2 cells, and finding 83 came from running the plan's safeguard on the made-up quantities of the new search's tests. The new search was then given to a reviewer with no part in it, with only the plan's section 8, findings 30 to 32 of its third round, the search requirements and the code change, and findings 84 to 90 are that reviewer's. Findings 76 and 77 were then built, with the command line's cell names, and the change was given to a second reviewer with no part in it, with only the requirements of those findings and the code change, and findings 91 to 99 are that reviewer's. No requirement or bound was eased by any fix.
+Before any design work the plan was given to reviewers who had no part in it, with only the requirements and the plan, and findings 1 to 11 are theirs. Each finding is a concrete failing case worked through the plan. Findings 12 to 22 are changes to the architecture made during the build, each caused by a failing case that a run showed. The changed design was then given to a reviewer with no part in it, with only the requirements, the plan, the design as built and findings 12 to 22, and findings 23 to 29 are that reviewer's. Findings 30 and 31 came from the full build and signoff. Finding 32 came from direct searches between the constraint grid points, finding 33 from a second reading of the plan, which the build had already answered, and finding 34 from the first runs of the constraint held-out check. The change of findings 32 and 34 was then given to a reviewer with no part in it, with only the requirements, the plan's constraint section, the design as built and the constraint code, and findings 35 to 42 are that reviewer's. Findings 43 to 46 are findings 13, 14, 15 and 25 of the plan's second review round, which probed the first full build of the clock stage models with decks and calculations outside the project. Their change was then given to a reviewer with no part in it, with only the requirements, the plan's sections 10, 11 and 14, the dissertation's chapter 6 and the code change, and findings 47 to 52 are that reviewer's. Findings 53 to 55 are findings 16, 17 and 23 of the plan's second review round, on the jitter check. Their change was given to a reviewer with no part in it, with only the requirements, the plan's sections 12, 15 and 16, the plan's review and the code change, and findings 56 to 64 are that reviewer's. Finding 65 came from the comparison of the stage node with the model stage in jitter.test 8.3, and finding 66 from a second reading of the pending rows against the check stage. Findings 67 to 72 are findings 18 to 21 of the plan's second review round, on the library as its users meet it, split where one finding had several parts. Finding 73 came from the step check added with the reset path, and finding 74 from the first held-out runs of the pulse widths. Findings 75 to 82 are findings 27 to 34 of the plan's third review round, on the constraint search and the remaining SG13G2 cells, and finding 83 came from running the plan's safeguard on the made-up quantities of the new search's tests. The new search was then given to a reviewer with no part in it, with only the plan's section 8, findings 30 to 32 of its third round, the search requirements and the code change, and findings 84 to 90 are that reviewer's. Findings 76 and 77 were then built, with the command line's cell names, and the change was given to a second reviewer with no part in it, with only the requirements of those findings and the code change, and findings 91 to 99 are that reviewer's. Finding 100 came from a search of the scan flip-flop's SCD hold with D at the level that the clock does not capture, and finding 101 from searches between the compared midpoints of the pulse-width and recovery tables. The change of finding 101 was given to a reviewer with no part in it, with only the requirement and the code change, and its findings were mended in the same change. No requirement or bound was eased by any fix.
 
 2. Findings
 ===========
@@ -519,6 +519,16 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - low
      - None yet. The key would have to hold the model files' contents or times, which changes every key of the cache.
      - none
+   * - 100
+     - sdfxtp_1 SCD hold searched D at the captured level alone, so with D at the other level it was 17.33 ps optimistic at 0.01/0.01 ns.
+     - high
+     - Both SCD_hold edges search both D levels and write the later.
+     - constraint.test side-1.1, side-1.2
+   * - 101
+     - Tables bent between passing midpoints, such as dfrtp_4 CLK high at 0.1599 ns, +11.33 ps against 6.21 ps.
+     - medium
+     - Quarter and probe points are compared every round, and pulse refinement runs four rounds.
+     - pulse.test bend-1.1, bend-1.2, constraint.test bend-2.1, bend-2.2, held-5.2
 
 3. Open points
 ==============
