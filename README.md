@@ -67,6 +67,8 @@ The repository is laid out by stage.
 
 ## 5. Results
 
+The committed NLDM, ECSM and status files now come from a later full build, made at git a7fe7c5 on 2026-12-22 in one clone in lanes of two to four workers, after sdfxtp_1 SCD hold was searched with D at both levels and the constraint and pulse-width stages compared quarter points and probes. In that build every table holds and none is left out: constraints 0 of 1459 held-out comparisons miss for dfxtp_1, 0 of 1932 for dfrtp_4, 0 of 3585 for sdfxtp_1 (58,525 trials in 86 steps, three rounds), 0 of 1641 for dlxtp_1 and 0 of 1222 for dlclkp_2; the pulse-width tables of all five sequential cells hold (0 of 38, 44, 36 and 36 held-out comparisons after three rounds for dfxtp_1, dfrtp_4, sdfxtp_1 and dlclkp_2, 0 of 16 after two for dlxtp_1). `exalt check` on that build reports that the accuracy gates hold for all six cells. The rest of this section, its tables and the committed report are still those of the 2026-12-21 build described next, and were not refreshed from the later build; signoff, the report and the timed paths were not run on it.
+
 The figures below, the committed NLDM, ECSM and status files and the committed report (reports/exalt_report.md) come from one full build on two workers, made in four starts in one clone on 2026-12-21. `make all` first ran at git ced4fbd from an empty deck cache. It was stopped after 5 hours 13 minutes in step 39 of the sdfxtp_1 constraints stage, having run the library stages of clkinv_2, dfxtp_1 and dfrtp_4 (34,726.5 worker-seconds). It then ran at git f760728, whose library stages are those of ced4fbd, at git 99af371 and at git 180a29f, each time in the same clone, so every deck of an earlier start came from the cache. The start at f760728 made the report of the jitter release. Two side clones at f760728 ran the arcs, pins and constraints stages of dlxtp_1 and dlclkp_2 on two workers each, and a side clone at git aa21d49 ran the pulse stage of the five sequential cells and the dfrtp_4 arcs stage on two workers. Their cache entries were copied into the build's cache before the build reached those stages. The fit decks of the six cells, the clkinv_2 model deck and the jitter decks were not run in this build. They came from 32 cache entries copied from the working tree's own runs of the same deck text. Every other deck ran in this build, the sdfxtp_1 constraint search on two workers for the first time and the held-out pulse searches in the start at 180a29f. After that start `make liberty` copied the per-cell files into liberty/, and `signoff run signoff/exalt.toml` ended with SIGNOFF PASS (lock 3 of 3, rebuilt 12 of 12, arcs 106 of 106 with the pulse widths, faults 5 of 5). The report stage was then run on the same build folder with the report code of git 31e03b7, which adds the pulse-width row, so the report names its revision as 180a29f with changes. Its main figures are given in the following table, as a share of each bound.
 
 | check                                   | bound               | worst  | misses |
