@@ -523,7 +523,7 @@ The table lists each failing case, its severity, the fix or the reason for none,
      - sdfxtp_1 SCD hold searched D at the captured level alone, so with D at the other level it was 17.33 ps optimistic at 0.01/0.01 ns.
      - high
      - Both SCD_hold edges search both D levels and write the later.
-     - constraint.test side-1.1, side-1.2
+     - constraint.test side-1.1, side-1.2, side-1.3
    * - 101
      - Tables bent between passing midpoints, such as dfrtp_4 CLK high at 0.1599 ns, +11.33 ps against 6.21 ps.
      - medium
